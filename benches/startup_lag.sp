@@ -1,0 +1,22 @@
+* GRIVA startup_lag: reference 5 us behind the 1 us supply ramp, input held at 0.40 V
+
+.include ../cells/griva_bias.spice
+.include ../cells/griva_stage1.spice
+.include ../cells/griva_stage2.spice
+.include ../cells/griva_feedback.spice
+.include ../cells/griva_opamp.spice
+.include ../cells/griva.spice
+
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Iref vdd iref pwl(0 0 5u 0 6u 10u)
+Vsrc src 0 0.40
+Rsrc src vin 1k
+Xdut vin vout iref vdd 0 griva
+Cload vout 0 3p
+
+.control
+save v(vout)
+tran 5n 20u uic
+write startup.raw v(vout)
+.endc
+.end

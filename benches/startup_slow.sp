@@ -1,0 +1,22 @@
+* GRIVA startup_slow: supply and reference ramped together in 100 us, input held at 0.40 V
+
+.include ../cells/griva_bias.spice
+.include ../cells/griva_stage1.spice
+.include ../cells/griva_stage2.spice
+.include ../cells/griva_feedback.spice
+.include ../cells/griva_opamp.spice
+.include ../cells/griva.spice
+
+Vdd vdd 0 pwl(0 0 100u {vdd})
+Iref vdd iref pwl(0 0 100u 10u)
+Vsrc src 0 0.40
+Rsrc src vin 1k
+Xdut vin vout iref vdd 0 griva
+Cload vout 0 3p
+
+.control
+save v(vout)
+tran 20n 120u uic
+write startup.raw v(vout)
+.endc
+.end

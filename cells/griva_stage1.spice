@@ -1,0 +1,27 @@
+* griva_stage1: PMOS input pair with NMOS mirror load
+
+.subckt griva_stage1 inp inn o1 vbp vdd vss
+
+* tail
+* Single long device on vbp, four fingers of the bias unit, so 60 uA for a slew rate near 20 V/us on Cc
+XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7
+
+* input pair
+* pfet_01v8_lvt, not pfet_01v8: at 30 uA the standard device needs a Vsg of 1.14 V at tt, so the
+* source would rise above the 1.71 V supply at the 0.65 V input. The n-well sits on the common source.
+* W/L near 20 sets Vsg between 0.51 V (ff_hot) and 0.86 V (ss_cold), W L of 63 um2 for offset
+XM1 mir inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XM2 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* mirror load
+* W/L of 120 keeps Vgs near 0.5 V at ff_hot so the pair stays saturated at the 0.15 V input;
+* L = 1 um for flicker noise and matching
+XM3 mir mir vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.3 ps=152.9
+XM4 o1 mir vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.3 ps=152.9
+
+* estimated wire loads
+Cwire_tail tail vss 20f
+Cwire_mir mir vss 15f
+Cwire_o1 o1 vss 15f
+
+.ends griva_stage1

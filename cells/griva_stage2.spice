@@ -1,0 +1,24 @@
+* griva_stage2: NMOS common source, PMOS load, Miller compensation
+
+.subckt griva_stage2 o1 out vbp vdd vss
+
+* common source
+* W/L of 2000 holds Vgs6 near 0.52 V at ff_hot, so the pair's o1 side stays saturated at the 0.15 V
+* input; short channel for a high p2
+XM6 out o1 vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=40 ad=145 as=152.2 pd=1012 ps=1062
+
+* current-source load
+* 17 fingers of the bias unit (255 uA); wide for a Vsd,sat near 0.3 V at ss_hot with the output at 1.3 V
+XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=510 l=1 nf=17 ad=78.3 as=78.3 pd=545.2 ps=545.2
+
+* Miller compensation
+* Cc from two equal MIM units (0.97 pF each) for 67 degrees at ff_cold; Rz near 1.3 / gm6 keeps
+* the zero in the left half-plane
+XRz o1 zc vss sky130_fd_pr__res_high_po_5p73 l=3.3
+XCc1 zc out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCc2 zc out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* estimated wire loads
+Cwire_zc zc vss 10f
+
+.ends griva_stage2

@@ -1,0 +1,158 @@
+"""Post script of the sign-off benches: python3 -m griva.post SUBCOMMAND [options]."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from griva.loop import gain_at, loop_figures
+from griva.rawfile import read_raw
+from griva.settling import worse_edge
+from griva.spectrum import distortion
+from griva.startup import startup_time
+
+
+class Failure(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise Failure(message)
+
+
+def load(raw):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise Failure("SIGNOFF_DIR is not set")
+    path = Path(folder) / raw
+    if not path.is_file():
+        raise Failure(f"no raw file {path}")
+    return read_raw(path)
+
+
+def real_vector(plot, name):
+    values = plot[name]
+    if np.iscomplexobj(values):
+        if np.any(values.imag != 0):
+            raise Failure(f"vector {name!r} is complex")
+        values = values.real
+    return values
+
+
+def numbers(text):
+    try:
+        return [float(item) for item in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of numbers: {text!r}") from None
+
+
+def thd(options):
+    plot = load(options.raw)
+    result = distortion(
+        real_vector(plot, "time"), real_vector(plot, options.node),
+        options.f0, options.cycles, options.harmonics,
+    )
+    return {
+        "thd_dbc": result.thd_dbc,
+        "sfdr_db": result.sfdr_db,
+        "h2_dbc": result.harmonics_dbc[2],
+        "h3_dbc": result.harmonics_dbc[3],
+    }
+
+
+def step(options):
+    plot = load(options.raw)
+    time = real_vector(plot, "time")
+    output = real_vector(plot, options.node)
+    worse, rise, fall = worse_edge(time, output, options.edges, options.step, options.stop)
+    for edge in (rise, fall):
+        if not edge.settled:
+            print(f"step: the edge at {edge.edge:.4g} s never settled", file=sys.stderr)
+    return {
+        "settle_ns": worse.settle * 1e9,
+        "settle_rise_ns": rise.settle * 1e9,
+        "settle_fall_ns": fall.settle * 1e9,
+    }
+
+
+def loop(options):
+    plot = load(options.raw)
+    frequency = real_vector(plot, "frequency")
+    loop_gain = plot["tloop"]
+    result = loop_figures(frequency, loop_gain, plot["beta"])
+    return {
+        "phase_margin_deg": result.phase_margin,
+        "unity_gain_mhz": result.unity_gain * 1e-6,
+        "open_loop_gain_db": result.open_loop_gain_db,
+        "loop_gain_100k_db": gain_at(frequency, loop_gain, 1e5),
+    }
+
+
+def startup(options):
+    plot = load(options.raw)
+    result = startup_time(
+        real_vector(plot, "time"), real_vector(plot, options.node), options.target, options.band
+    )
+    if not result.settled:
+        print(
+            f"startup: the output ends at {result.final:.4g} V, outside the band around {options.target:.4g} V",
+            file=sys.stderr,
+        )
+    return {"settle_us": result.settle * 1e6}
+
+
+def parser():
+    top = Parser(prog="python3 -m griva.post")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    command = commands.add_parser("thd")
+    command.add_argument("--raw", default="thd.raw")
+    command.add_argument("--node", default="v(vout)")
+    command.add_argument("--f0", type=float, default=1e5)
+    command.add_argument("--cycles", type=int, default=4)
+    command.add_argument("--harmonics", type=int, default=9)
+    command.set_defaults(measure=thd)
+
+    command = commands.add_parser("step")
+    command.add_argument("--raw", default="step.raw")
+    command.add_argument("--node", default="v(vout)")
+    command.add_argument("--edges", type=numbers, required=True)
+    command.add_argument("--step", type=float, required=True)
+    command.add_argument("--stop", type=float)
+    command.set_defaults(measure=step)
+
+    command = commands.add_parser("loop")
+    command.add_argument("--raw", default="loop.raw")
+    command.set_defaults(measure=loop)
+
+    command = commands.add_parser("startup")
+    command.add_argument("--raw", default="startup.raw")
+    command.add_argument("--node", default="v(vout)")
+    command.add_argument("--target", type=float, required=True)
+    command.add_argument("--band", type=float, default=0.01)
+    command.set_defaults(measure=startup)
+    return top
+
+
+def main(arguments=None):
+    try:
+        options = parser().parse_args(arguments)
+        figures = options.measure(options)
+        for name, value in figures.items():
+            if not np.isfinite(value):
+                raise Failure(f"{name} is not a finite number")
+    except Exception as error:
+        message = " ".join(str(error).split()) or type(error).__name__
+        print(f"griva.post: {message}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

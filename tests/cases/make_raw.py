@@ -1,0 +1,139 @@
+"""Synthetic traces and ngspice-style raw files for the tests: python3 tests/cases/make_raw.py FOLDER."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# Sine with set harmonics
+F0 = 100e3
+AMPLITUDE = 0.5
+OFFSET = 0.9
+HARMONICS_DBC = {2: -60.0, 3: -70.0}
+THD_DBC = 10 * np.log10(sum(10 ** (level / 10) for level in HARMONICS_DBC.values()))
+
+# Ringing steps
+STEP = 0.5
+LOW = 0.65
+EDGES = (1e-6, 3e-6)
+STEP_STOP = 5e-6
+RISE = {"tau": 20e-9, "ring": 40e6}
+FALL = {"tau": 35e-9, "ring": 25e6}
+
+# Two-pole loop
+BETA = 0.5
+OPEN_LOOP_GAIN = 10 ** (70 / 20)
+POLES = (5e3, 13.7e6)
+
+# Start-up
+TARGET = 0.8
+RAMP = 1e-6
+STARTUP_TAU = 1e-6
+STARTUP_STOP = 20e-6
+STARTUP_TIME = RAMP + STARTUP_TAU * np.log(100)
+
+
+def write_raw(path, vectors, plotname, binary=True, title="griva test case"):
+    """Write vectors (first one the scale) in the layout ngspice uses."""
+    names = list(vectors)
+    table = np.column_stack([np.asarray(vectors[name]) for name in names])
+    is_complex = np.iscomplexobj(table)
+    lines = [
+        f"Title: {title}",
+        "Date: none",
+        f"Plotname: {plotname}",
+        f"Flags: {'complex' if is_complex else 'real'}",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(table)}",
+        "Variables:",
+    ]
+    kinds = {"time": "time", "frequency": "frequency"}
+    lines += [f"\t{index}\t{name}\t{kinds.get(name, 'voltage')}" for index, name in enumerate(names)]
+
+    if binary:
+        lines.append("Binary:")
+        data = table.astype(complex if is_complex else float).astype("<c16" if is_complex else "<f8")
+        Path(path).write_bytes(("\n".join(lines) + "\n").encode() + data.tobytes())
+        return
+
+    lines.append("Values:")
+    for point, row in enumerate(table):
+        cells = [f"{value.real:.15e},{value.imag:.15e}" if is_complex else f"{value:.15e}" for value in row]
+        lines.append(f" {point}\t{cells[0]}")
+        lines += [f"\t{cell}" for cell in cells[1:]]
+        lines.append("")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def uneven_time(stop, mean_step, seed):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5 * mean_step, 1.5 * mean_step, int(1.2 * stop / mean_step))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def sine(cycles_total=6, seed=1):
+    time = uneven_time(cycles_total / F0, 20e-9, seed)
+    phase = 2 * np.pi * F0 * time
+    signal = OFFSET + AMPLITUDE * np.sin(phase) + 0.05 * np.exp(-time / 1e-6)
+    for order, level in HARMONICS_DBC.items():
+        signal += AMPLITUDE * 10 ** (level / 20) * np.sin(order * phase + 0.3 * order)
+    return time, signal
+
+
+def ringing(time, edge, start, step, tau, ring):
+    after = np.clip(time - edge, 0, None)
+    return np.where(time < edge, start, start + step - step * np.exp(-after / tau) * np.cos(2 * np.pi * ring * after))
+
+
+def steps(rise=RISE, fall=FALL, seed=2):
+    time = uneven_time(STEP_STOP, 0.5e-9, seed)
+    time = np.unique(np.concatenate((time, EDGES)))
+    output = ringing(time, EDGES[0], LOW, STEP, **rise)
+    falling = ringing(time, EDGES[1], 0.0, -STEP, **fall)
+    return time, np.where(time < EDGES[1], output, output[-1] + falling)
+
+
+def two_pole_loop(points_per_decade=20, poles=POLES, loop_gain=BETA * OPEN_LOOP_GAIN):
+    frequency = np.logspace(1, 9, 8 * points_per_decade + 1)
+    response = np.full(frequency.shape, loop_gain, dtype=complex)
+    for pole in poles:
+        response /= 1 + 1j * frequency / pole
+    return frequency, response
+
+
+def two_pole_exact(loop_gain, poles):
+    """Exact crossover and phase margin of T0 / ((1 + jf/p1)(1 + jf/p2))."""
+    p1, p2 = poles
+    a = 1 / (p1 * p2) ** 2
+    b = 1 / p1**2 + 1 / p2**2
+    c = 1 - loop_gain**2
+    crossing = np.sqrt((-b + np.sqrt(b**2 - 4 * a * c)) / (2 * a))
+    margin = 180 - np.degrees(np.arctan(crossing / p1) + np.arctan(crossing / p2))
+    return crossing, margin
+
+
+def startup(final=TARGET, seed=3):
+    time = uneven_time(STARTUP_STOP, 10e-9, seed)
+    after = np.clip(time - RAMP, 0, None)
+    return time, final * (1 - np.exp(-after / STARTUP_TAU))
+
+
+def write_cases(folder, binary=True):
+    folder = Path(folder)
+    time, signal = sine()
+    write_raw(folder / "thd.raw", {"time": time, "v(vout)": signal}, "Transient Analysis", binary)
+    time, output = steps()
+    write_raw(folder / "step.raw", {"time": time, "v(vout)": output}, "Transient Analysis", binary)
+    frequency, response = two_pole_loop()
+    beta = np.full(frequency.shape, BETA, dtype=complex)
+    vectors = {"frequency": frequency.astype(complex), "tloop": response, "beta": beta}
+    write_raw(folder / "loop.raw", vectors, "AC Analysis", binary)
+    time, output = startup()
+    write_raw(folder / "startup.raw", {"time": time, "v(vout)": output}, "Transient Analysis", binary)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 tests/cases/make_raw.py FOLDER")
+    write_cases(sys.argv[1])

@@ -1,0 +1,141 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import make_raw as case
+from conftest import ROOT
+
+RISE_NS = 138.0
+FALL_NS = 241.2
+
+
+def post(*arguments, folder=None):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run(
+        [sys.executable, "-m", "griva.post", *arguments],
+        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60,
+    )
+
+
+def figures(run):
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    parsed = {}
+    for line in lines:
+        name, equals, value = line.partition(" = ")
+        assert equals, f"unparsed line {line!r}"
+        parsed[name] = float(value)
+    assert len(parsed) == len(lines)
+    return parsed
+
+
+def failure(run):
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert len(run.stderr.strip().splitlines()) == 1, run.stderr
+    return run.stderr
+
+
+@pytest.fixture(scope="module", params=["binary", "ascii"])
+def cases(request, tmp_path_factory):
+    folder = tmp_path_factory.mktemp(request.param)
+    case.write_cases(folder, binary=request.param == "binary")
+    return folder
+
+
+def test_thd(cases):
+    result = figures(post("thd", folder=cases))
+    assert list(result) == ["thd_dbc", "sfdr_db", "h2_dbc", "h3_dbc"]
+    assert result["thd_dbc"] == pytest.approx(case.THD_DBC, abs=0.02)
+    assert result["sfdr_db"] == pytest.approx(60.0, abs=0.02)
+    assert result["h2_dbc"] == pytest.approx(-60.0, abs=0.02)
+    assert result["h3_dbc"] == pytest.approx(-70.0, abs=0.02)
+
+
+@pytest.mark.parametrize("edges", ["1e-6,3e-6", "3e-6,1e-6"])
+def test_step(cases, edges):
+    result = figures(post("step", "--edges", edges, "--step", "0.5", folder=cases))
+    assert list(result) == ["settle_ns", "settle_rise_ns", "settle_fall_ns"]
+    assert result["settle_rise_ns"] == pytest.approx(RISE_NS, abs=0.5)
+    assert result["settle_fall_ns"] == pytest.approx(FALL_NS, abs=0.5)
+    assert result["settle_ns"] == result["settle_fall_ns"]
+
+
+def test_loop(cases):
+    result = figures(post("loop", folder=cases))
+    crossing, margin = case.two_pole_exact(case.BETA * case.OPEN_LOOP_GAIN, case.POLES)
+    assert list(result) == ["phase_margin_deg", "unity_gain_mhz", "open_loop_gain_db", "loop_gain_100k_db"]
+    assert result["phase_margin_deg"] == pytest.approx(margin, abs=0.3)
+    assert result["unity_gain_mhz"] == pytest.approx(crossing * 1e-6, rel=5e-3)
+    assert result["open_loop_gain_db"] == pytest.approx(70.0, abs=1e-3)
+    assert result["loop_gain_100k_db"] == pytest.approx(37.95, abs=0.05)
+
+
+def test_startup(cases):
+    result = figures(post("startup", "--target", "0.8", folder=cases))
+    assert result == {"settle_us": pytest.approx(case.STARTUP_TIME * 1e6, abs=0.005)}
+
+
+def test_startup_wrong_level(tmp_path):
+    time, output = case.startup(final=0.75)
+    case.write_raw(tmp_path / "startup.raw", {"time": time, "v(vout)": output}, "Transient Analysis")
+    run = post("startup", "--target", "0.8", folder=tmp_path)
+    result = figures(run)
+    assert result["settle_us"] == pytest.approx(20.0)
+    assert "outside the band" in run.stderr
+
+
+def test_startup_on_ngspice_file(rc_raw):
+    run = post("startup", "--raw", "rc_tran.raw", "--node", "V(OUT)", "--target", "1.0", folder=rc_raw)
+    assert figures(run)["settle_us"] == pytest.approx(1.0005 + np.log(100), rel=2e-3)
+
+
+def test_unset_signoff_dir():
+    assert "SIGNOFF_DIR is not set" in failure(post("thd"))
+
+
+def test_missing_file(tmp_path):
+    assert "no raw file" in failure(post("thd", folder=tmp_path))
+
+
+def test_missing_vector(cases):
+    assert "no vector 'v(nope)'" in failure(post("thd", "--node", "v(nope)", folder=cases))
+
+
+def test_missing_loop_vector(tmp_path):
+    frequency, response = case.two_pole_loop()
+    case.write_raw(tmp_path / "loop.raw", {"frequency": frequency + 0j, "tloop": response}, "AC Analysis")
+    assert "no vector 'beta'" in failure(post("loop", folder=tmp_path))
+
+
+def test_damaged_file(cases, tmp_path):
+    data = (cases / "step.raw").read_bytes()
+    (tmp_path / "step.raw").write_bytes(data[: len(data) // 2])
+    message = failure(post("step", "--edges", "1e-6,3e-6", "--step", "0.5", folder=tmp_path))
+    assert "need" in message or "ends inside a line" in message
+
+
+def test_no_crossing(tmp_path):
+    frequency, response = case.two_pole_loop(loop_gain=0.5)
+    vectors = {"frequency": frequency + 0j, "tloop": response, "beta": np.full(frequency.shape, 0.5 + 0j)}
+    case.write_raw(tmp_path / "loop.raw", vectors, "AC Analysis")
+    assert "never crosses 0 dB" in failure(post("loop", folder=tmp_path))
+
+
+def test_stuck_output(tmp_path):
+    time = np.linspace(0, 5e-6, 5001)
+    case.write_raw(tmp_path / "step.raw", {"time": time, "v(vout)": np.full_like(time, 1.8)}, "Transient Analysis")
+    assert "expected 0.5 V" in failure(post("step", "--edges", "1e-6,3e-6", "--step", "0.5", folder=tmp_path))
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [[], ["noise"], ["step", "--step", "0.5"], ["step", "--edges", "1u,3u", "--step", "0.5"]],
+)
+def test_bad_arguments(cases, arguments):
+    failure(post(*arguments, folder=cases))
