@@ -28,6 +28,7 @@ let gain = (vhigh - vlow) / 0.5
 let power_mw = -isupply * v(vdd)[0] * 1e3
 echo "gain = $&gain"
 echo "power_mw = $&power_mw"
-echo "vout_mid = $&vmid"
+let systematic_offset_mv = (vmid / 2 - 0.40) * 1e3
+echo "systematic_offset_mv = $&systematic_offset_mv"
 .endc
 .end

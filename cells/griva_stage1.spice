@@ -3,13 +3,16 @@
 .subckt griva_stage1 inp inn o1 vbp vdd vss
 
 * tail
-* Single long device on vbp, four fingers of the bias unit, so 60 uA for a slew rate near 20 V/us on Cc
+* Single device on vbp, four fingers of the bias unit, so 60 uA for a slew rate near 30 V/us on Cc
 XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7
 
 * input pair
 * pfet_01v8_lvt, not pfet_01v8: at 30 uA the standard device needs a Vsg of 1.14 V at tt, so the
-* source would rise above the 1.71 V supply at the 0.65 V input. The n-well sits on the common source.
-* W/L near 20 sets Vsg between 0.51 V (ff_hot) and 0.86 V (ss_cold), W L of 63 um2 for offset
+* source would rise above the 1.71 V supply at the 0.65 V input.
+* The pair's own n-well is tied to vdd, not to the common source. Its body effect raises |Vth| by
+* about 0.27 V at the 0.15 V input, where the drains need headroom, and little at the 0.65 V input
+* at ss_cold, where the source nears vdd and the tail needs it.
+* W/L of 80 for gm1 against the mirror's noise
 XM1 mir inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XM2 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
