@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. Each finding below has the fix that the plan took, and the test or run that now covers it. Figures are from the schematic, from the runs named in the last column. Where the circuit later departed from the plan's fix, the row says so and doc/failures.rst has the note.
+The plan was reviewed before any circuit existed, with only the specification and the plan to go on. Each finding below has the fix that the plan took, and the test or run that now covers it. Figures are from the schematic, from the runs named in the last column. Where the circuit later departed from the plan's fix, the row says so and the note in Design failures gives the cause.
 
 .. list-table::
    :header-rows: 1
@@ -15,17 +15,17 @@ The plan was reviewed before any circuit existed by reviewers who had only the s
    * - 1
      - On pfet_01v8 the pair needs a Vsg of 1.13 V at tt and 1.24 V at ss_cold, so at the 0.65 V input its source would sit above the 1.71 V supply and the tail would be cut off.
      - serious
-     - The input pair alone moves to pfet_01v8_lvt in its own n-well. The circuit ties that n-well to vdd rather than to the pair's source (failure note 3).
+     - The input pair alone moves to pfet_01v8_lvt in its own n-well. The circuit ties that n-well to vdd rather than to the pair's source (Design failures, note 3).
      - Bench icmr at every corner (tail margin 149 mV at ss_cold, `make blocks`). Benches thd and step at ss_cold and ff_hot in every `signoff run`.
    * - 2
      - With the low-threshold pair, both pair drains bind at the 0.15 V input at ff_hot, where the mirror and M6 set them near 0.5 V.
      - serious
-     - The mirror runs in weak inversion and M6 is sized for a low Vgs6. The circuit needed more than the plan gave: the vdd-tied n-well and M6 at W/L 2000 (failure note 3).
+     - The mirror runs in weak inversion and M6 is sized for a low Vgs6. The circuit needed more than the plan gave: the vdd-tied n-well and M6 at W/L 2000 (Design failures, note 3).
      - Bench icmr at every corner, printing both pair margins and V(o1) at the 0.15 V input (74 mV and 0.51 V at ff_hot). Bench thd at ff_hot (-71.4 dBc).
    * - 3
      - The noise budget left out the NMOS mirror's flicker noise and used an optimistic gm1, for an estimate of 65.4 dB.
      - serious
-     - Rf = Rg = 10 kOhm, mirror L of 1 um, and a budget with the mirror and pair flicker noise. The circuit also raised the pair's W/L to 80 (failure note 4).
+     - Rf = Rg = 10 kOhm, mirror L of 1 um, and a budget with the mirror and pair flicker noise. The circuit also raised the pair's W/L to 80 (Design failures, note 4).
      - Bench noise at every corner, printing the share of the pair, mirror, tail, stage 2, divider, source and bias at 1 kHz and 100 kHz. At ss_hot the mirror carries 91 % of the noise power at 1 kHz and 78 % at 100 kHz, and the dynamic range is 67.2 dB.
    * - 4
      - The planned model has no input capacitance, so its loop lacks the feedback pole and its settling time differs from the transistors' by about 34 % at ss_hot.
@@ -35,7 +35,7 @@ The plan was reviewed before any circuit existed by reviewers who had only the s
    * - 5
      - The planted circuit faults as first sketched are not caught.
      - serious
-     - Each fault is sized against the design's margins. The Miller capacitor is two equal units, sized so that leaving one off fails phase_margin (failure note 5).
+     - Each fault is sized against the design's margins. The Miller capacitor is two equal units, sized so that leaving one off fails phase_margin (Design failures, note 5).
      - Fault cc_unit_off, caught at four corners (48.8 deg at ff_cold). Fault bias_feed_from_vbn, caught at every corner. The stage-1 tail fault comes with the model and is listed in signoff/pending.
    * - 6
      - The startup row can pass on a driver that never starts, since an output parked at a rail is already within 1 % of its own final value.
