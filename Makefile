@@ -9,7 +9,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 ROW_BENCHES := transfer thd step loop noise offset startup
 BLOCK_BENCHES := icmr swing startup_slow startup_lag noise
 
-.PHONY: all venv test pytest signoff typical blocks budget clean
+.PHONY: all venv test pytest signoff typical blocks budget sensitivity clean
 
 all: venv
 
@@ -51,6 +51,9 @@ blocks: venv
 
 budget: venv
 	$(BIN)/python -m griva.budget > doc/budget.rst
+
+sensitivity: venv
+	$(BIN)/python -m griva.sensitivity > doc/sensitivity.rst
 
 clean:
 	rm -rf build spec .pytest_cache

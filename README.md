@@ -53,7 +53,7 @@ Two commands do all the set-up on a fresh machine, with ngspice, the SKY130 PDK 
 | `make typical` | makes the Python environment, runs every row's bench at the typical corner and prints its figures |
 | `make test` | makes the Python environment, runs pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`make blocks` runs the block benches (input common-mode sweep, output swing, slow and lagging start-up) at every corner and records them in doc/block_benches.txt. `make budget` writes the error budget again.
+`make blocks` runs the block benches (input common-mode sweep, output swing, slow and lagging start-up, noise with each block's share) at every corner and records them in doc/block_benches.txt. `make budget` writes the error budget again, and `make sensitivity` the table of which device size moves which op-amp figure, from ngspice perturbations at the typical corner.
 
 ## Ports
 
@@ -72,9 +72,9 @@ Two commands do all the set-up on a fresh machine, with ngspice, the SKY130 PDK 
 |---|---|
 | cells/ | one SPICE subcircuit a block |
 | benches/ | ngspice decks, one a bench |
-| griva/ | measurement code used by the benches, and the error budget |
+| griva/ | measurement code used by the benches, the error budget and the sensitivity script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | error budget, design review, failure notes, block-bench record |
+| doc/ | error budget, sensitivity table, design review, failure notes, block-bench record |
 | tests/ | pytest cases, tests/cases/ (inputs written here), tests/faults/ (planted faults) |
 
 The Python code needs numpy and scipy, and pytest for the tests. `make` installs them into .venv.
