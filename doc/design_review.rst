@@ -26,7 +26,7 @@ The plan was reviewed before any circuit existed, with only the specification an
      - The noise budget left out the NMOS mirror's flicker noise and used an optimistic gm1, for an estimate of 65.4 dB.
      - serious
      - Rf = Rg = 10 kOhm, mirror L of 1 um, and a budget with the mirror and pair flicker noise. The circuit also raised the pair's W/L to 80 (Design failures, note 4).
-     - Bench noise at every corner, printing the share of the pair, mirror, tail, stage 2, divider, source and bias at 1 kHz and 100 kHz. At ss_hot the mirror carries 91 % of the noise power at 1 kHz and 78 % at 100 kHz, and the dynamic range is 67.2 dB.
+     - Bench noise at every corner, printing the share of each signal-path device, the divider, the source and the bias at 1 kHz and 100 kHz (`make blocks`). At ss_hot the two mirror devices carry 91 % of the noise power at 1 kHz and 78 % at 100 kHz, and the dynamic range is 67.2 dB.
    * - 4
      - The planned model has no input capacitance, so its loop lacks the feedback pole and its settling time differs from the transistors' by about 34 % at ss_hot.
      - serious
