@@ -71,7 +71,7 @@ PARAMETERS = (
     Parameter("M6 L", "griva_stage2", ("XM6",), "length"),
     Parameter("M7 W", "griva_stage2", ("XM7",), "width"),
     Parameter("M7 L", "griva_stage2", ("XM7",), "length"),
-    Parameter("Cc area", "griva_stage2", ("XCc1", "XCc2"), "area"),
+    Parameter("Cc area", "griva_stage2", ("XCc1", "XCc2", "XCc3", "XCc4"), "area"),
     Parameter("Rz L", "griva_stage2", ("XRz",), "length"),
     Parameter("Divider unit L", "griva_feedback", ("XRf1", "XRf2", "XRg1", "XRg2"), "length"),
 )
@@ -197,7 +197,8 @@ def run_case(case, step, environment):
         (folder / cell).write_text(text)
 
     out = folder / "out"
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", CORNER, "-j", "1", "--out", str(out)]
+    # --schematic: the sizes perturbed here are the schematic's, whatever layout the configuration names
+    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", CORNER, "--schematic", "-j", "1", "--out", str(out)]
     run = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
     if run.returncode != 0:
         tail = "\n".join((run.stdout + run.stderr).splitlines()[-20:])
@@ -326,7 +327,7 @@ def document(nominal, cases, step):
         "",
         f"This table shows which device size moves which op-amp figure, and in which direction. We grow one "
         f"size or one matched group by {percent} at a time and simulate the schematic at the {CORNER} corner with "
-        f"``signoff sim {CONFIG} {bench_list} --corner {CORNER}``, each case in its own copy of the project, "
+        f"``signoff sim {CONFIG} {bench_list} --corner {CORNER} --schematic``, each case in its own copy of the project, "
         f"from ``{command}``. The idea of a table of op-amp figures against device sizes, quantised by direction "
         "and size, follows V. R. Babu, \"An Expert System Approach to Analog Circuit Synthesis\", thesis, "
         "IIT Kanpur, 1996, Section 2.2 and Table 3.8, but every entry here comes from simulation and none "
