@@ -7,9 +7,11 @@ export PATH := $(CURDIR)/$(BIN):$(PATH)
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 ROW_BENCHES := transfer thd step loop noise offset startup
-BLOCK_BENCHES := icmr swing startup_slow startup_lag noise
+BLOCK_BENCHES := icmr swing startup_slow startup_lag noise_shares
+# benches that probe devices by name, which only the schematic keeps
+SCHEMATIC_BENCHES := icmr swing noise_shares
 
-.PHONY: all venv test pytest signoff typical blocks budget sensitivity clean
+.PHONY: all venv layout test pytest signoff typical blocks crossings mismatch budget sensitivity clean
 
 all: venv
 
@@ -28,7 +30,19 @@ pytest: venv
 	@$(BIN)/python -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; fi; exit $$status
 
-signoff: venv
+# the drawn core, from the Magic script into build/layout/griva_opamp.gds
+# Magic goes on after a Tcl error and exits 0, so the GDS is removed first and must be written anew.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@rm -f build/layout/griva_opamp.gds
+	@mkdir -p build/layout
+	@magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/griva_opamp.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { cat build/layout/magic.log; exit 1; }
+	@if grep -q '^Error' build/layout/magic.log || [ ! -s build/layout/griva_opamp.gds ]; then \
+	  cat build/layout/magic.log; echo "make layout: no GDS written"; exit 1; fi
+	@grep '^griva_opamp:' build/layout/magic.log
+
+signoff: venv layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
@@ -51,10 +65,18 @@ blocks: venv
 	   echo "for each block bench and corner, on the schematic."; echo; } > build/blocks/record.txt
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	  log=build/blocks/$$bench.$$corner.log; \
-	  signoff sim signoff/griva.toml $$bench --corner $$corner --out build/blocks/$$bench.$$corner > $$log \
+	  case " $(SCHEMATIC_BENCHES) " in *" $$bench "*) flag=--schematic;; *) flag=;; esac; \
+	  signoff sim signoff/griva.toml $$bench --corner $$corner $$flag --out build/blocks/$$bench.$$corner > $$log \
 	    || { cat $$log; exit 1; }; head -1 $$log >> build/blocks/record.txt; done; done
 	@mv build/blocks/record.txt doc/block_benches.txt
 	@cat doc/block_benches.txt
+
+# each block's shortest benches at the crossings of the specification's ranges, and mismatch at the
+# headroom corners, on the schematic; recorded in doc/crossings.rst (make mismatch writes the same record)
+crossings mismatch: venv
+	@mkdir -p build
+	$(BIN)/python -m griva.crossings > build/crossings.rst
+	mv build/crossings.rst doc/crossings.rst
 
 budget: venv
 	@mkdir -p build

@@ -13,7 +13,8 @@ XMP2 vbp vbpc p1 vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=
 XMP1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * PMOS cascode bias
-* Five times the current density of MP1, so vbpc sits one overdrive below vbp
+* Twenty times the current density of MP1 (5 uA on W/L 0.5 against 15 uA on W/L 30), so vbpc
+* sits about one overdrive below vbp
 XMpcfeed vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP6 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -27,9 +28,5 @@ XMN1 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=2
 XMP5 n5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMP5c vbnc vbpc n5 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN5 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads
-Cwire_vbp vbp vss 20f
-Cwire_vbpc vbpc vss 10f
 
 .ends griva_bias

@@ -3,8 +3,8 @@
 .subckt griva_stage1 inp inn o1 vbp vdd vss
 
 * tail
-* Single device on vbp, four fingers of the bias unit, so 60 uA for a slew rate near 30 V/us on Cc
-XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7
+* Single device on vbp, eight fingers of the bias unit, so 120 uA for a slew rate near 22 V/us on Cc
+XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=8 ad=34.8 as=43.5 pd=242.32 ps=302.9
 
 * input pair
 * pfet_01v8_lvt, not pfet_01v8: at 30 uA the standard device needs a Vsg of 1.14 V at tt, so the
@@ -12,19 +12,14 @@ XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=4 ad=17.4 as=26.1 p
 * The pair's own n-well is tied to vdd, not to the common source. Its body effect raises |Vth| by
 * about 0.27 V at the 0.15 V input, where the drains need headroom, and little at the 0.65 V input
 * at ss_cold, where the source nears vdd and the tail needs it.
-* W/L of 80 for gm1 against the mirror's noise
-XM1 mir inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XM2 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* W/L of 160 at 60 uA each for gm1 against the mirror's noise
+XM1 mir inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+XM2 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 
 * mirror load
-* W/L of 120 keeps Vgs near 0.5 V at ff_hot so the pair stays saturated at the 0.15 V input;
+* W/L of 240 at 60 uA keeps Vgs near 0.5 V at ff_hot so the pair stays saturated at the 0.15 V input;
 * L = 1 um for flicker noise and matching
-XM3 mir mir vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.3 ps=152.9
-XM4 o1 mir vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.3 ps=152.9
-
-* estimated wire loads
-Cwire_tail tail vss 20f
-Cwire_mir mir vss 15f
-Cwire_o1 o1 vss 15f
+XM3 mir mir vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
+XM4 o1 mir vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
 
 .ends griva_stage1
