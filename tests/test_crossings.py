@@ -1,0 +1,62 @@
+import math
+
+import pytest
+
+from griva import crossings
+from griva.crossings import RecordError, missed, parse_line
+
+
+def test_single_run_line():
+    line = "loop ff_cold: phase_margin_deg=61.091, unity_gain_mhz=21.171, open_loop_gain_db=-3.5e-1"
+    figures = parse_line(line, "loop", "ff_cold")
+    assert figures == {"phase_margin_deg": 61.091, "unity_gain_mhz": 21.171, "open_loop_gain_db": -0.35}
+
+
+def test_mismatch_line_gives_least_greatest_sigma():
+    line = "icmr ff_hot mismatch: m1_margin_mv=63.577..68.984(sigma 1.38), gain_min=1.9865..2.0062(sigma 0.00488)"
+    figures = parse_line(line, "icmr", "ff_hot")
+    assert figures["m1_margin_mv"] == (63.577, 68.984, 1.38)
+    assert figures["gain_min"] == (1.9865, 2.0062, 0.00488)
+
+
+@pytest.mark.parametrize("line", [
+    "loop ff_cold: phase_margin_deg=61.091, unity_gain_mhz",
+    "loop ff_cold: phase_margin_deg=sixty",
+    "loop ff_cold phase_margin_deg=61.091",
+    "loop ff_cold: phase_margin_deg=61.091..62(sigma)",
+    "",
+])
+def test_garbled_line_fails(line):
+    with pytest.raises(RecordError):
+        parse_line(line, "loop", "ff_cold")
+
+
+def test_line_of_another_bench_or_corner_fails():
+    with pytest.raises(RecordError):
+        parse_line("loop tt: phase_margin_deg=70", "loop", "ff_cold")
+    with pytest.raises(RecordError):
+        parse_line("step ff_cold: settle_ns=70", "loop", "ff_cold")
+
+
+def test_bounds_catch_either_side_and_nan():
+    assert missed(1.989, 1.99, 2.01) and missed(2.011, 1.99, 2.01)
+    assert not missed(2.0, 1.99, 2.01)
+    assert missed(-0.1, 0, None) and not missed(0.1, 0, None)
+    assert missed(math.nan, None, None)
+
+
+def test_mismatch_judges_the_worse_end_in_both_orders(monkeypatch):
+    monkeypatch.setattr(crossings, "MISMATCH", (("icmr", "ff_hot"),))
+    for least, greatest in ((-5.0, 70.0), (70.0, -5.0)):
+        results = {("icmr", "ff_hot", 30): {
+            "tail_margin_mv": (100.0, 120.0, 3.0),
+            "m1_margin_mv": (least, greatest, 10.0),
+            "m2_margin_mv": 50.0,
+            "gain_min": (1.995, 2.001, 0.001),
+        }}
+        rows, misses = crossings.mismatch_rows(results)
+        verdicts = {row[0]: row[-1] for row in rows}
+        assert verdicts["icmr.m1_margin_mv"] == "miss"
+        assert verdicts["icmr.m2_margin_mv"] == "holds"
+        assert verdicts["icmr.tail_margin_mv"] == "holds"
+        assert len(misses) == 1
