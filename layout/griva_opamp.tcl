@@ -56,43 +56,35 @@ rect m1 $bias_right 0 $stage1_left 2
 rect m1 $stage1_right 0 $stage2_left 2
 
 # vdd, rails at three heights joined by columns in the gaps
+# met1 from the left rail at y_left to a column at x, then to the right rail at y_right
+proc vdd_join {left y_left x right y_right} {
+    rect m1 $left $y_left [expr {$x + 1.5}] [expr {$y_left + 2}]
+    rect m1 $x [expr {min($y_left, $y_right)}] [expr {$x + 1.5}] [expr {max($y_left, $y_right) + 2}]
+    rect m1 $x $y_right $right [expr {$y_right + 2}]
+}
 set bias_vdd [expr {[lindex [dict get $bias bbox] 3] - 2}]
 set stage1_vdd [expr {[lindex [dict get $stage1 bbox] 3] - 2}]
 set stage2_vdd [expr {[lindex [dict get $stage2 bbox] 3] - 2}]
-set column1 [expr {$bias_right + 1}]
-rect m1 $bias_right $bias_vdd [expr {$column1 + 1.5}] [expr {$bias_vdd + 2}]
-rect m1 $column1 $bias_vdd [expr {$column1 + 1.5}] [expr {$stage1_vdd + 2}]
-rect m1 $column1 $stage1_vdd $stage1_left [expr {$stage1_vdd + 2}]
-set column2 [expr {$stage1_right + 2}]
-rect m1 $stage1_right $stage1_vdd [expr {$column2 + 1.5}] [expr {$stage1_vdd + 2}]
-rect m1 $column2 $stage1_vdd [expr {$column2 + 1.5}] [expr {$stage2_vdd + 2}]
-rect m1 $column2 $stage2_vdd $stage2_left [expr {$stage2_vdd + 2}]
+vdd_join $bias_right $bias_vdd [expr {$bias_right + 1}] $stage1_left $stage1_vdd
+vdd_join $stage1_right $stage1_vdd [expr {$stage1_right + 2}] $stage2_left $stage2_vdd
+
+# met2 from a port at y_from on the left block, down a track at x, into a port at y_to on the right
+proc jog {name left y_from half_from x right y_to half_to} {
+    rect m2 $left [expr {$y_from - $half_from}] [expr {$x + 0.5}] [expr {$y_from + $half_from}]
+    rect m2 $x [expr {min($y_from - $half_from, $y_to - $half_to)}] [expr {$x + 0.5}] \
+        [expr {max($y_from + $half_from, $y_to + $half_to)}]
+    rect m2 $x [expr {$y_to - $half_to}] $right [expr {$y_to + $half_to}]
+    label $name c m2
+}
 
 # vbp, bias to stage 1 in the first gap
-set from [port_y $bias vbp]
-set to [port_y $stage1 vbp]
-set track [expr {$bias_right + 1.25}]
-rect m2 $bias_right [expr {$from - 0.16}] [expr {$track + 0.5}] [expr {$from + 0.16}]
-rect m2 $track [expr {$from - 0.16}] [expr {$track + 0.5}] [expr {$to + 0.25}]
-rect m2 $track [expr {$to - 0.25}] $stage1_left [expr {$to + 0.25}]
-label vbp c m2
+jog vbp $bias_right [port_y $bias vbp] 0.16 [expr {$bias_right + 1.25}] $stage1_left [port_y $stage1 vbp] 0.25
 
 # o1 and vbp, stage 1 to stage 2 in the second gap
 # o1 takes the inner track so that the two routes never cross.
-set from [port_y $stage1 o1]
-set to [port_y $stage2 o1]
-set track [expr {$stage1_right + 1}]
-rect m2 $stage1_right [expr {$from - 0.4}] [expr {$track + 0.5}] [expr {$from + 0.4}]
-rect m2 $track [expr {$from - 0.4}] [expr {$track + 0.5}] [expr {$to + 0.25}]
-rect m2 $track [expr {$to - 0.25}] $stage2_left [expr {$to + 0.25}]
-label o1 c m2
-
-set from [port_y $stage1 vbp_right]
-set to [port_y $stage2 vbp]
-set track [expr {$stage1_right + 2.5}]
-rect m2 $stage1_right [expr {$from - 0.25}] [expr {$track + 0.5}] [expr {$from + 0.25}]
-rect m2 $track [expr {$to - 0.25}] [expr {$track + 0.5}] [expr {$from + 0.25}]
-rect m2 $track [expr {$to - 0.25}] $stage2_left [expr {$to + 0.25}]
+jog o1 $stage1_right [port_y $stage1 o1] 0.4 [expr {$stage1_right + 1}] $stage2_left [port_y $stage2 o1] 0.25
+jog vbp $stage1_right [port_y $stage1 vbp_right] 0.25 [expr {$stage1_right + 2.5}] \
+    $stage2_left [port_y $stage2 vbp] 0.25
 
 # inputs, up on met3 over the vdd joins to the top edge
 foreach {name x} [list inn [expr {$stage1_left - 2.8}] inp [expr {$stage1_left - 1.6}]] {
