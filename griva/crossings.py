@@ -42,6 +42,7 @@ FIGURES = {
     "loop": (("phase_margin_deg", "deg", 55, None), ("unity_gain_mhz", "MHz", None, None),
              ("open_loop_gain_db", "dB", None, None)),
     "startup": (("settle_us", "us", None, 10),),
+    "thd": (("thd_dbc", "dBc", None, -66),),
 }
 
 MISMATCH = (("icmr", "ff_hot"), ("icmr", "ss_cold"), ("transfer_mismatch", "ss_cold"))
@@ -76,7 +77,9 @@ def simulate(bench, corner, samples, environment):
         command += ["--samples", str(samples)]
     run = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     lines = run.stdout.splitlines()
-    if run.returncode != 0 or not lines:
+    # signoff sim exits 1 when a row is missed; that is a result here, any other failure is not
+    row_missed = any(line.startswith("row ") and ", missed " in line for line in lines)
+    if run.returncode not in (0, 1) or (run.returncode == 1 and not row_missed) or not lines:
         tail = "\n".join((run.stdout + run.stderr).splitlines()[-15:])
         raise RecordError(f"{' '.join(command)} exited {run.returncode}\n{tail}")
     return parse_line(lines[0], bench, corner)
@@ -177,7 +180,7 @@ def document(results):
         "",
         "A figure outside its bound is marked (miss). The bounds are the specification's for gain, phase "
         "margin and start-up, the 0.3 to 1.3 V output span for the swing, and zero for a headroom margin "
-        "(Vds less Vdsat).",
+        "(Vds less Vdsat). THD is run too, since it is the row that a headroom miss moves first.",
         "",
         table(["Figure", *corners, "Bound"], crossing_table),
         "",
@@ -196,6 +199,8 @@ def document(results):
     ]
     misses = crossing_misses + mismatch_misses
     parts += [f"- {miss}" for miss in misses] if misses else ["None of the cases above missed its bound."]
+    if misses:
+        parts += ["", "The cause of each miss, what was tried and why it stands are in Design failures, notes 8 and 10."]
     return "\n".join(parts) + "\n"
 
 
