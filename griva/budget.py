@@ -52,7 +52,7 @@ OFFSET_DESIGN = 8e-3
 POWER_LIMIT = 1.5e-3
 CURRENTS = {
     "Bias": 40e-6,
-    "Stage 1 tail": 60e-6,
+    "Stage 1 tail": 120e-6,
     "Stage 2": 250e-6,
     "Feedback divider": 40e-6,
 }

@@ -334,7 +334,7 @@ def document(nominal, cases, step):
         "from stored rules.",
         "",
         f"A width step scales W with the junction areas and perimeters by the same ratio, a length step scales L "
-        f"alone, and the Cc step scales both sides of the two MIM units so that the area grows {percent}. The "
+        f"alone, and the Cc step scales both sides of the four MIM units so that the area grows {percent}. The "
         f"finger counts stay as they are. The pair steps are M1 and M2 together, the mirror steps M3 and M4, "
         "and the divider step takes all four units.",
         "",

@@ -15,8 +15,8 @@ def test_derived_figures():
     assert budget.NOISE_LIMIT * 1e6 == pytest.approx(177, abs=0.5)
     assert budget.INPUT_NOISE_BOUND * 1e9 == pytest.approx(19.8, abs=0.05)
     assert budget.INPUT_NOISE_DESIGN <= budget.INPUT_NOISE_BOUND
-    assert budget.CURRENT * 1e6 == pytest.approx(390)
-    assert budget.POWER_DESIGN * 1e3 == pytest.approx(0.702)
+    assert budget.CURRENT * 1e6 == pytest.approx(450)
+    assert budget.POWER_DESIGN * 1e3 == pytest.approx(0.81)
     assert budget.GBW_WORST * 1e-6 == pytest.approx(16)
     assert budget.LOOP_GAIN_SIGNAL == pytest.approx(80)
 

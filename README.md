@@ -22,38 +22,67 @@ The input pair is pfet_01v8_lvt, the kit's low-threshold 1.8 V PMOS, because the
 
 ## Results
 
-Every figure below comes from the schematic (the core is not drawn yet), from `signoff run signoff/griva.toml` with the bench named in the table, at the corner where it is worst. The full table with the spread over corners is written by each run to build/signoff/griva/spec/table.md.
+The op-amp core (griva_opamp) is drawn and extracted; the feedback divider is still a schematic. Every row below comes from `signoff run signoff/griva.toml`, which simulates the core's extracted netlist (Magic, parasitics "c") with the schematic divider, at the corner where the row is worst. The full table with the spread over corners is written by each run to build/signoff/griva/spec/table.md.
 
 | Row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
 | Closed-loop gain, typical (function_typ) | 1.99 to 2.01 V/V | 1.998 | tt | transfer |
 | Closed-loop gain (function) | 1.99 to 2.01 V/V | 1.9979 | ff_cold | transfer |
-| THD at 100 kHz, 1.0 Vpp | at most -66 dBc | -71.4 dBc | ff_hot | thd |
-| Settling of a 0.5 V step to 0.1 % | at most 250 ns | 76.3 ns | ss_hot | step |
-| Loop phase margin | at least 55 deg | 67.1 deg | ff_cold | loop |
-| Dynamic range, 1 kHz to 10 MHz | at least 66 dB | 67.2 dB | ss_hot | noise |
-| Input offset, mean and 3 sigma of 30 samples | within 15 mV | 5.36 mV | ss_cold | offset |
-| Power at 1.8 V and 27 C | at most 1.5 mW | 0.670 mW | tt | transfer |
-| Start-up to 1 % of 0.80 V | at most 10 us | 0.79 us | ss_cold | startup |
-| Open-loop DC gain (stretch) | at least 66 dB | 67.3 dB | ss_cold | loop |
+| THD at 100 kHz, 1.0 Vpp | at most -66 dBc | -71.5 dBc | ff_hot | thd |
+| THD, fast and hot at 1.71 V (thd_fast_low_supply) | at most -66 dBc | -66.9 dBc | ff_hot at 1.71 V | thd |
+| Settling of a 0.5 V step to 0.1 % | at most 250 ns | 92.9 ns | ff_hot | step |
+| Loop phase margin | at least 55 deg | 69.9 deg | ff_cold | loop |
+| Dynamic range, 1 kHz to 10 MHz | at least 66 dB | 69.65 dB | ss_hot | noise |
+| Input offset, mean and 3 sigma of 30 samples | within 15 mV | 5.33 mV | ss_hot | offset |
+| Power at 1.8 V and 27 C | at most 1.5 mW | 0.777 mW | tt | transfer |
+| Start-up to 1 % of 0.80 V | at most 10 us | 0.81 us | ss_cold | startup |
+| Open-loop DC gain (stretch) | at least 66 dB | 67.25 dB | ss_cold | loop |
 | Model against transistors on settling | at most 15 % | not built | | model |
 | SFDR of the model spectrum (stretch) | at least 72 dB | not built | | model |
-| Area of the drawn core (stretch) | none | not drawn | | layout |
+
+The specification takes the offset on schematic transistors. signoff simulates the extracted core for every row, so the row above is the extracted figure, and `signoff sim signoff/griva.toml offset --schematic` gives 4.85 mV at ss_cold on the schematic. The THD row at 1.71 V guards the tightest crossing of the specification's ranges (doc/crossings.rst). The core alone is held to its own rows by `signoff run signoff/griva_opamp.toml`, with DRC (KLayout and Magic), LVS and extraction.
+
+| Core row (griva_opamp alone, 3 pF load) | Limit | Worst figure | Corner |
+|---|---|---|---|
+| Open-loop DC gain, output at mid-scale | at least 60 dB | 69.7 dB | ff_hot |
+| Open-loop unity-gain frequency | at least 16 MHz | 16.4 MHz | ss_hot |
+| Area of the drawn core (stretch) | none | 13922 um2 (212.4 x 65.6 um) | |
+
+![Drawn op-amp core: bias, stage 1 and stage 2 from left to right](doc/griva_opamp_layout.png)
+
+The core is drawn by layout/griva_opamp.tcl from the kit's device generators, with one script for each block. The bias (left) has its iref mirrors interdigitated with dummies. Stage 1 (middle) has the input pair as a cross-quad of four units with dummies in its own n-well, the NMOS mirror interdigitated ABBA with dummies, and the tail in its own ring. Stage 2 (right) has M6 and M7 beside the four Miller units and Rz. The PMOS current sources on vbp (bias unit, tail and M7) all use 30 um fingers in one orientation.
+
+At the fs_hot crossing (fast PMOS, slow NMOS, 1.71 V, 105 C), which is outside the sign-off corners, the pair leaves saturation at the 0.15 V input and THD is -55.4 dBc on the schematic. Sizing cannot mend it within this first stage, as the design failures note explains, and it stands in signoff/pending.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. The run today ends SIGNOFF OPEN, because the items in signoff/pending are not built yet: the Verilog-A model and its rows, the drawn and extracted core, and the planted faults that come with them.
+The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core) ends SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF OPEN, because the items in signoff/pending are not built or not met yet: the Verilog-A model and its rows, the third circuit fault that comes with it, and the fs_hot crossing.
+
+Planted faults, each a patch that signoff applies to a copy and rebuilds with `make layout`:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| cc_plates_to_vss | the Miller capacitor's bottom plates strapped to vss instead of the output | phase_margin, at every corner |
+| bias_feed_from_vbn | the PMOS reference branch fed from vbn, which leaves the bias at zero current | startup, at every corner |
+| pair_unit_swapped | one unit of the input pair's cross-quad wired to the other side | lvs of the core |
 
 ## Use
 
-Two commands do all the set-up on a fresh machine, with ngspice, the SKY130 PDK under $PDK_ROOT and `signoff` installed:
+Two commands do all the set-up on a fresh machine, with ngspice, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT and `signoff` installed:
 
 | Command | What it does |
 |---|---|
 | `make typical` | makes the Python environment, runs every row's bench at the typical corner and prints its figures |
-| `make test` | makes the Python environment, runs pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make test` | makes the Python environment, runs pytest, builds the layout, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-`make blocks` runs the block benches (input common-mode sweep, output swing, slow and lagging start-up, noise with each block's share) at every corner and records them in doc/block_benches.txt. `make budget` writes the error budget again, and `make sensitivity` the table of which device size moves which op-amp figure, from ngspice perturbations at the typical corner.
+| Other target | What it does |
+|---|---|
+| `make layout` | draws the core with Magic into build/layout/griva_opamp.gds |
+| `make picture` | renders doc/griva_opamp_layout.png from that GDS with KLayout's Python module ($PYTHON_EXE) |
+| `make blocks` | block benches (input common-mode sweep, output swing, slow and lagging start-up, noise shares) at every corner, recorded in doc/block_benches.txt |
+| `make crossings` | each block's shortest benches at the crossings of process, supply, temperature and passives, and 30-sample mismatch at the headroom corners, recorded in doc/crossings.rst (`make mismatch` writes the same record) |
+| `make budget` | the error budget, doc/budget.rst |
+| `make sensitivity` | the table of which device size moves which op-amp figure, from ngspice perturbations of the schematic at the typical corner, doc/sensitivity.rst |
 
 ## Ports
 
@@ -62,7 +91,7 @@ Two commands do all the set-up on a fresh machine, with ngspice, the SKY130 PDK 
 | griva | vin vout iref vdd vss | vin is the driver input after the source's 1 kOhm |
 | griva_opamp | inp inn out iref vdd vss | the core: bias and both stages |
 | griva_bias | iref vbn vbnc vbp vbpc vdd vss | iref sinks the 10 uA reference |
-| griva_stage1 | inp inn o1 vbp vdd vss | pair on pfet_01v8_lvt in its own n-well |
+| griva_stage1 | inp inn o1 vbp vdd vss | pair on pfet_01v8_lvt in its own n-well, tied to vdd |
 | griva_stage2 | o1 out vbp vdd vss | Cc on cap_mim_m3_1, Rz on res_high_po |
 | griva_feedback | out fb vss | Rf = Rg = 10 kOhm from 1.41 um wide units |
 
@@ -71,10 +100,11 @@ Two commands do all the set-up on a fresh machine, with ngspice, the SKY130 PDK 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
-| benches/ | ngspice decks, one a bench |
-| griva/ | measurement code used by the benches, the error budget and the sensitivity script |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | error budget, sensitivity table, design review, failure notes, block-bench record |
+| layout/ | the Magic script of the core (griva_opamp.tcl) and one script a block, and the picture renderer |
+| benches/ | ngspice decks, one a bench, and the crossing corners (crossings.toml) |
+| griva/ | measurement code used by the benches, the error budget, the sensitivity script and the crossings record |
+| signoff/ | the sign-off configuration of the driver, the core's analog configuration, the locked limits and the pending list |
+| doc/ | error budget, sensitivity table, design review, failure notes, block-bench and crossings records, layout picture |
 | tests/ | pytest cases, tests/cases/ (inputs written here), tests/faults/ (planted faults) |
 
 The Python code needs numpy and scipy, and pytest for the tests. `make` installs them into .venv.
