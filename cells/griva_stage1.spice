@@ -7,8 +7,8 @@
 XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=8 ad=34.8 as=43.5 pd=242.32 ps=302.9
 
 * input pair
-* pfet_01v8_lvt, not pfet_01v8: at 30 uA the standard device needs a Vsg of 1.14 V at tt, so the
-* source would rise above the 1.71 V supply at the 0.65 V input.
+* pfet_01v8_lvt, not pfet_01v8: at 60 uA on W/L 160 the standard device needs a Vsg of 1.15 V at
+* tt and 1.22 V at ss_cold, so the source would rise above the 1.71 V supply at the 0.65 V input.
 * The pair's own n-well is tied to vdd, not to the common source. Its body effect raises |Vth| by
 * about 0.27 V at the 0.15 V input, where the drains need headroom, and little at the 0.65 V input
 * at ss_cold, where the source nears vdd and the tail needs it.
