@@ -132,13 +132,9 @@ proc draw_griva_bias {} {
     apply $rect m2 [expr {$cascode_x - 2.45}] 4.84 [expr {$cascode_x + 2.45}] 5.16
     apply $riser [expr {$cascode_x - 5.0}] [expr {$cascode_x - 4.6}] 7.0 $track(vbn)
     apply $riser [expr {$cascode_x + 4.6}] [expr {$cascode_x + 5.0}] 7.0 $track(vbn)
-    foreach dx {-3.435 3.435} {
+    foreach {dx net} {-3.435 vbnc 3.435 vbnc -1.145 vbn 1.145 vbn} {
         set x [expr {$cascode_x + $dx}]
-        apply $riser [expr {$x - 0.16}] [expr {$x + 0.16}] 7.7 $track(vbnc)
-    }
-    foreach dx {-1.145 1.145} {
-        set x [expr {$cascode_x + $dx}]
-        apply $riser [expr {$x - 0.16}] [expr {$x + 0.16}] 7.7 $track(vbn)
+        apply $riser [expr {$x - 0.16}] [expr {$x + 0.16}] 7.7 $track($net)
     }
 
     # MN5, diode on the left
@@ -171,13 +167,9 @@ proc draw_griva_bias {} {
     # The left drain lands on the MN1 gate riser, whose via it shares.
     apply $rect m1 [expr {$p3_x - 2.99}] [expr {$track(vbn) - 0.16}] [expr {$p3_x - 2.59}] 13.6
     apply $riser [expr {$p3_x + 2.59}] [expr {$p3_x + 2.99}] 13.6 $track(vbn)
-    foreach dx {-1.935 1.935} {
+    foreach {dx net} {-1.935 vbpc 1.935 vbpc -0.645 vbp 0.645 vbp} {
         set x [expr {$p3_x + $dx}]
-        apply $riser [expr {$x - 0.16}] [expr {$x + 0.16}] 12.8 $track(vbpc)
-    }
-    foreach dx {-0.645 0.645} {
-        set x [expr {$p3_x + $dx}]
-        apply $riser [expr {$x - 0.16}] [expr {$x + 0.16}] 12.8 $track(vbp)
+        apply $riser [expr {$x - 0.16}] [expr {$x + 0.16}] 12.8 $track($net)
     }
     apply $via1 [expr {$p3_x - 1.29}] 18.0
     apply $via1 [expr {$p3_x + 1.29}] 18.0
