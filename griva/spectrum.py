@@ -1,6 +1,7 @@
 """Harmonic distortion of a transient by coherent sampling."""
 
 from dataclasses import dataclass
+from math import gcd
 
 import numpy as np
 from scipy.interpolate import CubicSpline
@@ -33,6 +34,40 @@ def distortion(time, signal, f0, cycles=4, harmonics=9):
             f"trace is {time[-1] - time[0]:.4g} s long, {cycles} periods of {f0:.4g} Hz need {span:.4g} s"
         )
     samples = _uniform_window(time, signal, start, span, 32 * harmonics * cycles)
+    return _figures(samples, cycles, harmonics)
+
+
+def coherent_spectrum(time, signal, f0, cycles, points, harmonics=9):
+    """THD and SFDR of exactly points samples over the last cycles periods of f0.
+
+    The trace is resampled on a cubic spline; cycles and points must share no factor, so that
+    every sample falls on its own phase of the sine."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1:
+        raise ValueError("time and signal must be vectors of one length")
+    if f0 <= 0 or cycles < 1 or harmonics < 2 or points < 2 * harmonics * cycles:
+        raise ValueError("need f0 > 0, cycles >= 1, harmonics >= 2 and points above the last harmonic")
+    if gcd(cycles, points) != 1:
+        raise ValueError(f"{cycles} cycles in {points} points repeat the same phases")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must rise strictly")
+
+    span = cycles / f0
+    start = time[-1] - span
+    if start < time[0] - 1e-9 * span:
+        raise ValueError(
+            f"trace is {time[-1] - time[0]:.4g} s long, {cycles} periods of {f0:.4g} Hz need {span:.4g} s"
+        )
+    samples_per_point = np.count_nonzero(time >= start) / points
+    if samples_per_point < 1:
+        raise ValueError(f"the trace holds fewer samples than the {points} points of the spectrum")
+    grid = start + np.arange(points) * (span / points)
+    near = max(int(np.searchsorted(time, start)) - 3, 0)
+    return _figures(CubicSpline(time[near:], signal[near:])(grid), cycles, harmonics)
+
+
+def _figures(samples, cycles, harmonics):
     count = len(samples)
 
     # Spectrum
@@ -41,7 +76,7 @@ def distortion(time, signal, f0, cycles=4, harmonics=9):
         raise ValueError("no fundamental in the window")
     power = np.maximum(amplitude**2, POWER_FLOOR)
     fundamental = power[cycles]
-    bins = [h * cycles for h in range(2, harmonics + 1)]
+    bins = [h * cycles for h in range(2, harmonics + 1) if h * cycles < len(power)]
     spurs = np.delete(power[1:], cycles - 1)
 
     return Distortion(

@@ -1,0 +1,21 @@
+* GRIVA model fit: capacitances of the inverting input in the gain-of-2 loop
+
+.include @HEADER@
+.include @NETLIST@
+
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vsrc src 0 dc 0.40 ac 1
+Rsrc src vin 1k
+Xcore vin inn out iref vdd 0 griva_opamp
+Vprobe fb inn 0
+Xfeedback out fb 0 griva_feedback
+Cload out 0 3p
+
+.control
+set num_threads=1
+save v(vin) v(inn) i(vprobe)
+ac dec 10 100k 30meg
+write input_capacitance.raw v(vin) v(inn) i(vprobe)
+.endc
+.end

@@ -1,0 +1,21 @@
+* GRIVA model bench: 1.0 Vpp sine at 100 kHz on the model, for its spectrum
+
+.include @HEADER@
+.include @NETLIST@
+
+.model griva_model griva_opamp_model @PARAMETERS@
+Vsrc src 0 sin(0.40 0.25 @FREQUENCY@)
+Rsrc src vin 1k
+Nop vin fb vout 0 griva_model
+Xfeedback vout fb 0 griva_feedback
+Cload vout 0 3p
+
+.options reltol=1e-7 abstol=1e-15 vntol=1e-10
+.control
+pre_osdi @OSDI@
+set num_threads=1
+save v(vout)
+tran @STEP@ @STOP@ @START@ @STEP@
+write model_sine.raw v(vout)
+.endc
+.end

@@ -1,0 +1,21 @@
+* GRIVA model bench: static transfer of the model in the gain-of-2 loop
+
+.include @HEADER@
+.include @NETLIST@
+
+.model griva_model griva_opamp_model @PARAMETERS@
+Vsrc src 0 dc 0.40
+Rsrc src vin 1k
+Nop vin fb vout 0 griva_model
+Xfeedback vout fb 0 griva_feedback
+Cload vout 0 3p
+
+.options reltol=1e-9 vntol=1e-12 abstol=1e-15
+.control
+pre_osdi @OSDI@
+set num_threads=1
+save v(vout)
+dc Vsrc 0.15 0.65 @INPUT_STEP@
+write model_transfer.raw v(vout)
+.endc
+.end

@@ -1,0 +1,23 @@
+* GRIVA model fit: open-loop gain of the core with the divider and 3 pF on its output
+
+.include @HEADER@
+.include @NETLIST@
+
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vinp inp 0 dc 0.40 ac 1
+Xcore inp inn out iref vdd 0 griva_opamp
+Xfeedback out fb 0 griva_feedback
+Cload out 0 3p
+
+* The divider closes the loop at DC only, so the output sits at 0.80 V.
+Rservo fb inn 1g
+Cservo inn 0 1
+
+.control
+set num_threads=1
+save v(out)
+ac dec 20 1 1g
+write open_loop.raw v(out)
+.endc
+.end

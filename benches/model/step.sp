@@ -1,0 +1,21 @@
+* GRIVA model bench: 0.5 V output step up and down on the transistors
+
+.include @HEADER@
+.include @NETLIST@
+
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vsrc src 0 pwl(0 0.275 1u 0.275 1.002u 0.525 3u 0.525 3.002u 0.275)
+Rsrc src vin 1k
+Xcore vin fb vout iref vdd 0 griva_opamp
+Xfeedback vout fb 0 griva_feedback
+Cload vout 0 3p
+
+.options reltol=1e-5 abstol=1e-13 vntol=1e-7
+.control
+set num_threads=1
+save v(vout)
+tran 0.5n 5u 0 0.5n
+write transistor_step.raw v(vout)
+.endc
+.end

@@ -1,0 +1,23 @@
+* GRIVA model fit: static transfer in the gain-of-2 loop, input swept past both rails
+
+.include @HEADER@
+.include @NETLIST@
+
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vsrc src 0 dc 0.40
+Rsrc src vin 1k
+Xcore vin fb out iref vdd 0 griva_opamp
+Xfeedback out fb 0 griva_feedback
+Cload out 0 3p
+
+.options reltol=1e-7 vntol=1e-10 abstol=1e-15
+.control
+set num_threads=1
+save v(vin) v(fb) v(out)
+dc Vsrc 0.40 0.86 0.005
+write transfer_up.raw v(vin) v(fb) v(out)
+dc Vsrc 0.40 0.01 -0.005
+write transfer_down.raw v(vin) v(fb) v(out)
+.endc
+.end

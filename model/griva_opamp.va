@@ -1,0 +1,91 @@
+// griva_opamp_model: behavioural model of the GRIVA op-amp core, fitted per corner
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module griva_opamp_model(inp, inn, out, vss);
+    inout inp, inn, out, vss;
+    electrical inp, inn, out, vss;
+    electrical dominant, second, lead;
+
+    // gain, poles and zero; fz < 0 puts the zero in the right half-plane
+    parameter real a0 = 2000 from (1:inf);
+    parameter real gbw = 20e6 from (0:inf);
+    parameter real fp2 = 70e6 from (0:inf);
+    parameter real fz = -300e6 exclude 0;
+
+    // slewing by edge, of the input transconductance and of the output stage
+    parameter real slew_rise = 20e6 from (0:inf);
+    parameter real slew_fall = 20e6 from (0:inf);
+    parameter real out_slew_rise = 1e9 from (0:inf);
+    parameter real out_slew_fall = 1e9 from (0:inf);
+
+    // static transfer about vmid
+    parameter real vos = 0;
+    parameter real vmid = 0.8;
+    parameter real square = 0;
+    parameter real cubic = 0;
+    parameter real vhigh = 1.6;
+    parameter real whigh = 0.05 from (0:inf);
+    parameter real vlow = 0.25;
+    parameter real wlow = 0.1 from (0:inf);
+
+    // inverting input: to ground, and to the non-inverting input through the pair
+    parameter real cin = 0 from [0:inf);
+    parameter real cdiff = 0 from [0:inf);
+
+    // Internal nodes carry volts. Each branch is scaled by one conductance and one time unit
+    // so that the solver sees currents of a usual size.
+    localparam real unit_g = 1e-3;
+    localparam real unit_t = 1e-9;
+
+    // Walls continue as straight lines past this argument, so a Newton step far past a
+    // rail cannot overflow.
+    localparam real wall_limit = 40;
+
+    real wu, tau2, tauz, vid, limit, drive, u, high, low, shape, lag, rate;
+
+    analog function real wall;
+        input x;
+        real x;
+        begin
+            if (x > wall_limit)
+                wall = exp(wall_limit) * (1 + x - wall_limit);
+            else
+                wall = exp(x);
+        end
+    endfunction
+
+    analog begin
+        wu = `M_TWO_PI * gbw;
+        tau2 = 1 / (`M_TWO_PI * fp2);
+        tauz = 1 / (`M_TWO_PI * fz);
+
+        // input transconductance, tanh-limited at the slew rate of each edge
+        vid = V(inp, vss) - V(inn, vss) - vos;
+        limit = vid > 0 ? slew_rise : slew_fall;
+        drive = limit * tanh(wu * vid / limit);
+
+        // input-referred static transfer F(v)
+        u = V(dominant, vss) - vmid;
+        high = whigh * (wall((V(dominant, vss) - vhigh) / whigh) - wall((vmid - vhigh) / whigh));
+        low = wlow * (wall((vlow - V(dominant, vss)) / wlow) - wall((vlow - vmid) / wlow));
+        shape = u + square * u * u + cubic * u * u * u + high - low;
+
+        // dominant pole: dv/dt = drive - (wu / a0) F(v)
+        I(dominant, vss) <+ unit_g * unit_t * (ddt(V(dominant, vss)) - drive + wu / a0 * shape);
+
+        // second pole, tanh-limited at the output stage's slew rate: tau2 dv2/dt = v1 - v2 when small
+        lag = V(dominant, vss) - V(second, vss);
+        rate = lag > 0 ? out_slew_rise : out_slew_fall;
+        I(second, vss) <+ unit_g * unit_t * (ddt(V(second, vss)) - rate * tanh(lag / (tau2 * rate)));
+
+        // zero: out = v2 + tauz dv2/dt
+        I(lead, vss) <+ unit_g * (V(lead, vss) - ddt(tauz * V(second, vss)));
+        V(out, vss) <+ V(second, vss) + V(lead, vss);
+
+        // inverting input capacitance
+        I(inn, vss) <+ ddt(cin * V(inn, vss));
+        I(inp, inn) <+ ddt(cdiff * V(inp, inn));
+    end
+endmodule

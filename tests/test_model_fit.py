@@ -1,0 +1,224 @@
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from griva import model_bench
+from griva.model_fit import (
+    FitError, fit_open_loop, fit_transfer, input_capacitance, open_loop_response, shape, slew_rates,
+)
+from griva.rawfile import RawFileError, read_raw
+from conftest import CASES, ROOT
+from make_raw import write_raw
+
+FREQUENCY = np.logspace(0, 9, 181)
+
+
+# Open-loop gain
+
+@pytest.mark.parametrize("zero", [-250e6, 400e6])
+def test_open_loop_recovers_poles_and_zero(zero):
+    response = open_loop_response(FREQUENCY, 2000, 10e3, 70e6, zero)
+    fit = fit_open_loop(FREQUENCY, response)
+    assert fit.gain == pytest.approx(2000, rel=1e-4)
+    assert fit.pole1 == pytest.approx(10e3, rel=1e-3)
+    assert fit.pole2 == pytest.approx(70e6, rel=1e-3)
+    assert fit.zero == pytest.approx(zero, rel=1e-2)
+    assert fit.gbw == pytest.approx(20e6, rel=1e-3)
+
+
+def test_open_loop_poles_in_either_order():
+    low = fit_open_loop(FREQUENCY, open_loop_response(FREQUENCY, 3000, 8e3, 50e6, -300e6))
+    high = fit_open_loop(FREQUENCY, open_loop_response(FREQUENCY, 3000, 8e3, 90e6, -300e6))
+    assert low.pole2 == pytest.approx(50e6, rel=1e-3)
+    assert high.pole2 == pytest.approx(90e6, rel=1e-3)
+
+
+def test_open_loop_refuses_a_third_pole_near_crossover():
+    response = open_loop_response(FREQUENCY, 2000, 10e3, 70e6, 1e12) / (1 + 1j * FREQUENCY / 25e6)
+    with pytest.raises(FitError, match="miss"):
+        fit_open_loop(FREQUENCY, response)
+
+
+# Static transfer
+
+TRANSFER = dict(vmid=0.8, square=-0.05, cubic=0.12, vhigh=1.62, whigh=0.05, vlow=0.26, wlow=0.1)
+
+
+def test_transfer_recovers_gain_offset_and_walls():
+    vout = np.linspace(0.1, 1.65, 300)
+    vid = 0.3e-3 + shape(vout, **TRANSFER) / 2200
+    fit = fit_transfer(vout, vid, 0.8)
+    assert fit.offset == pytest.approx(0.3e-3, rel=1e-3)
+    assert fit.gain == pytest.approx(2200, rel=1e-3)
+    assert fit.square == pytest.approx(-0.05, abs=2e-3)
+    assert fit.cubic == pytest.approx(0.12, abs=2e-3)
+    assert fit.vhigh == pytest.approx(1.62, abs=5e-3)
+    assert fit.vlow == pytest.approx(0.26, abs=5e-3)
+
+
+def test_transfer_keeps_the_sign_of_the_square_term():
+    vout = np.linspace(0.1, 1.65, 300)
+    for square in (-0.08, 0.08):
+        vid = shape(vout, **dict(TRANSFER, square=square)) / 2000
+        assert fit_transfer(vout, vid, 0.8).square == pytest.approx(square, abs=3e-3)
+
+
+def test_transfer_that_bends_back_at_the_bottom():
+    """The common-mode error can make the loop's transfer fall with the output near its low end."""
+    vout = np.linspace(0.1, 1.65, 300)
+    bent = dict(TRANSFER, square=1.2, cubic=-1.7, vhigh=1.45, whigh=0.12, wlow=0.03)
+    vid = 0.5e-3 + shape(vout, **bent) / 2600
+    fit = fit_transfer(vout, vid, 0.8)
+    assert fit.gain == pytest.approx(2600, rel=2e-3)
+    assert fit.square == pytest.approx(1.2, abs=0.02)
+    assert fit.cubic == pytest.approx(-1.7, abs=0.02)
+
+
+def test_transfer_refuses_a_sweep_that_misses_mid_scale():
+    vout = np.linspace(0.9, 1.6, 100)
+    with pytest.raises(FitError, match="does not reach"):
+        fit_transfer(vout, vout / 2000, 0.8)
+
+
+# Slewing
+
+def tanh_steps(rise, fall, width=0.1, stop=5e-6, step=0.1e-9):
+    """A follower whose drive is tanh-limited at rise and fall, stepped by 1 V at 1 and 3 us."""
+    time = np.arange(0, stop, step)
+    output = np.zeros_like(time)
+    for index in range(1, len(time)):
+        target = 1.0 if 1e-6 <= time[index] < 3e-6 else 0.0
+        error = target - output[index - 1]
+        limit = rise if error > 0 else fall
+        output[index] = output[index - 1] + step * limit * np.tanh(error / width)
+    return time, output
+
+
+def test_slew_rates_recovered_for_both_edges_in_both_orders():
+    time, output = tanh_steps(12e6, 25e6)
+    rise, fall = slew_rates(time, output, 1e-6, 3e-6)
+    assert rise == pytest.approx(12e6, rel=1e-3)
+    assert fall == pytest.approx(25e6, rel=1e-3)
+
+    time, output = tanh_steps(25e6, 12e6)
+    rise, fall = slew_rates(time, output, 1e-6, 3e-6)
+    assert rise == pytest.approx(25e6, rel=1e-3)
+    assert fall == pytest.approx(12e6, rel=1e-3)
+
+
+def test_slew_rates_refuse_a_stuck_output():
+    time = np.linspace(0, 5e-6, 1000)
+    with pytest.raises(FitError, match="does not move"):
+        slew_rates(time, np.full_like(time, 0.8), 1e-6, 3e-6)
+
+
+# Input capacitance
+
+def test_input_capacitance_splits_ground_and_differential():
+    frequency = np.logspace(5, 7.5, 26)
+    inverting = 0.5 / (1 + 1j * frequency / 10e6)
+    noninverting = np.ones_like(frequency)
+    current = 2j * np.pi * frequency * (250e-15 * inverting + 110e-15 * (inverting - noninverting))
+    ground, differential = input_capacitance(frequency, current, inverting, noninverting)
+    assert ground == pytest.approx(250e-15, rel=1e-6)
+    assert differential == pytest.approx(110e-15, rel=1e-6)
+
+
+# Garbled and truncated output
+
+def test_fits_refuse_values_that_are_not_finite():
+    response = open_loop_response(FREQUENCY, 2000, 10e3, 70e6, -250e6)
+    response[40] = np.nan
+    with pytest.raises(FitError, match="not finite"):
+        fit_open_loop(FREQUENCY, response)
+
+
+def test_fits_refuse_vectors_of_two_lengths():
+    with pytest.raises(FitError, match="one length"):
+        fit_open_loop(FREQUENCY, open_loop_response(FREQUENCY[:-5], 2000, 10e3, 70e6, -250e6))
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    path = tmp_path / "open_loop.raw"
+    response = open_loop_response(FREQUENCY, 2000, 10e3, 70e6, -250e6)
+    write_raw(path, {"frequency": FREQUENCY.astype(complex), "v(out)": response}, "AC Analysis")
+    path.write_bytes(path.read_bytes()[:-800])
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
+def test_bench_fails_outside_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main([]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def test_bench_fails_on_a_simulation_error(tmp_path, monkeypatch):
+    """A deck whose netlist is garbled must stop the bench, not give a figure."""
+    (tmp_path / "header.spice").write_text("* empty header\n")
+    (tmp_path / "cells.spice").write_text(".subckt griva_opamp inp inn\nthis is not a device\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(model_bench, "OSDI", tmp_path / "header.spice")
+    assert model_bench.main([]) == 1
+
+
+# The Verilog-A model itself, compiled and simulated
+
+MODEL_DECK = """* model slew and gain
+.model opmodel griva_opamp_model a0=2000 gbw=20e6 fp2=70e6 fz=-250e6 slew_rise=10e6 slew_fall=15e6
+Vsrc src 0 pwl(0 0.15 1u 0.15 1.002u 0.65 3u 0.65 3.002u 0.15)
+Nstep src fbs outs 0 opmodel
+Rf1 outs fbs 10k
+Rg1 fbs 0 10k
+Vac inp 0 dc 0.4 ac 1
+Nopen inp inn outa 0 opmodel
+Rf2 outa fba 10k
+Rg2 fba 0 10k
+Rservo fba inn 1g
+Cservo inn 0 1
+.control
+pre_osdi model.osdi
+set num_threads=1
+tran 0.2n 5u 0 0.2n
+write steps.raw v(outs)
+ac dec 20 1 1g
+write gain.raw v(outa)
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def model_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    build = subprocess.run(
+        ["openvaf", str(ROOT / "model" / "griva_opamp.va"), "-o", str(folder / "model.osdi")],
+        capture_output=True, text=True, timeout=120,
+    )
+    assert build.returncode == 0, build.stdout + build.stderr
+    (folder / "model.cir").write_text(MODEL_DECK)
+    run = subprocess.run(["ngspice", "-b", "model.cir"], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder
+
+
+def test_model_slews_at_its_parameters(model_runs):
+    plot = read_raw(model_runs / "steps.raw")
+    rise, fall = slew_rates(plot["time"], plot["v(outs)"], 1e-6, 3e-6)
+    assert rise == pytest.approx(10e6, rel=0.02)
+    assert fall == pytest.approx(15e6, rel=0.02)
+
+
+def test_model_gain_follows_its_parameters(model_runs):
+    plot = read_raw(model_runs / "gain.raw", plot="AC Analysis")
+    fit = fit_open_loop(plot["frequency"], plot["v(outa)"])
+    assert fit.gbw == pytest.approx(20e6, rel=0.01)
+    assert fit.pole2 == pytest.approx(70e6, rel=0.01)
+    assert fit.zero == pytest.approx(-250e6, rel=0.03)
