@@ -4,4 +4,5 @@
 Xbias iref vbn vbnc vbp vbpc vdd vss griva_bias
 Xstage1 inp inn o1 vbp vdd vss griva_stage1
 Xstage2 o1 out vbp vdd vss griva_stage2
+Xdecap vbp vdd griva_decap
 .ends griva_opamp

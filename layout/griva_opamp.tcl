@@ -1,15 +1,23 @@
-# griva_opamp: bias, stage 1 and stage 2 in a row, joined in the gaps between them
+# griva_opamp: bias, stage 1 and stage 2 in a row, joined in the gaps between them, and the
+# vbp decoupling in a row over the bias and stage 1
 
 set here [file dirname [info script]]
 source $here/griva_bias.tcl
 source $here/griva_stage1.tcl
 source $here/griva_stage2.tcl
+source $here/griva_decap.tcl
 
 drc off
 units microns
 set bias [draw_griva_bias]
 set stage1 [draw_griva_stage1]
 set stage2 [draw_griva_stage2]
+
+# The decap takes vbp on the first gap's vbp track, which lies under its gate bar.
+set decap_x 0.3
+set decap_y [expr {[lindex [dict get $stage1 bbox] 3] + 1.5}]
+set vbp_track [expr {[lindex [dict get $bias bbox] 2] + 1.5}]
+set decap [draw_griva_decap [expr {$vbp_track - $decap_x}]]
 
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -40,7 +48,7 @@ set stage1_left [expr {$bias_right + $gap1}]
 set stage1_right [expr {$stage1_left + [lindex [dict get $stage1 bbox] 2]}]
 set stage2_left [expr {$stage1_right + $gap2}]
 set stage2_right [expr {$stage2_left + [lindex [dict get $stage2 bbox] 2]}]
-set top [expr {[lindex [dict get $stage2 bbox] 3] + 2.0}]
+set top [expr {max([lindex [dict get $stage2 bbox] 3], $decap_y + [lindex [dict get $decap bbox] 3]) + 2.0}]
 
 load griva_opamp
 foreach {cell x} [list griva_bias 0 griva_stage1 $stage1_left griva_stage2 $stage2_left] {
@@ -50,6 +58,11 @@ foreach {cell x} [list griva_bias 0 griva_stage1 $stage1_left griva_stage2 $stag
     move to ${x}um 0um
     select clear
 }
+box values ${decap_x}um ${decap_y}um ${decap_x}um ${decap_y}um
+getcell griva_decap
+select cell [lindex [what -list] 2 0 0]
+move to ${decap_x}um ${decap_y}um
+select clear
 
 # vss, one rail height for all three blocks
 rect m1 $bias_right 0 $stage1_left 2
@@ -85,6 +98,11 @@ jog vbp $bias_right [port_y $bias vbp] 0.16 [expr {$bias_right + 1.25}] $stage1_
 jog o1 $stage1_right [port_y $stage1 o1] 0.4 [expr {$stage1_right + 1}] $stage2_left [port_y $stage2 o1] 0.25
 jog vbp $stage1_right [port_y $stage1 vbp_right] 0.25 [expr {$stage1_right + 2.5}] \
     $stage2_left [port_y $stage2 vbp] 0.25
+
+# decap: vbp up the first gap's track to the gate bar, vdd from the ring down to stage 1's rail
+rect m2 [expr {$vbp_track - 0.25}] [port_y $stage1 vbp] [expr {$vbp_track + 0.25}] [expr {$decap_y + 0.895}]
+lassign [dict get $decap vdd] ring_left ring_right ring_bottom
+rect m1 [expr {$decap_x + $ring_left}] $stage1_vdd [expr {$decap_x + $ring_right}] [expr {$decap_y + $ring_bottom + 0.5}]
 
 # inputs, up on met3 over the vdd joins to the top edge
 foreach {name x} [list inn [expr {$stage1_left - 2.8}] inp [expr {$stage1_left - 1.6}]] {
