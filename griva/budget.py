@@ -1,6 +1,11 @@
-"""Error budget of the driver, printed as reStructuredText: python3 -m griva.budget."""
+"""Error budget of the driver, printed as reStructuredText: python3 -m griva.budget RUNS."""
 
+import re
+import sys
 from math import log, log10, pi, sqrt
+from pathlib import Path
+
+from griva.blocks import RunError, read_run
 
 # Converter and loop
 BITS = 10
@@ -71,6 +76,12 @@ TOTAL_GAIN_DB = sum(STAGE_GAINS_DB.values())
 DOMINANT_POLE = GBW_WORST / 10 ** (TOTAL_GAIN_DB / 20)
 LOOP_GAIN_SIGNAL = BETA * GBW_WORST / SIGNAL_FREQUENCY
 
+# Simulated figures
+# make budget runs each bench once at this corner, signoff sim CONFIG BENCH --corner tt --out RUNS/BENCH
+SIMULATION_CORNER = "tt"
+SIMULATION_BENCHES = ("stage_gain", "slew", "loop", "step", "thd", "noise", "offset", "transfer")
+RECORD = re.compile(r"^\.\. simulated (\w+) = (\S+) from (.+)$")
+
 
 def table(header, rows):
     columns = list(zip(header, *rows))
@@ -83,47 +94,137 @@ def table(header, rows):
     return "\n".join([rule, line(header), rule, *(line(row) for row in rows), rule])
 
 
-def figures():
+# Simulated figures from the runs of make budget
+
+def simulated(folder):
+    """{key: (value, run)} from the signoff sim out folders RUNS/BENCH."""
+    runs = {bench: read_run(Path(folder) / bench, bench, SIMULATION_CORNER) for bench in SIMULATION_BENCHES}
+    dividers = {run.netlists.get("griva_feedback") for run in runs.values()}
+    if dividers != {"schematic"}:
+        raise RunError("the budget's runs do not all simulate the divider's schematic")
+
+    def figure(bench, name):
+        if name not in runs[bench].figures:
+            raise RunError(f"{bench} printed no {name} in {Path(folder) / bench}")
+        return runs[bench].figures[name]
+
+    # six digits, as the record in budget.rst keeps them
+    def entry(bench, value, note=""):
+        label = runs[bench].label() + (f", {note}" if note else "")
+        return float(f"{value:.6g}"), label
+
+    rise, fall = figure("slew", "slew_rise_v_per_us"), figure("slew", "slew_fall_v_per_us")
+    offset = runs["offset"].rows.get("offset")
+    if not offset:
+        raise RunError(f"offset has no row offset at {SIMULATION_CORNER} in {Path(folder) / 'offset'}")
+    return {
+        "gain_error_pct": entry("transfer", abs(figure("transfer", "gain") / 2 - 1) * 100),
+        "open_loop_gain_db": entry("stage_gain", figure("stage_gain", "opamp_gain_db")),
+        "settle_ns": entry("step", figure("step", "settle_ns"), "worse edge"),
+        "slew_v_per_us": entry("slew", min(rise, fall), f"{'rising' if rise <= fall else 'falling'} edge of 1 V"),
+        "thd_dbc": entry("thd", figure("thd", "thd_dbc")),
+        "loop_gain_100k_db": entry("loop", figure("loop", "loop_gain_100k_db")),
+        "crossover_mhz": entry("loop", figure("loop", "unity_gain_mhz")),
+        "output_noise_uv": entry("noise", figure("noise", "output_noise_uv")),
+        "offset_mv": entry("offset", max(abs(value) for value in offset)),
+        "current_ua": entry("transfer", -figure("transfer", "isupply") * 1e6),
+        "power_mw": entry("transfer", figure("transfer", "power_mw")),
+        "gbw_mhz": entry("stage_gain", figure("stage_gain", "unity_gain_mhz")),
+        "phase_margin_deg": entry("loop", figure("loop", "phase_margin_deg")),
+        "stage1_gain_db": entry("stage_gain", figure("stage_gain", "stage1_gain_db")),
+        "stage2_gain_db": entry("stage_gain", figure("stage_gain", "stage2_gain_db")),
+        "dominant_pole_khz": entry("stage_gain", figure("stage_gain", "dominant_pole_khz")),
+    }
+
+
+def record_lines(values):
+    return [f".. simulated {key} = {value:.6g} from {run}" for key, (value, run) in values.items()]
+
+
+def recorded(text):
+    """The simulated figures that a generated budget.rst records, for checking that it is current."""
+    values = {}
+    for line in text.splitlines():
+        if line.startswith(".. simulated "):
+            match = RECORD.match(line)
+            if not match:
+                raise RunError(f"garbled record line {line!r}")
+            key, value, run = match.groups()
+            try:
+                values[key] = (float(value), run)
+            except ValueError:
+                raise RunError(f"garbled value in {line!r}") from None
+    if not values:
+        raise RunError("no simulated figures are recorded")
+    return values
+
+
+def cell(values, key, text):
+    value, run = values[key]
+    return [text.format(value), run]
+
+
+def compared(value, reference, unit):
+    side = "above" if value >= reference else "below"
+    return f"{abs(value - reference):.1f} {unit} {side}"
+
+
+def figures(values):
+    empty = ["", ""]
     return [
-        ("LSB", f"{LSB * 1e3:.2f} mV", "", f"{FULL_SCALE:g} V / 2^{BITS}"),
-        ("Static gain error", f"{GAIN_ERROR * 100:.1f} %", "", "worst corner"),
-        ("Loop gain at DC", f">= {LOOP_GAIN_DC:.0f}", "", f"beta A0 >= 1 / {GAIN_ERROR}"),
-        ("Open-loop gain A0", f">= {OPEN_LOOP_GAIN_DB:.0f} dB", f"{TOTAL_GAIN_DB} dB",
-         f"A0 >= {LOOP_GAIN_DC:.0f} / beta, beta = {BETA}"),
-        ("Settling of 0.5 V step", f"{SETTLE_LIMIT * 1e9:.0f} ns", f"{SETTLE_DESIGN * 1e9:.0f} ns",
-         f"to {SETTLE_ERROR * 1e3:.1f} mV, {SETTLE_ACCURACY * 100:.1f} % of the step"),
-        ("Loop time constant", "", f"<= {TAU * 1e9:.0f} ns",
-         f"tau = {SETTLE_DESIGN * 1e9:.0f} ns / ln(1000), ln(1000) = {TIME_CONSTANTS:.1f}"),
-        ("Crossover for settling", "", f">= {CROSSOVER_SETTLING * 1e-6:.1f} MHz", "fc = 1 / (2 pi tau)"),
-        ("Slew rate", f">= {SLEW_RATE * 1e-6:.0f} V/us", "", ""),
-        ("THD at 100 kHz", f"{THD_LIMIT} dBc", f"{THD_DESIGN} dBc", "1.0 Vpp output"),
-        ("Loop gain at 100 kHz", "", f">= {LOOP_GAIN_SIGNAL_DB} dB", f"for {THD_DESIGN} dBc"),
-        ("Crossover for distortion", "", f">= {CROSSOVER_DISTORTION * 1e-6:.1f} MHz",
-         f"fc = 100 kHz x 10^({LOOP_GAIN_SIGNAL_DB}/20)"),
-        ("Loop crossover fc", "", f"{CROSSOVER * 1e-6:.0f} MHz", "larger of the two above"),
-        ("Output noise, 1 kHz to 10 MHz", f"{NOISE_LIMIT * 1e6:.0f} uVrms", f"{NOISE_DESIGN * 1e6:.0f} uVrms",
-         f"{SIGNAL_RMS:.3f} Vrms / 10^({DYNAMIC_RANGE_DB}/20)"),
-        ("White input noise", f"<= {INPUT_NOISE_BOUND * 1e9:.1f} nV/rtHz", f"{INPUT_NOISE_DESIGN * 1e9:.0f} nV/rtHz",
-         f"{NOISE_DESIGN * 1e6:.0f} uVrms / ({NOISE_GAIN:g} x sqrt(10 MHz))"),
-        ("Offset, mean + 3 sigma", f"{OFFSET_LIMIT * 1e3:.0f} mV", f"{OFFSET_DESIGN * 1e3:.0f} mV", "untrimmed"),
-        ("Power at typical", f"{POWER_LIMIT * 1e3:.1f} mW", f"{POWER_DESIGN * 1e3:.2f} mW",
-         f"{SUPPLY} V x {CURRENT * 1e6:.0f} uA"),
-        ("Op-amp GBW", f">= {GBW_WORST * 1e-6:.0f} MHz", f"{GBW_TYPICAL * 1e-6:.0f} MHz typical", "GBW = fc / beta"),
-        ("Phase margin", f">= {PHASE_MARGIN_LIMIT} deg",
-         f"{PHASE_MARGIN_DESIGN[0]} to {PHASE_MARGIN_DESIGN[1]} deg", ""),
+        ["LSB", f"{LSB * 1e3:.2f} mV", "", *empty, f"{FULL_SCALE:g} V / 2^{BITS}"],
+        ["Static gain error", f"{GAIN_ERROR * 100:.1f} %", "", *cell(values, "gain_error_pct", "{:.2f} %"),
+         "worst corner"],
+        ["Loop gain at DC", f">= {LOOP_GAIN_DC:.0f}", "", *empty, f"beta A0 >= 1 / {GAIN_ERROR}"],
+        ["Open-loop gain A0", f">= {OPEN_LOOP_GAIN_DB:.0f} dB", f"{TOTAL_GAIN_DB} dB",
+         *cell(values, "open_loop_gain_db", "{:.1f} dB"), f"A0 >= {LOOP_GAIN_DC:.0f} / beta, beta = {BETA}"],
+        ["Settling of 0.5 V step", f"{SETTLE_LIMIT * 1e9:.0f} ns", f"{SETTLE_DESIGN * 1e9:.0f} ns",
+         *cell(values, "settle_ns", "{:.0f} ns"), f"to {SETTLE_ERROR * 1e3:.1f} mV, {SETTLE_ACCURACY * 100:.1f} % of the step"],
+        ["Loop time constant", "", f"<= {TAU * 1e9:.0f} ns", *empty,
+         f"tau = {SETTLE_DESIGN * 1e9:.0f} ns / ln(1000), ln(1000) = {TIME_CONSTANTS:.1f}"],
+        ["Crossover for settling", "", f">= {CROSSOVER_SETTLING * 1e-6:.1f} MHz", *empty, "fc = 1 / (2 pi tau)"],
+        ["Slew rate", f">= {SLEW_RATE * 1e-6:.0f} V/us", "", *cell(values, "slew_v_per_us", "{:.1f} V/us"),
+         ""],
+        ["THD at 100 kHz", f"{THD_LIMIT} dBc", f"{THD_DESIGN} dBc", *cell(values, "thd_dbc", "{:.1f} dBc"),
+         "1.0 Vpp output"],
+        ["Loop gain at 100 kHz", "", f">= {LOOP_GAIN_SIGNAL_DB} dB", *cell(values, "loop_gain_100k_db", "{:.1f} dB"),
+         f"for {THD_DESIGN} dBc"],
+        ["Crossover for distortion", "", f">= {CROSSOVER_DISTORTION * 1e-6:.1f} MHz", *empty,
+         f"fc = 100 kHz x 10^({LOOP_GAIN_SIGNAL_DB}/20)"],
+        ["Loop crossover fc", "", f"{CROSSOVER * 1e-6:.0f} MHz", *cell(values, "crossover_mhz", "{:.1f} MHz"),
+         "larger of the two above"],
+        ["Output noise, 1 kHz to 10 MHz", f"{NOISE_LIMIT * 1e6:.0f} uVrms", f"{NOISE_DESIGN * 1e6:.0f} uVrms",
+         *cell(values, "output_noise_uv", "{:.0f} uVrms"), f"{SIGNAL_RMS:.3f} Vrms / 10^({DYNAMIC_RANGE_DB}/20)"],
+        ["White input noise", f"<= {INPUT_NOISE_BOUND * 1e9:.1f} nV/rtHz", f"{INPUT_NOISE_DESIGN * 1e9:.0f} nV/rtHz",
+         *empty, f"{NOISE_DESIGN * 1e6:.0f} uVrms / ({NOISE_GAIN:g} x sqrt(10 MHz))"],
+        ["Offset, mean + 3 sigma", f"{OFFSET_LIMIT * 1e3:.0f} mV", f"{OFFSET_DESIGN * 1e3:.0f} mV",
+         *cell(values, "offset_mv", "{:.1f} mV"), "untrimmed"],
+        ["Power at typical", f"{POWER_LIMIT * 1e3:.1f} mW", f"{POWER_DESIGN * 1e3:.2f} mW",
+         *cell(values, "power_mw", "{:.2f} mW"), f"{SUPPLY} V x {CURRENT * 1e6:.0f} uA"],
+        ["Op-amp GBW", f">= {GBW_WORST * 1e-6:.0f} MHz", f"{GBW_TYPICAL * 1e-6:.0f} MHz typical",
+         *cell(values, "gbw_mhz", "{:.1f} MHz"), "GBW = fc / beta"],
+        ["Phase margin", f">= {PHASE_MARGIN_LIMIT} deg",
+         f"{PHASE_MARGIN_DESIGN[0]} to {PHASE_MARGIN_DESIGN[1]} deg", *cell(values, "phase_margin_deg", "{:.1f} deg"),
+         ""],
     ]
 
 
-def document():
-    currents = [(name, f"{value * 1e6:.0f} uA") for name, value in CURRENTS.items()]
-    currents.append(("Total", f"{CURRENT * 1e6:.0f} uA"))
+def document(values):
+    currents = [[name, f"{value * 1e6:.0f} uA", "", ""] for name, value in CURRENTS.items()]
+    currents.append(["Total", f"{CURRENT * 1e6:.0f} uA", *cell(values, "current_ua", "{:.0f} uA")])
+    stage1, stage2 = values["stage1_gain_db"][0], values["stage2_gain_db"][0]
+    open_loop, stage_run = values["open_loop_gain_db"]
     stages = [
-        ("Stage 1", f"{STAGE_GAINS_DB['Stage 1']} dB", "long channels, gain"),
-        ("Stage 2", f"{STAGE_GAINS_DB['Stage 2']} dB", "short channels, speed"),
-        ("Total", f"{TOTAL_GAIN_DB} dB", f"{TOTAL_GAIN_DB - OPEN_LOOP_GAIN_DB:.0f} dB above the static need"),
+        ["Stage 1", f"{STAGE_GAINS_DB['Stage 1']} dB", *cell(values, "stage1_gain_db", "{:.1f} dB"), "long channels, gain"],
+        ["Stage 2", f"{STAGE_GAINS_DB['Stage 2']} dB", *cell(values, "stage2_gain_db", "{:.1f} dB"), "short channels, speed"],
+        ["Total", f"{TOTAL_GAIN_DB} dB", *cell(values, "open_loop_gain_db", "{:.1f} dB"),
+         f"{TOTAL_GAIN_DB - OPEN_LOOP_GAIN_DB:.0f} dB above the static need"],
     ]
+    pole, pole_run = values["dominant_pole_khz"]
+    power, power_run = values["power_mw"]
     parts = [
-        ".. Generated by griva/budget.py; run python3 -m griva.budget > doc/budget.rst after a change.",
+        ".. Generated by griva/budget.py from the signoff sim runs of make budget; run make budget after a change.",
+        *record_lines(values),
         "",
         "Error budget",
         "============",
@@ -132,7 +233,11 @@ def document():
         f"{LSB * 1e3:.2f} mV. We give the driver a share of that error and turn each share into an "
         f"op-amp figure. The feedback factor is beta = {BETA} for the gain of 2.",
         "",
-        table(("Figure", "Required", "Designed", "From"), figures()),
+        "The Simulated column comes from make budget, which runs each bench named in the Run column once "
+        f"through signoff sim at the {SIMULATION_CORNER} corner. The run names the op-amp's netlist, extracted "
+        "from the drawn layout or the schematic, and every run simulates the divider's schematic.",
+        "",
+        table(("Figure", "Required", "Designed", "Simulated", "Run", "From"), figures(values)),
         "",
         f"The loop crossover comes out at about {CROSSOVER_SETTLING * 1e-6:.0f} MHz from settling and "
         f"{CROSSOVER_DISTORTION * 1e-6:.0f} MHz from distortion, so we design for {CROSSOVER * 1e-6:.0f} MHz at the worst corner. The op-amp then needs "
@@ -141,24 +246,43 @@ def document():
         "Supply current",
         "--------------",
         "",
-        table(("Branch", "Current"), currents),
+        table(("Branch", "Designed", "Simulated", "Run"), currents),
         "",
-        f"At {SUPPLY} V the total draws {POWER_DESIGN * 1e3:.2f} mW against the "
-        f"{POWER_LIMIT * 1e3:.1f} mW limit.",
+        f"At {SUPPLY} V the designed total draws {POWER_DESIGN * 1e3:.2f} mW and the simulated one "
+        f"{power:.2f} mW ({power_run}), against the {POWER_LIMIT * 1e3:.1f} mW limit.",
         "",
         "Stage partition",
         "---------------",
         "",
-        table(("Stage", "Gain", "Channels and role"), stages),
+        table(("Stage", "Designed", "Simulated", "Run", "Channels and role"), stages),
         "",
         f"The 100 kHz signal sits above the dominant pole near {DOMINANT_POLE * 1e-3:.0f} kHz, so the loop "
         f"gain there is beta GBW / f = {LOOP_GAIN_SIGNAL:.0f} ({20 * log10(LOOP_GAIN_SIGNAL):.0f} dB) "
         "whatever A0 is. More DC gain buys no distortion, so the first stage takes the gain on long "
         "channels and the second stays short and fast.",
         "",
+        f"In simulation ({stage_run}) stage 1 gives {stage1:.1f} dB and stage 2 {stage2:.1f} dB, so A0 is "
+        f"{open_loop:.1f} dB, {compared(open_loop, TOTAL_GAIN_DB, 'dB')} the designed {TOTAL_GAIN_DB} dB and "
+        f"{compared(open_loop, OPEN_LOOP_GAIN_DB, 'dB')} the static need. The dominant pole sits at "
+        f"{pole:.1f} kHz ({pole_run}).",
+        "",
     ]
     return "\n".join(parts)
 
 
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    if len(arguments) != 1:
+        print("usage: python3 -m griva.budget RUNS", file=sys.stderr)
+        return 2
+    try:
+        values = simulated(arguments[0])
+    except RunError as error:
+        print(f"budget: {error}", file=sys.stderr)
+        return 1
+    print(document(values), end="")
+    return 0
+
+
 if __name__ == "__main__":
-    print(document(), end="")
+    sys.exit(main())
