@@ -1,0 +1,28 @@
+* GRIVA noise density: output noise spectrum from 1 kHz to 10 MHz, written for the datasheet
+
+.include ../cells/griva_bias.spice
+.include ../cells/griva_stage1.spice
+.include ../cells/griva_stage2.spice
+.include ../cells/griva_decap.spice
+.include ../cells/griva_feedback.spice
+.include ../cells/griva_opamp.spice
+.include ../cells/griva.spice
+
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vsrc src 0 dc 0.40 ac 1
+Rsrc src vin 1k
+Xdut vin vout iref vdd 0 griva
+Cload vout 0 3p
+
+.control
+noise v(vout) Vsrc dec 20 1k 10meg 1
+
+setplot noise1
+write noise_density.raw onoise_spectrum inoise_spectrum
+
+setplot noise2
+let vn_uv = onoise_total * 1e6
+echo "output_noise_uv = $&vn_uv"
+.endc
+.end
