@@ -26,22 +26,22 @@ The plan was reviewed before any circuit existed, with only the specification an
      - The noise budget left out the NMOS mirror's flicker noise and used an optimistic gm1, for an estimate of 65.4 dB.
      - serious
      - Rf = Rg = 10 kOhm, mirror L of 1 um, and a budget with the mirror and pair flicker noise. The circuit went further: stage 1 at 120 uA with the pair at W/L 160 and the mirror at W/L 240 (Design failures, notes 4 and 6).
-     - Row dynamic_range, 69.65 dB at ss_hot on the extracted core (`signoff run`). Bench noise_shares at every corner on the schematic, printing the share of each signal-path device, the divider, the source and the bias at 1 kHz, at 100 kHz and over the band (`make blocks`). At ss_hot the two mirror devices carry 47 % of the band's noise power, the divider 31 % and the pair 12 %.
+     - Row dynamic_range, 69.82 dB at ss_hot on the extracted core (`signoff run`). Bench noise_shares at every corner on the schematic, printing the share of each signal-path device, the divider, the source and the bias at 1 kHz, at 100 kHz and over the band (`make blocks`). At ss_hot the two mirror devices carry 49 % of the band's noise power, the divider 32 % and the pair 13 %.
    * - 4
      - The planned model has no input capacitance, so its loop lacks the feedback pole and its settling time differs from the transistors' by about 34 % at ss_hot.
      - serious
      - The model carries the inverting input's capacitance and closes its loop through the same divider netlist.
-     - Not built yet. Listed in signoff/pending until the model lands.
+     - The model carries the inverting input's capacitance to ground (Cin) and to the non-inverting input (Cdiff), both fitted from a closed-loop input-current run, and its loop uses the divider netlist that signoff gives the bench (Design failures, note 11). Row model_settling at every corner on the extracted core, worst 14.1 % at ff_hot (`signoff run`). The finding-4 run, the same bench with both capacitances taken out, in Model records, under Input capacitance (`make linearity`). The pytest cases of the two-capacitance fit and of a two-pole response.
    * - 5
      - The planted circuit faults as first sketched are not caught.
      - serious
      - Each fault is a slip that fails its row against the design's own margins, and the design is not changed to catch it. Cc is sized for the loop, so the Miller fault is the bottom plates strapped to vss (Design failures, notes 5 and 7).
-     - Fault cc_plates_to_vss, caught by phase_margin at every corner (-9.4 deg at ff_cold). Fault bias_feed_from_vbn, caught by startup at every corner (20 us). Both patch the schematic and the layout script and are rebuilt with `make layout`. Fault pair_unit_swapped (layout), caught by lvs of the core in `signoff run signoff/griva_opamp.toml`. The stage-1 tail fault comes with the model and is listed in signoff/pending.
+     - Fault cc_plates_to_vss, caught by phase_margin at every corner (-11.6 deg at ff_cold). Fault bias_feed_from_vbn, caught by startup at every corner (20 us). Fault tail_one_finger, the stage-1 tail at one finger of eight, caught by settling at every corner (497 to 767 ns), which moves the model's fitted unity-gain frequency and input-stage slew rates down by a factor of six to nine (Model records, under Tail fault). All three patch the schematic and the layout script and are rebuilt with `make layout`. Fault pair_unit_swapped (layout), caught by lvs of the core in `signoff run signoff/griva_opamp.toml`.
    * - 6
      - The startup row can pass on a driver that never starts, since an output parked at a rail is already within 1 % of its own final value.
      - serious
      - The bench measures against the expected 0.80 V, and a trace that ends outside the band reports its full length.
-     - The pytest case of a trace that settles to a wrong level. Fault bias_feed_from_vbn, which leaves the bias in its zero-current state (20 us at every corner). Benches startup_lag (reference 5 us behind the supply, 5.72 us at worst) and startup_slow (100 us ramp, 66.9 us at worst) on the extracted core at every corner, `make blocks`.
+     - The pytest case of a trace that settles to a wrong level. Fault bias_feed_from_vbn, which leaves the bias in its zero-current state (20 us at every corner). Benches startup_lag (reference 5 us behind the supply, 6.16 us at worst) and startup_slow (100 us ramp, 66.9 us at worst) on the extracted core at every corner, `make blocks`.
    * - 7
      - Output-high headroom binds at ss_hot, not ss_cold.
      - minor
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed, with only the specification an
      - The offset budget left out the divider's ratio mismatch and the finite-gain mean.
      - minor
      - Divider units 1.41 um wide, both terms in the budget.
-     - The offset row, 5.33 mV as mean and 3 sigma at ss_hot on the extracted core, and 4.85 mV at ss_cold on the schematic (`signoff sim signoff/griva.toml offset --schematic`). The budget in doc/budget.rst.
+     - The offset row, 5.44 mV as mean and 3 sigma at ss_hot on the extracted core, and 3.77 mV at ss_cold on the schematic (`signoff sim signoff/griva.toml offset --schematic`). The Error budget, in its first table.
    * - 9
      - Loop-gain injection gives T, which reads 6 dB low as open-loop gain.
      - minor

@@ -82,6 +82,36 @@ With 30 mismatch samples at ss_cold, the end-point gain spreads from 1.987 to 2.
 
 At the fs_cold crossing the incremental gain dips to 1.987 at the 0.15 V input, where the pair's Vsd comes within 89 mV of its Vdsat and its output resistance falls. The end-point gain there is 1.997 and THD -69.4 dBc, so no row is missed. It is the milder side of note 8.
 
+11. Model settling against the transistors
+------------------------------------------
+
+The model row holds the model's 0.1 % settling time on the 0.5 V step to within 15 % of the extracted transistors', at every corner and on the worse edge. The first model, as planned, missed it by a factor of two, and five attempts were needed. Attempts 1 to 3 come from `signoff sim` of the model bench at the corners shown (a dash is a corner that was not run), attempt 4 from the bench's own command run on the extracted netlist of a sign-off run with an ideal 10 pF capacitor added from vbp to vdd, and attempt 5 from `signoff run signoff/griva.toml`. Every figure is the model against the extracted core.
+
+=======  ============================================================  ======  =======  ======  =======  ======
+Attempt  Change                                                        tt      ss_cold  ss_hot  ff_cold  ff_hot
+=======  ============================================================  ======  =======  ======  =======  ======
+1        two poles and a zero, tanh slew from the steepest slope,     29.9 %  --       --      --       --
+         Cin to ground
+2        Cdiff from the inverting to the non-inverting input           15.2 %  17.5 %   19.4 %  29.8 %   33.3 %
+3        a sharper knee of the tanh, fitted to the 1 V steps           17.0 %  --       14.0 %  34.7 %   --
+4        an output-stage slew limit fitted to the 1 V steps, in        11.3 %  9.8 %    7.1 %   8.0 %    10.6 %
+         place of the knee, and 10 pF on vbp in the netlist
+5        attempt 4 with griva_decap drawn (note 12)                    11.3 %  9.4 %    7.0 %   6.9 %    14.1 %
+=======  ============================================================  ======  =======  ======  =======  ======
+
+Attempt 1 missed the falling edge at tt by 30 %. The transistors' inverting input draws current from both the ground and the non-inverting input, because the pair's Cgs runs to the tail node, which follows the common mode. With both capacitances fitted from the closed-loop input run (250 and 114 fF at tt), the model's small-signal step followed the transistors' to about 0.1 % of the step (attempt 2). Its open-loop gain matched within 0.33 dB and 1.8 degrees up to ten times the crossover (at tt the same from the inverting input), and its closed-loop response at ff_cold within 0.15 dB up to 30 MHz.
+
+What was left was a slow tail on the transistors' steps that no linear term of the model has. At ff_cold even a 2.5 mV step overshot by 0.35 % and decayed with about 15 ns, where the model settled cleanly. The tail came from vbp, which the output step kicks through M7's gate-drain capacitance and the 44 fF of wiring that extraction adds between out and vbp, and which then recovers slowly. Taking that wiring capacitance out of the extracted netlist moved the tt rising edge from 85 to 62 ns. That is a fault of the circuit as much as of the model, and note 12 mends it.
+
+On the large step, the transistors at the fast corners overshoot after slewing (12.6 mV on the 1 V rising step at ff_cold, with 10 pF on vbp), while the model came out of slewing smoothly. A sharper knee of the input transconductance (attempt 3) helped the slow corners and hurt the fast ones. In the transistors the output stage sets part of the slope, so stage 1 runs ahead while the output slews and overshoots once it catches up. The model now carries a second tanh limit on the second pole's node, and the bench fits both limits of each edge to the transistors' 1 V steps (not the 0.5 V step of the row). The worst corner is ff_hot with 14.1 %, where the transistors' rising edge still overshoots more than the model's.
+
+12. vbp kicked by the output step
+---------------------------------
+
+With the core extracted, the 0.5 V rising step at tt overshot its 0.5 mV band by 0.1 mV at 80 ns and took 85 ns to settle, where the falling edge took 61 ns. Note 11 traced it to vbp. The output couples to vbp through M7's gate-drain capacitance and the extracted wiring, and the tail node, which moves with the input's common mode, through the tail's. vbp is driven by the 15 uA diode of the bias, so it recovers with a time constant of 15 to 25 ns, and M7 and the tail carry the error meanwhile.
+
+We added griva_decap, a pfet_01v8 of 1800 um2 (25 fingers of 18 x 4 um) from vbp to vdd. At the bias's Vsg it gives about 10 pF (9.8 pF at ff_hot), 70 to 80 % of its oxide capacitance, so vbp stays referred to vdd, as the PMOS sources are. It is drawn in a row over the bias and stage 1 and takes vbp on the first gap's vbp track, and the core grew from 212.4 x 65.6 to 212.4 x 81.5 um. An ideal capacitor on the extracted netlist showed 5 pF too little at ff_hot (20.7 % for the model row), and 20 pF settled the transistors no faster than 10 pF at tt and ff_cold. From `signoff run signoff/griva.toml` on the extracted core, the tt rising edge now settles in 64.5 ns, the settling row's worst corner is ss_hot with 89.4 ns (92.9 ns at ff_hot before), start-up takes 1.19 us at ss_cold (0.81 us before) because the bias charges the extra capacitance, and the dynamic range at ss_hot rose from 69.65 to 69.82 dB.
+
 Wiring after extraction
 -----------------------
 
@@ -96,4 +126,4 @@ phase_margin          70.7 deg, ff_cold    69.9 deg, ff_cold
 dynamic_range         69.65 dB, ss_hot     69.65 dB, ss_hot
 ====================  ===================  ========================
 
-The extra Cc and the load on o1 cost under a degree of phase margin. Settling moved most on the rising edge, from 63 to 85 ns at tt and from 76 to 93 ns at ff_hot. The extracted output overshoots by 0.59 mV at 80 ns after the edge at tt, just outside the 0.5 mV band, where the schematic peaks at 0.16 mV, so the count runs on to the end of that small overshoot. Adding the largest extracted capacitances to the schematic one at a time (zc to out, out to vss, o1, the mirror and tail nodes, vbp to out) moved the tt settling by at most 6 ns, so no single node explains it, and we left it there with 157 ns of margin. THD and noise are set by the pair's headroom and the mirror, which the wiring does not touch.
+The extra Cc and the load on o1 cost under a degree of phase margin. Settling moved most on the rising edge, from 63 to 85 ns at tt and from 76 to 93 ns at ff_hot, because the extracted output overshot by 0.59 mV at 80 ns, just outside the 0.5 mV band. Adding the largest extracted capacitances to the schematic one at a time (zc to out, out to vss, o1, the mirror and tail nodes, vbp to out) moved the tt settling by at most 6 ns, so at first no single node explained it. Taking the 44 fF from out to vbp out of the extracted netlist did (note 11), and griva_decap mended it (note 12). The table above is from the core before griva_decap. THD and noise are set by the pair's headroom and the mirror, which the wiring does not touch.

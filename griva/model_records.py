@@ -67,8 +67,8 @@ def rst_table(header, rows):
 
 FAULT = [
     ("gbw_mhz", "GBW (MHz)", "{:.2f}"),
-    ("slew_rise_v_per_us", "Slew rise (V/us)", "{:.2f}"),
-    ("slew_fall_v_per_us", "Slew fall (V/us)", "{:.2f}"),
+    ("slew_rise_v_per_us", "Input slew, rise (V/us)", "{:.2f}"),
+    ("slew_fall_v_per_us", "Input slew, fall (V/us)", "{:.2f}"),
     ("settle_transistor_ns", "Transistor settling (ns)", "{:.0f}"),
     ("settling_error_pct", "Model error (%)", "{:.1f}"),
 ]

@@ -22,7 +22,7 @@ The input pair is pfet_01v8_lvt, the kit's low-threshold 1.8 V PMOS, because the
 
 ## Results
 
-The op-amp core (griva_opamp) is drawn and extracted; the feedback divider is still a schematic. Every row below comes from `signoff run signoff/griva.toml`, which simulates the core's extracted netlist (Magic, parasitics "c") with the schematic divider, at the corner where the row is worst. The full table with the spread over corners is written by each run to build/signoff/griva/spec/table.md.
+The op-amp core (griva_opamp) is drawn and extracted; the feedback divider is still a schematic. Every row below comes from `signoff run signoff/griva.toml`, which simulates the core's extracted netlist (Magic, parasitics "c") with the schematic divider, at the corner where the row is worst. The model rows compare the Verilog-A model, fitted at each corner from block benches of that same netlist, with the extracted transistors. The full table with the spread over corners is written by each run to build/signoff/griva/spec/table.md, and the datasheet (doc/datasheet.rst) gives minimum, typical and maximum.
 
 | Row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
@@ -30,33 +30,37 @@ The op-amp core (griva_opamp) is drawn and extracted; the feedback divider is st
 | Closed-loop gain (function) | 1.99 to 2.01 V/V | 1.9979 | ff_cold | transfer |
 | THD at 100 kHz, 1.0 Vpp | at most -66 dBc | -71.5 dBc | ff_hot | thd |
 | THD, fast and hot at 1.71 V (thd_fast_low_supply) | at most -66 dBc | -66.9 dBc | ff_hot at 1.71 V | thd |
-| Settling of a 0.5 V step to 0.1 % | at most 250 ns | 92.9 ns | ff_hot | step |
-| Loop phase margin | at least 55 deg | 69.9 deg | ff_cold | loop |
-| Dynamic range, 1 kHz to 10 MHz | at least 66 dB | 69.65 dB | ss_hot | noise |
-| Input offset, mean and 3 sigma of 30 samples | within 15 mV | 5.33 mV | ss_hot | offset |
+| Settling of a 0.5 V step to 0.1 % | at most 250 ns | 89.4 ns | ss_hot | step |
+| Loop phase margin | at least 55 deg | 70.0 deg | ff_cold | loop |
+| Dynamic range, 1 kHz to 10 MHz | at least 66 dB | 69.82 dB | ss_hot | noise |
+| Input offset, mean and 3 sigma of 30 samples | within 15 mV | 5.44 mV | ss_hot | offset |
 | Power at 1.8 V and 27 C | at most 1.5 mW | 0.777 mW | tt | transfer |
-| Start-up to 1 % of 0.80 V | at most 10 us | 0.81 us | ss_cold | startup |
+| Start-up to 1 % of 0.80 V | at most 10 us | 1.19 us | ss_cold | startup |
+| Model against transistors on 0.1 % settling (model_settling) | at most 15 % | 14.1 % | ff_hot | model |
+| SFDR of a 4096-point model spectrum (stretch) | at least 72 dB | 71.97 dB, missed | ff_hot | model |
 | Open-loop DC gain (stretch) | at least 66 dB | 67.25 dB | ss_cold | loop |
-| Model against transistors on settling | at most 15 % | not built | | model |
-| SFDR of the model spectrum (stretch) | at least 72 dB | not built | | model |
 
-The specification takes the offset on schematic transistors. signoff simulates the extracted core for every row, so the row above is the extracted figure, and `signoff sim signoff/griva.toml offset --schematic` gives 4.85 mV at ss_cold on the schematic. The THD row at 1.71 V guards the tightest crossing of the specification's ranges (doc/crossings.rst). The core alone is held to its own rows by `signoff run signoff/griva_opamp.toml`, with DRC (KLayout and Magic), LVS and extraction.
+The specification takes the offset on schematic transistors. signoff simulates the extracted core for every row, so the row above is the extracted figure, and `signoff sim signoff/griva.toml offset --schematic` gives 3.77 mV at ss_cold on the schematic. The THD row at 1.71 V guards the tightest crossing of the specification's ranges (doc/crossings.rst). The core alone is held to its own rows by `signoff run signoff/griva_opamp.toml`, with DRC (KLayout and Magic), LVS and extraction.
 
 | Core row (griva_opamp alone, 3 pF load) | Limit | Worst figure | Corner |
 |---|---|---|---|
 | Open-loop DC gain, output at mid-scale | at least 60 dB | 69.7 dB | ff_hot |
-| Open-loop unity-gain frequency | at least 16 MHz | 16.4 MHz | ss_hot |
-| Area of the drawn core (stretch) | none | 13922 um2 (212.4 x 65.6 um) | |
+| Open-loop unity-gain frequency | at least 16 MHz | 16.5 MHz | ss_hot |
+| Area of the drawn core (stretch) | none | 17305 um2 (212.4 x 81.5 um) | |
 
-![Drawn op-amp core: bias, stage 1 and stage 2 from left to right](doc/griva_opamp_layout.png)
+![Drawn op-amp core: bias, stage 1 and stage 2 from left to right, the vbp decoupling over the bias and stage 1](doc/griva_opamp_layout.png)
 
-The core is drawn by layout/griva_opamp.tcl from the kit's device generators, with one script for each block. The bias (left) has its iref mirrors interdigitated with dummies. Stage 1 (middle) has the input pair as a cross-quad of four units with dummies in its own n-well, the NMOS mirror interdigitated ABBA with dummies, and the tail in its own ring. Stage 2 (right) has M6 and M7 beside the four Miller units and Rz. The PMOS current sources on vbp (bias unit, tail and M7) all use 30 um fingers in one orientation.
+The core is drawn by layout/griva_opamp.tcl from the kit's device generators, with one script for each block. The bias (left) has its iref mirrors interdigitated with dummies. Stage 1 (middle) has the input pair as a cross-quad of four units with dummies in its own n-well, the NMOS mirror interdigitated ABBA with dummies, and the tail in its own ring. Stage 2 (right) has M6 and M7 beside the four Miller units and Rz. The PMOS current sources on vbp (bias unit, tail and M7) all use 30 um fingers in one orientation. The row over the bias and stage 1 is griva_decap, 1800 um2 of PMOS gate from vbp to vdd, which keeps the output step from kicking the bias line (doc/failures.rst, note 12).
+
+The model (model/griva_opamp.va, compiled by `make model` with OpenVAF) carries finite gain, two poles and a zero, a square and a cubic term with soft swing walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, and the inverting input's capacitance to ground and to the other input. The model bench (griva/model_bench.py) fits every parameter at each corner from four block benches of the extracted core (open-loop AC, closed-loop DC sweep, 1 V steps, input current) and prints them with the comparison. It is the project's behavioural view for records too long for CI, such as `make linearity`.
 
 At the fs_hot crossing (fast PMOS, slow NMOS, 1.71 V, 105 C), which is outside the sign-off corners, the pair leaves saturation at the 0.15 V input and THD is -55.4 dBc on the schematic. Sizing cannot mend it within this first stage, as the design failures note explains, and it stands in signoff/pending.
 
+The specification asks for no logic, so the driver has no logic bench, timing or flow.
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core) ends SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF OPEN, because the items in signoff/pending are not built or not met yet: the Verilog-A model and its rows, the third circuit fault that comes with it, and the fs_hot crossing.
+The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core) ends SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF OPEN, because two items in signoff/pending are not met: the stretch SFDR row, 0.03 dB short at ff_hot, and the fs_hot crossing.
 
 Planted faults, each a patch that signoff applies to a copy and rebuilds with `make layout`:
 
@@ -64,11 +68,12 @@ Planted faults, each a patch that signoff applies to a copy and rebuilds with `m
 |---|---|---|
 | cc_plates_to_vss | the Miller capacitor's bottom plates strapped to vss instead of the output | phase_margin, at every corner |
 | bias_feed_from_vbn | the PMOS reference branch fed from vbn, which leaves the bias at zero current | startup, at every corner |
+| tail_one_finger | the stage-1 tail left at one finger of eight | settling, at every corner; it also moves the model's fitted GBW and slew rates (doc/model_records.rst) |
 | pair_unit_swapped | one unit of the input pair's cross-quad wired to the other side | lvs of the core |
 
 ## Use
 
-Two commands do all the set-up on a fresh machine, with ngspice, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT and `signoff` installed:
+Two commands do all the set-up on a fresh machine, with ngspice, OpenVAF, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT and `signoff` installed:
 
 | Command | What it does |
 |---|---|
@@ -77,11 +82,14 @@ Two commands do all the set-up on a fresh machine, with ngspice, Magic, netgen, 
 
 | Other target | What it does |
 |---|---|
+| `make model` | compiles the Verilog-A model with OpenVAF into build/model/griva_opamp.osdi |
 | `make layout` | draws the core with Magic into build/layout/griva_opamp.gds |
 | `make picture` | renders doc/griva_opamp_layout.png from that GDS with KLayout's Python module ($PYTHON_EXE) |
-| `make blocks` | block benches (input common-mode sweep, output swing, slow and lagging start-up, noise shares) at every corner, recorded in doc/block_benches.txt |
+| `make blocks` | block benches (input common-mode sweep, output swing, slow and lagging start-up, noise shares, stage gains) at every corner, tabled in doc/block_benches.txt |
+| `make linearity` | the model bench again at every corner with the finding-4 run (no input capacitance), static INL and a 65536-point model spectrum, and the model fitted to a copy with the tail fault, recorded in doc/model_records.rst |
+| `make datasheet` | the datasheet's tables and curves (doc/datasheet_*.rst and .png) from the last `signoff run signoff/griva.toml` and simulations of their own |
 | `make crossings` | each block's shortest benches at the crossings of process, supply, temperature and passives, and 30-sample mismatch at the headroom corners, recorded in doc/crossings.rst (`make mismatch` writes the same record) |
-| `make budget` | the error budget, doc/budget.rst |
+| `make budget` | the error budget with simulated figures from one run of each bench at tt, doc/budget.rst |
 | `make sensitivity` | the table of which device size moves which op-amp figure, from ngspice perturbations of the schematic at the typical corner, doc/sensitivity.rst |
 
 ## Ports
@@ -93,6 +101,7 @@ Two commands do all the set-up on a fresh machine, with ngspice, Magic, netgen, 
 | griva_bias | iref vbn vbnc vbp vbpc vdd vss | iref sinks the 10 uA reference |
 | griva_stage1 | inp inn o1 vbp vdd vss | pair on pfet_01v8_lvt in its own n-well, tied to vdd |
 | griva_stage2 | o1 out vbp vdd vss | Cc on cap_mim_m3_1, Rz on res_high_po |
+| griva_decap | vbp vdd | PMOS gate capacitance that holds vbp to vdd |
 | griva_feedback | out fb vss | Rf = Rg = 10 kOhm from 1.41 um wide units |
 
 ## Files
@@ -101,10 +110,11 @@ Two commands do all the set-up on a fresh machine, with ngspice, Magic, netgen, 
 |---|---|
 | cells/ | one SPICE subcircuit a block |
 | layout/ | the Magic script of the core (griva_opamp.tcl) and one script a block, and the picture renderer |
-| benches/ | ngspice decks, one a bench, and the crossing corners (crossings.toml) |
-| griva/ | measurement code used by the benches, the error budget, the sensitivity script and the crossings record |
+| model/ | the Verilog-A model of the op-amp core |
+| benches/ | ngspice decks, one a bench, the model bench's decks (benches/model/), the crossing corners (crossings.toml) and the model records' configuration (model_records.toml) |
+| griva/ | measurement code used by the benches, the model's fit and bench, the error budget, the datasheet generator, the sensitivity script and the records |
 | signoff/ | the sign-off configuration of the driver, the core's analog configuration, the locked limits and the pending list |
-| doc/ | error budget, sensitivity table, design review, failure notes, block-bench and crossings records, layout picture |
+| doc/ | datasheet, error budget, sensitivity table, design review, failure notes, block-bench, crossings and model records, layout picture |
 | tests/ | pytest cases, tests/cases/ (inputs written here), tests/faults/ (planted faults) |
 
-The Python code needs numpy and scipy, and pytest for the tests. `make` installs them into .venv.
+The Python code needs numpy, scipy and matplotlib, and pytest for the tests. `make` installs them into .venv. The model needs OpenVAF.
