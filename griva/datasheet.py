@@ -21,7 +21,7 @@ from griva import post
 from griva.loop import phase_degrees, unity_gain
 from griva.rawfile import RawFileError, read_raw
 from griva.settling import ACCURACY, worse_edge
-from griva.spectrum import _uniform_window, distortion
+from griva.spectrum import uniform_window, distortion
 
 TYPICAL = "tt"
 MODEL_BENCH = "model"
@@ -627,7 +627,7 @@ def spectrum_curve(config, run, sims):
     try:
         result = distortion(time, signal, options.f0, options.cycles, options.harmonics)
         span = options.cycles / options.f0
-        samples = _uniform_window(time, signal, time[-1] - span, span, 32 * options.harmonics * options.cycles)
+        samples = uniform_window(time, signal, time[-1] - span, span, 32 * options.harmonics * options.cycles)
     except ValueError as error:
         raise DatasheetError(f"{folder / options.raw}: {error}") from None
     amplitude = np.abs(np.fft.rfft(samples)) * 2 / len(samples)

@@ -33,7 +33,7 @@ def distortion(time, signal, f0, cycles=4, harmonics=9):
         raise ValueError(
             f"trace is {time[-1] - time[0]:.4g} s long, {cycles} periods of {f0:.4g} Hz need {span:.4g} s"
         )
-    samples = _uniform_window(time, signal, start, span, 32 * harmonics * cycles)
+    samples = uniform_window(time, signal, start, span, 32 * harmonics * cycles)
     return _figures(samples, cycles, harmonics)
 
 
@@ -87,7 +87,7 @@ def _figures(samples, cycles, harmonics):
     )
 
 
-def _uniform_window(time, signal, start, span, minimum):
+def uniform_window(time, signal, start, span, minimum):
     first = max(int(np.searchsorted(time, start)) - 1, 0)
     if abs(time[first + 1] - start) < abs(time[first] - start):
         first += 1

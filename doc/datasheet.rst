@@ -1,0 +1,130 @@
+GRIVA datasheet
+===============
+
+GRIVA is a non-inverting gain-of-2 ADC driver on SKY130. It takes a telemetry sense voltage of 0.15 to 0.65 V from a 1 kOhm source and drives it as 0.3 to 1.3 V onto the 3 pF sampling capacitor of a 10-bit SAR converter. The amplifier is a two-stage Miller op-amp with a PMOS input pair, and a res_high_po divider with Rf = Rg sets the gain.
+
+The op-amp core (griva_opamp) is drawn and extracted. The divider (griva_feedback) is still a schematic, so every simulated figure below comes from the extracted core with the schematic divider, unless it says otherwise.
+
+Block diagram
+-------------
+
+::
+
+                    iref (10 uA)
+                         |
+                  +--------------+
+                  |  griva_bias  |
+                  +--------------+
+                         | vbp
+                  +--------------+  o1  +--------------+
+   vin ---------->| inp          |----->| griva_stage2 |-----+-----> vout (3 pF)
+                  | griva_stage1 |      +--------------+     |
+             +--->| inn          |                           |
+             |    +--------------+                           |
+             |           fb       +----------------+         |
+             +--------------------| griva_feedback |<--------+
+                                  +----------------+
+
+============  ==============  ===========================================================================
+Block         Cell            Contents
+============  ==============  ===========================================================================
+Bias          griva_bias      wide-swing cascoded NMOS and PMOS mirrors fed from the 10 uA reference
+Decoupling    griva_decap     PMOS gate capacitance that holds the bias line vbp to vdd
+Stage 1       griva_stage1    PMOS pair on pfet_01v8_lvt in its own n-well, NMOS mirror load, PMOS tail
+Stage 2       griva_stage2    NMOS common source with a PMOS load, Miller Cc on cap_mim_m3_1, Rz on res_high_po
+Feedback      griva_feedback  Rf from vout to fb and Rg from fb to vss, 10 kOhm each on res_high_po
+============  ==============  ===========================================================================
+
+The input pair is the low-threshold pfet_01v8_lvt, because the standard pfet_01v8 would need its source above the supply at the 0.65 V input. Every other transistor is nfet_01v8 or pfet_01v8.
+
+Pins
+----
+
+The top cell is griva, with its ports in this order.
+
+======  =========  ===========================================================
+Pin     Direction  Description
+======  =========  ===========================================================
+vin     input      driver input, after the source's 1 kOhm
+vout    output     driver output, to the converter's sampling capacitor
+iref    input      sinks the 10 uA reference current
+vdd     supply     positive supply
+vss     supply     ground
+======  =========  ===========================================================
+
+Operating conditions
+--------------------
+
+These are the specification's conditions. Every bench drives vin through the 1 kOhm source and loads vout with 3 pF.
+
+=========================  =====  =====  =====  ====
+Parameter                  Min    Typ    Max    Unit
+=========================  =====  =====  =====  ====
+Supply voltage             1.71   1.8    1.89   V
+Junction temperature       -40    27     105    C
+Reference current                 10            uA
+Source resistance                 1             kOhm
+Load capacitance                  3             pF
+Input voltage              0.15          0.65   V
+Output voltage             0.3           1.3    V
+=========================  =====  =====  =====  ====
+
+The sign-off corners are tt at 1.8 V and 27 C, ss at 1.71 V with high sheet resistance and capacitance at -40 C and 105 C, and ff at 1.89 V with low sheet resistance and capacitance at -40 C and 105 C.
+
+Electrical characteristics
+--------------------------
+
+The Limit column gives the specification's limit for each row. The Source column says whether a figure comes from the model, the schematic or the extracted layout.
+
+.. include:: datasheet_tables.rst
+
+Typical curves
+--------------
+
+.. include:: datasheet_curves.rst
+
+Power-up
+--------
+
+The driver has no enable and no power-down state. It starts when the supply and the reference current come up. The bias is fed from a plain mirror of the reference, so it has no zero-current state and needs no start-up circuit. The start-up row in the electrical characteristics gives the time from the start of a 1 us ramp of both until the output stays within 1 % of 0.80 V, with the input held at 0.40 V.
+
+Layout
+------
+
+The op-amp core is drawn by a Magic script from the kit's device generators and extracted with its capacitances. The input pair is a common-centroid cross-quad of four units with dummies in its own n-well, and the NMOS mirror and the bias mirrors are interdigitated with dummies. Stage 2 has its Miller capacitor units and Rz beside M6 and M7. The row over the bias and stage 1 is the vbp decoupling, about 10 pF of PMOS gate.
+
+.. include:: datasheet_area.rst
+
+.. figure:: griva_opamp_layout.png
+
+   The drawn op-amp core, with the bias, stage 1 and stage 2 from left to right and the vbp decoupling above the first two. The picture is rendered by ``make picture`` from the GDS that ``make layout`` builds, so it shows the drawn layout.
+
+Behavioural model
+-----------------
+
+model/griva_opamp.va is a Verilog-A model of the op-amp core for ngspice (``make model`` compiles it with OpenVAF), with the pins inp, inn, out and vss. It carries the open-loop gain, two poles and a zero, a square and a cubic term of the static transfer with soft walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, and the inverting input's capacitance to ground and to the non-inverting input. Its parameters are fitted at each corner by the model bench from block simulations of the extracted core, so the figures below belong to one corner each, and the bench prints them in its run. Its 0.1 % settling time on the 0.5 V step agrees with the extracted core's within 14.1 % at every sign-off corner (the row above), and the Model records give its static linearity and long spectra.
+
+==============  ==============  ==============  ============================================
+Parameter       tt              ff_hot          Fitted from
+==============  ==============  ==============  ============================================
+Open-loop gain  66.7 dB         68.3 dB         closed-loop DC sweep, slope at 0.80 V out
+GBW             21.3 MHz        20.7 MHz        open-loop AC with the divider and 3 pF
+Second pole     74 MHz          56 MHz          open-loop AC
+Zero            -270 MHz        -166 MHz        open-loop AC (negative: right half-plane)
+Cin and Cdiff   250 and 117 fF  238 and 138 fF  closed-loop current into the inverting input
+==============  ==============  ==============  ============================================
+
+These figures are from the model bench of `signoff run signoff/griva.toml` (build/signoff/griva/spec/model/CORNER/command.log).
+
+What is not covered
+-------------------
+
+The feedback divider is not drawn. Its rows use the schematic with the kit's res_high_po devices, and the layout's parasitics and gradients around it are not in any figure.
+
+The SFDR row is a stretch goal of the specification, and it is missed by 0.03 dB at ff_hot. There the model follows the transistors, whose THD bench gives a second harmonic of -72.2 dBc at that corner.
+
+The specification takes the offset on schematic transistors. The offset row and histogram here come from the extracted core. The project overview gives the schematic figure under Results.
+
+The driver has no logic, because the specification asks for none, so there is no logic bench, timing or flow result.
+
+At the fs_hot crossing (fast PMOS, slow NMOS, 1.71 V, 105 C), which lies outside the sign-off corners, the input pair leaves saturation at the 0.15 V input and THD misses the specification's limit. The figure is in Crossings and mismatch, under Figures at the crossings. The case stands in the project's pending list, because the mend needs a change of the first stage's architecture.
