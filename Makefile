@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-ROW_BENCHES := transfer thd step loop noise offset startup
+ROW_BENCHES := transfer thd step loop noise offset startup model
 BLOCK_BENCHES := icmr swing startup_slow startup_lag noise_shares stage_gain
 # benches that probe devices by name, which only the schematic keeps
 SCHEMATIC_BENCHES := icmr swing noise_shares
@@ -62,7 +62,7 @@ signoff: venv model layout
 # the driver at the typical corner, one bench at a time, then the rows' table
 # Each run's output goes to a log first, so that a failed simulation stops make instead of
 # hiding behind head's exit status.
-typical: venv layout
+typical: venv model layout
 	@mkdir -p build/typical
 	@for bench in $(ROW_BENCHES); do \
 	  signoff sim signoff/griva.toml $$bench --corner tt --out build/typical/$$bench > build/typical/$$bench.log \

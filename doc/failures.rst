@@ -78,7 +78,7 @@ The first `signoff run signoff/griva_opamp.toml` found inp and inn with no gate 
 
 The crossings record holds the incremental gain of the input common-mode sweep and the end-point gain of the transfer bench to the function row's 1.99 to 2.01 V/V, which is stricter than the row itself. Two cases fall outside it.
 
-With 30 mismatch samples at ss_cold, the end-point gain spreads from 1.987 to 2.007 V/V (sigma 0.0049). It comes from the ratio mismatch of the divider's res_high_po units. The op-amp's own mismatch moves its offset and not its gain, and with a loop gain near 1000 its share of the gain error is far below 0.1 %. The function row is taken on the nominal sample and holds there (1.998), and the offset row already counts the same ratio error at the 0.40 V input. Three sigma is 0.74 % of the gain of 2, so a gain within 0.5 % at three sigma would take units of about twice the area. We leave the divider as it is until it is drawn, and this figure is the one to meet then.
+With 30 mismatch samples at ss_cold, the end-point gain spread from 1.987 to 2.007 V/V (sigma 0.0049) before griva_decap and spreads from 1.990 to 2.004 V/V (sigma 0.0037) with it, which just holds the band, while the incremental gain of the common-mode sweep still dips just under 1.99 in its worst sample at ss_cold and ff_hot. It comes from the ratio mismatch of the divider's res_high_po units. The op-amp's own mismatch moves its offset and not its gain, and with a loop gain near 1000 its share of the gain error is far below 0.1 %. The function row is taken on the nominal sample and holds there (1.998), and the offset row already counts the same ratio error at the 0.40 V input. Three sigma was 0.74 % of the gain of 2 and is now 0.56 %, so a gain within 0.5 % at three sigma would still take larger units. We leave the divider as it is until it is drawn, and this figure is the one to meet then.
 
 At the fs_cold crossing the incremental gain dips to 1.987 at the 0.15 V input, where the pair's Vsd comes within 89 mV of its Vdsat and its output resistance falls. The end-point gain there is 1.997 and THD -69.4 dBc, so no row is missed. It is the milder side of note 8.
 
@@ -111,6 +111,8 @@ On the large step, the transistors at the fast corners overshoot after slewing (
 With the core extracted, the 0.5 V rising step at tt overshot its 0.5 mV band by 0.1 mV at 80 ns and took 85 ns to settle, where the falling edge took 61 ns. Note 11 traced it to vbp. The output couples to vbp through M7's gate-drain capacitance and the extracted wiring, and the tail node, which moves with the input's common mode, through the tail's. vbp is driven by the 15 uA diode of the bias, so it recovers with a time constant of 15 to 25 ns, and M7 and the tail carry the error meanwhile.
 
 We added griva_decap, a pfet_01v8 of 1800 um2 (25 fingers of 18 x 4 um) from vbp to vdd. At the bias's Vsg it gives about 10 pF (9.8 pF at ff_hot), 70 to 80 % of its oxide capacitance, so vbp stays referred to vdd, as the PMOS sources are. It is drawn in a row over the bias and stage 1 and takes vbp on the first gap's vbp track, and the core grew from 212.4 x 65.6 to 212.4 x 81.5 um. An ideal capacitor on the extracted netlist showed 5 pF too little at ff_hot (20.7 % for the model row), and 20 pF settled the transistors no faster than 10 pF at tt and ff_cold. From `signoff run signoff/griva.toml` on the extracted core, the tt rising edge now settles in 64.5 ns, the settling row's worst corner is ss_hot with 89.4 ns (92.9 ns at ff_hot before), start-up takes 1.19 us at ss_cold (0.81 us before) because the bias charges the extra capacitance, and the dynamic range at ss_hot rose from 69.65 to 69.82 dB.
+
+The fixed-seed mismatch figures moved too, although griva_decap plays no part at DC: the schematic offset at ss_cold went from 4.85 to 3.77 mV (`signoff sim signoff/griva.toml offset --schematic`), and the gain spread of note 10 narrowed. We take it that the added device changes the draws that the fixed seeds give the other devices, and have not checked that further.
 
 Wiring after extraction
 -----------------------

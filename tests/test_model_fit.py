@@ -222,3 +222,22 @@ def test_model_gain_follows_its_parameters(model_runs):
     assert fit.gbw == pytest.approx(20e6, rel=0.01)
     assert fit.pole2 == pytest.approx(70e6, rel=0.01)
     assert fit.zero == pytest.approx(-250e6, rel=0.03)
+
+
+# Comparison figures of the bench
+
+class Trace(dict):
+    """A plot as read_raw gives it, by vector name."""
+
+
+def test_step_misfit_of_a_known_offset():
+    time = np.linspace(0, 5e-6, 5001)
+    transistor = Trace(time=time, **{"v(out)": np.where((time > 1e-6) & (time < 3e-6), 1.3, 0.3)})
+    model = Trace(time=time, **{"v(out)": transistor["v(out)"] + 1e-3})
+    assert model_bench.step_misfit(model, transistor) == pytest.approx(1e-3, rel=1e-9)
+
+
+def test_settling_error_takes_the_worse_edge_in_either_order():
+    assert model_bench.settling_error((80e-9, 60e-9), (72e-9, 69e-9)) == pytest.approx(15.0)
+    assert model_bench.settling_error((60e-9, 80e-9), (69e-9, 72e-9)) == pytest.approx(15.0)
+    assert model_bench.settling_error((100e-9, 100e-9), (100e-9, 50e-9)) == pytest.approx(50.0)
