@@ -19,20 +19,9 @@ class Distortion:
 
 def distortion(time, signal, f0, cycles=4, harmonics=9):
     """THD and SFDR over the last whole periods of f0, rectangular window."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.ndim != 1:
-        raise ValueError("time and signal must be vectors of one length")
-    if f0 <= 0 or cycles < 1 or harmonics < 2:
-        raise ValueError("need f0 > 0, cycles >= 1 and harmonics >= 2")
-
-    # Window of whole periods
-    span = cycles / f0
-    start = time[-1] - span
-    if start < time[0] - 1e-9 * span:
-        raise ValueError(
-            f"trace is {time[-1] - time[0]:.4g} s long, {cycles} periods of {f0:.4g} Hz need {span:.4g} s"
-        )
+    if harmonics < 2:
+        raise ValueError("need harmonics >= 2")
+    time, signal, start, span = _last_periods(time, signal, f0, cycles)
     samples = uniform_window(time, signal, start, span, 32 * harmonics * cycles)
     return _figures(samples, cycles, harmonics)
 
@@ -42,29 +31,35 @@ def coherent_spectrum(time, signal, f0, cycles, points, harmonics=9):
 
     The trace is resampled on a cubic spline; cycles and points must share no factor, so that
     every sample falls on its own phase of the sine."""
+    if harmonics < 2 or points < 2 * harmonics * cycles:
+        raise ValueError("need harmonics >= 2 and points above the last harmonic")
+    if gcd(cycles, points) != 1:
+        raise ValueError(f"{cycles} cycles in {points} points repeat the same phases")
+    time, signal, start, span = _last_periods(time, signal, f0, cycles)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must rise strictly")
+    if np.count_nonzero(time >= start) < points:
+        raise ValueError(f"the trace holds fewer samples than the {points} points of the spectrum")
+    grid = start + np.arange(points) * (span / points)
+    near = max(int(np.searchsorted(time, start)) - 3, 0)
+    return _figures(CubicSpline(time[near:], signal[near:])(grid), cycles, harmonics)
+
+
+def _last_periods(time, signal, f0, cycles):
+    """The trace as vectors, and the start and length of its last cycles periods of f0."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape or time.ndim != 1:
         raise ValueError("time and signal must be vectors of one length")
-    if f0 <= 0 or cycles < 1 or harmonics < 2 or points < 2 * harmonics * cycles:
-        raise ValueError("need f0 > 0, cycles >= 1, harmonics >= 2 and points above the last harmonic")
-    if gcd(cycles, points) != 1:
-        raise ValueError(f"{cycles} cycles in {points} points repeat the same phases")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must rise strictly")
-
+    if f0 <= 0 or cycles < 1:
+        raise ValueError("need f0 > 0 and cycles >= 1")
     span = cycles / f0
     start = time[-1] - span
     if start < time[0] - 1e-9 * span:
         raise ValueError(
             f"trace is {time[-1] - time[0]:.4g} s long, {cycles} periods of {f0:.4g} Hz need {span:.4g} s"
         )
-    samples_per_point = np.count_nonzero(time >= start) / points
-    if samples_per_point < 1:
-        raise ValueError(f"the trace holds fewer samples than the {points} points of the spectrum")
-    grid = start + np.arange(points) * (span / points)
-    near = max(int(np.searchsorted(time, start)) - 3, 0)
-    return _figures(CubicSpline(time[near:], signal[near:])(grid), cycles, harmonics)
+    return time, signal, start, span
 
 
 def _figures(samples, cycles, harmonics):

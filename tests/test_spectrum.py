@@ -51,3 +51,33 @@ def test_flat_trace_fails():
     time = np.linspace(0, 4 / case.F0, 4001)
     with pytest.raises(ValueError, match="no fundamental"):
         distortion(time, np.zeros_like(time), case.F0)
+
+
+# Coherent spectrum of a set number of points
+
+def synthetic(cycles, per_cycle=200):
+    time = np.linspace(0, cycles / case.F0, cycles * per_cycle + 1)
+    phase = 2 * np.pi * case.F0 * time
+    signal = case.OFFSET + case.AMPLITUDE * np.sin(phase)
+    for order, level in case.HARMONICS_DBC.items():
+        signal += case.AMPLITUDE * 10 ** (level / 20) * np.sin(order * phase)
+    return time, signal
+
+
+def test_coherent_spectrum_recovers_set_harmonics():
+    from griva.spectrum import coherent_spectrum
+    time, signal = synthetic(31)
+    result = coherent_spectrum(time, signal, case.F0, 31, 4096)
+    assert result.thd_dbc == pytest.approx(case.THD_DBC, abs=0.02)
+    assert result.sfdr_db == pytest.approx(60.0, abs=0.02)
+    assert result.harmonics_dbc[3] == pytest.approx(-70.0, abs=0.02)
+
+
+def test_coherent_spectrum_refuses_repeating_phases_and_short_traces():
+    from griva.spectrum import coherent_spectrum
+    time, signal = synthetic(32)
+    with pytest.raises(ValueError, match="same phases"):
+        coherent_spectrum(time, signal, case.F0, 32, 4096)
+    time, signal = synthetic(31, per_cycle=50)
+    with pytest.raises(ValueError, match="fewer samples"):
+        coherent_spectrum(time, signal, case.F0, 31, 4096)
