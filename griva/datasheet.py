@@ -507,16 +507,19 @@ def corner_folder(sims, bench, corner):
     return sim_folder(sims, bench) / "spec" / bench / corner
 
 
-def load_trace(path, name="v(vout)"):
+def load_vectors(path, names, complex_names=()):
+    """Vectors of a raw file in the order named, real unless named in complex_names."""
     if not path.is_file():
         raise DatasheetError(f"no raw file {path}")
     try:
         plot = read_raw(path)
-        time = np.real(plot["time"]).astype(float)
-        values = np.real(plot[name]).astype(float)
+        return [plot[name] if name in complex_names else np.real(plot[name]).astype(float) for name in names]
     except RawFileError as error:
         raise DatasheetError(str(error)) from None
-    return time, values
+
+
+def load_trace(path, name="v(vout)"):
+    return load_vectors(path, ("time", name))
 
 
 def sim_values(sims, bench, row, where):
@@ -661,15 +664,11 @@ def loop_curve(config, run, sims):
     corner, row = worst_corner(config, run, "loop")
     folder = corner_folder(sims, "loop", corner)
     path = folder / "loop.raw"
-    if not path.is_file():
-        raise DatasheetError(f"no raw file {path}")
+    frequency, loop_gain = load_vectors(path, ("frequency", "tloop"), complex_names=("tloop",))
     try:
-        plot = read_raw(path)
-        frequency = np.real(plot["frequency"]).astype(float)
-        loop_gain = plot["tloop"]
         phase = phase_degrees(frequency, loop_gain)
         crossing, crossing_phase = unity_gain(frequency, loop_gain)
-    except (RawFileError, ValueError) as error:
+    except ValueError as error:
         raise DatasheetError(f"{path}: {error}") from None
     margin = 180 + crossing_phase
     source = bench_source(sim_folder(sims, "loop"), "loop")
@@ -699,15 +698,7 @@ def loop_curve(config, run, sims):
 def noise_curve(config, run, sims):
     corner, _ = worst_corner(config, run, "noise")
     path = corner_folder(sims, NOISE_BENCH, corner) / f"{NOISE_BENCH}.raw"
-    if not path.is_file():
-        raise DatasheetError(f"no raw file {path}")
-    try:
-        plot = read_raw(path)
-        frequency = np.real(plot["frequency"]).astype(float)
-        output = np.real(plot["onoise_spectrum"]).astype(float)
-        referred = np.real(plot["inoise_spectrum"]).astype(float)
-    except RawFileError as error:
-        raise DatasheetError(str(error)) from None
+    frequency, output, referred = load_vectors(path, ("frequency", "onoise_spectrum", "inoise_spectrum"))
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(output <= 0) or np.any(referred <= 0):
         raise DatasheetError(f"{path}: frequency must rise and the densities must be positive")
     total = math.sqrt(np.trapezoid(output**2, frequency))
