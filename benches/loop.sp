@@ -9,14 +9,22 @@
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-Vsrc src 0 0.40
+
+* gain select: a standard cell's output resistance
+.param g4 = 0
+Vg4 g4drive 0 {g4 * vdd}
+Rg4 g4drive g4 2k
+
+* mid-scale: 0.8 V out at gain 2, 0.95 V at gain 4
+.param vmid = {g4 > 0.5 ? 0.2375 : 0.40}
+Vsrc src 0 {vmid}
 Rsrc src vin 1k
 
 * loop broken between the core output (amp) and the output node (vout)
 Xcore vin fb amp iref vdd 0 griva_opamp
 Vinj vout amp dc 0 ac 1
 Iinj 0 vout dc 0 ac 0
-Xfeedback vout fb 0 griva_feedback
+Xfeedback vout fb g4 vdd 0 griva_feedback
 Cload vout 0 3p
 
 .control

@@ -10,9 +10,17 @@
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-Vsrc src 0 dc 0.40 ac 1
+
+* gain select: a standard cell's output resistance
+.param g4 = 0
+Vg4 g4drive 0 {g4 * vdd}
+Rg4 g4drive g4 2k
+
+* mid-scale: 0.8 V out at gain 2, 0.95 V at gain 4
+.param vmid = {g4 > 0.5 ? 0.2375 : 0.40}
+Vsrc src 0 dc {vmid} ac 1
 Rsrc src vin 1k
-Xdut vin vout iref vdd 0 griva
+Xdut vin vout iref g4 vdd 0 griva
 Cload vout 0 3p
 
 .control

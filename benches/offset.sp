@@ -1,4 +1,4 @@
-* GRIVA offset: input-referred error Vout / 2 - Vin at Vin = 0.40 V, from a transient
+* GRIVA offset: input-referred error Vout / gain - Vin, from a transient
 
 .include ../cells/griva_bias.spice
 .include ../cells/griva_stage1.spice
@@ -10,9 +10,17 @@
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-Vsrc src 0 0.40
+
+* gain select: a standard cell's output resistance
+.param g4 = 0
+Vg4 g4drive 0 {g4 * vdd}
+Rg4 g4drive g4 2k
+
+* 0.40 V at gain 2, 0.24 V at gain 4
+.param vsource = {g4 > 0.5 ? 0.24 : 0.40}
+Vsrc src 0 {vsource}
 Rsrc src vin 1k
-Xdut vin vout iref vdd 0 griva
+Xdut vin vout iref g4 vdd 0 griva
 Cload vout 0 3p
 
 .control
@@ -20,7 +28,8 @@ save v(vout) v(vin)
 tran 10n 10u
 meas tran vout_end avg v(vout) from=8u to=10u
 meas tran vin_end avg v(vin) from=8u to=10u
-let offset_mv = (vout_end / 2 - vin_end) * 1e3
+let ideal = floor(vout_end / vin_end + 0.5)
+let offset_mv = (vout_end / ideal - vin_end) * 1e3
 echo "offset_mv = $&offset_mv"
 .endc
 .end

@@ -14,7 +14,10 @@ Iref vdd iref 10u
 * 0.15 to 0.65 V at 1 us, back at 3 us, 1 ns edges
 Vsrc src 0 pwl(0 0.15 1u 0.15 1.001u 0.65 3u 0.65 3.001u 0.15)
 Rsrc src vin 1k
-Xdut vin vout iref vdd 0 griva
+* gain 2: g4 low through a standard cell's output resistance
+Vg4 g4drive 0 0
+Rg4 g4drive g4 2k
+Xdut vin vout iref g4 vdd 0 griva
 Cload vout 0 3p
 
 .control

@@ -15,7 +15,10 @@ Cload out 0 3p
 
 * The divider stays on the output as the load it is in the driver, and closes the loop at DC only
 * through the servo, so the output sits at mid-scale and the loop is open above a microhertz.
-Xfeedback out fb 0 griva_feedback
+* gain 2: g4 low through a standard cell's output resistance
+Vg4 g4drive 0 0
+Rg4 g4drive g4 2k
+Xfeedback out fb g4 vdd 0 griva_feedback
 Rservo fb inn 1g
 Cservo inn 0 1
 

@@ -12,7 +12,10 @@ Vdd vdd 0 pwl(0 0 1u {vdd})
 Iref vdd iref pwl(0 0 1u 10u)
 Vsrc src 0 0.40
 Rsrc src vin 1k
-Xdut vin vout iref vdd 0 griva
+* gain 2: g4 low through a standard cell's output resistance
+Vg4 g4drive 0 0
+Rg4 g4drive g4 2k
+Xdut vin vout iref g4 vdd 0 griva
 Cload vout 0 3p
 
 .control

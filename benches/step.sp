@@ -11,10 +11,17 @@
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 
-* 0.275 to 0.525 V at 1 us, back at 3 us, 2 ns edges
-Vsrc src 0 pwl(0 0.275 1u 0.275 1.002u 0.525 3u 0.525 3.002u 0.275)
+* gain select: a standard cell's output resistance
+.param g4 = 0
+Vg4 g4drive 0 {g4 * vdd}
+Rg4 g4drive g4 2k
+
+* 0.5 V output step at 1 us and back at 3 us, 2 ns edges: 0.55 to 1.05 V at gain 2, 0.7 to 1.2 V at gain 4
+.param vlow = {g4 > 0.5 ? 0.175 : 0.275}
+.param vhigh = {g4 > 0.5 ? 0.3 : 0.525}
+Vsrc src 0 pwl(0 {vlow} 1u {vlow} 1.002u {vhigh} 3u {vhigh} 3.002u {vlow})
 Rsrc src vin 1k
-Xdut vin vout iref vdd 0 griva
+Xdut vin vout iref g4 vdd 0 griva
 Cload vout 0 3p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7

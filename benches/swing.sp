@@ -12,7 +12,10 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vsrc src 0 0.4
 Rsrc src vin 1k
-Xdut vin vout iref vdd 0 griva
+* gain 2: g4 low through a standard cell's output resistance
+Vg4 g4drive 0 0
+Rg4 g4drive g4 2k
+Xdut vin vout iref g4 vdd 0 griva
 Cload vout 0 3p
 
 .control

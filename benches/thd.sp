@@ -11,10 +11,17 @@
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 
-* 0.25 V peak on 0.40 V through 1 kOhm
-Vsrc src 0 sin(0.40 0.25 100k)
+* gain select: a standard cell's output resistance
+.param g4 = 0
+Vg4 g4drive 0 {g4 * vdd}
+Rg4 g4drive g4 2k
+
+* through 1 kOhm: 1.0 Vpp on 0.8 V out at gain 2, 0.7 Vpp on 0.95 V at gain 4
+.param vcm = {g4 > 0.5 ? 0.2375 : 0.40}
+.param vpeak = {g4 > 0.5 ? 0.0875 : 0.25}
+Vsrc src 0 sin({vcm} {vpeak} 100k)
 Rsrc src vin 1k
-Xdut vin vout iref vdd 0 griva
+Xdut vin vout iref g4 vdd 0 griva
 Cload vout 0 3p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7

@@ -12,11 +12,19 @@
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 
-* source: 0.40, 0.15 and 0.65 V held, 20 ns edges, through 1 kOhm
-Vsrc src 0 pwl(0 0.40 10u 0.40 10.02u 0.15 20u 0.15 20.02u 0.65 30u 0.65)
+* gain select: a standard cell's output resistance
+.param g4 = 0
+.param gain = {g4 > 0.5 ? 4 : 2}
+Vg4 g4drive 0 {g4 * vdd}
+Rg4 g4drive g4 2k
+
+* source: mid-scale, 0.15 V and the top of the range (1.3 V out) held, 20 ns edges, through 1 kOhm
+.param vmid = {0.8 / gain}
+.param vtop = {1.3 / gain}
+Vsrc src 0 pwl(0 {vmid} 10u {vmid} 10.02u 0.15 20u 0.15 20.02u {vtop} 30u {vtop})
 Rsrc src vin 1k
 
-Xdut vin vout iref vdd 0 griva
+Xdut vin vout iref g4 vdd 0 griva
 Cload vout 0 3p
 
 .control
@@ -25,11 +33,15 @@ meas tran vmid avg v(vout) from=8u to=10u
 meas tran vlow avg v(vout) from=18u to=20u
 meas tran vhigh avg v(vout) from=28u to=30u
 meas tran isupply avg i(vdd) from=8u to=10u
-let gain = (vhigh - vlow) / 0.5
+meas tran slow avg v(src) from=18u to=20u
+meas tran shigh avg v(src) from=28u to=30u
+meas tran smid avg v(src) from=8u to=10u
+let gain = (vhigh - vlow) / (shigh - slow)
 let power_mw = -isupply * v(vdd)[0] * 1e3
 echo "gain = $&gain"
 echo "power_mw = $&power_mw"
-let systematic_offset_mv = (vmid / 2 - 0.40) * 1e3
+let ideal = floor(gain + 0.5)
+let systematic_offset_mv = (vmid / ideal - smid) * 1e3
 echo "systematic_offset_mv = $&systematic_offset_mv"
 .endc
 .end

@@ -9,7 +9,10 @@ Vsrc src 0 dc 0.40 ac 1
 Rsrc src vin 1k
 Xcore vin inn out iref vdd 0 griva_opamp
 Vprobe fb inn 0
-Xfeedback out fb 0 griva_feedback
+* gain 2: g4 low through a standard cell's output resistance
+Vg4 g4drive 0 0
+Rg4 g4drive g4 2k
+Xfeedback out fb g4 vdd 0 griva_feedback
 Cload out 0 3p
 
 .control

@@ -7,7 +7,11 @@
 Vsrc src 0 pwl(0 0.275 1u 0.275 1.002u 0.525 3u 0.525 3.002u 0.275)
 Rsrc src vin 1k
 Nop vin fb vout 0 griva_model
-Xfeedback vout fb 0 griva_feedback
+Vdd vdd 0 {vdd}
+* gain 2: g4 low through a standard cell's output resistance
+Vg4 g4drive 0 0
+Rg4 g4drive g4 2k
+Xfeedback vout fb g4 vdd 0 griva_feedback
 Cload vout 0 3p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7

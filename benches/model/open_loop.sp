@@ -7,7 +7,10 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vinp inp 0 dc 0.40 ac 1
 Xcore inp inn out iref vdd 0 griva_opamp
-Xfeedback out fb 0 griva_feedback
+* gain 2: g4 low through a standard cell's output resistance
+Vg4 g4drive 0 0
+Rg4 g4drive g4 2k
+Xfeedback out fb g4 vdd 0 griva_feedback
 Cload out 0 3p
 
 * The divider closes the loop at DC only, so the output sits at 0.80 V.

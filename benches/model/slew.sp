@@ -8,7 +8,10 @@ Iref vdd iref 10u
 Vsrc src 0 pwl(0 0.15 1u 0.15 1.002u 0.65 3u 0.65 3.002u 0.15)
 Rsrc src vin 1k
 Xcore vin fb out iref vdd 0 griva_opamp
-Xfeedback out fb 0 griva_feedback
+* gain 2: g4 low through a standard cell's output resistance
+Vg4 g4drive 0 0
+Rg4 g4drive g4 2k
+Xfeedback out fb g4 vdd 0 griva_feedback
 Cload out 0 3p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7
