@@ -32,5 +32,18 @@ let vn_uv = onoise_total * 1e6
 let dynamic_range_db = 20 * log10(0.5 / sqrt(2) / onoise_total)
 echo "output_noise_uv = $&vn_uv"
 echo "dynamic_range_db = $&dynamic_range_db"
+
+* flicker and white parts: the excess over the 100 kHz density (point 40) below 100 kHz is taken as
+* flicker, and the rest of the band as white
+setplot noise1
+let total = onoise_spectrum^2
+let excess = total - total[40]
+let flicker = (excess gt 0) * excess
+let flicker_band = integ(flicker)
+let total_band = integ(total)
+let flicker_uv2 = flicker_band[40] * 1e12
+let white_uv2 = total_band[length(total) - 1] * 1e12 - flicker_uv2
+echo "flicker_uv2 = $&flicker_uv2"
+echo "white_uv2 = $&white_uv2"
 .endc
 .end

@@ -34,7 +34,7 @@ echo "output_noise_uv = $&vn_uv"
 echo "dynamic_range_db = $&dynamic_range_db"
 
 * share of the output noise power at 1 kHz and 100 kHz (points 0 and 40) and over the band, device
-* by device in the signal path, and the divider, source and bias as groups
+* by device in the signal path, and the divider, tap switches, source and bias as groups
 setplot noise1
 let total = onoise_spectrum^2
 let m1 = onoise.m.xdut.xcore.xstage1.xm1.msky130_fd_pr__pfet_01v8_lvt^2
@@ -46,11 +46,12 @@ let m6 = onoise.m.xdut.xcore.xstage2.xm6.msky130_fd_pr__nfet_01v8^2
 let m7 = onoise.m.xdut.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8^2
 let rz = onoise_r.xdut.xcore.xstage2.xrz.x0.rbody^2 + onoise_r.xdut.xcore.xstage2.xrz.x0.rhead^2
 let feedback = onoise_r.xdut.xfeedback.xrf1.x0.rbody^2 + onoise_r.xdut.xfeedback.xrf1.x0.rhead^2 + onoise_r.xdut.xfeedback.xrf2.x0.rbody^2 + onoise_r.xdut.xfeedback.xrf2.x0.rhead^2 + onoise_r.xdut.xfeedback.xrg1.x0.rbody^2 + onoise_r.xdut.xfeedback.xrg1.x0.rhead^2 + onoise_r.xdut.xfeedback.xrg2.x0.rbody^2 + onoise_r.xdut.xfeedback.xrg2.x0.rhead^2
+let switches = onoise.m.xdut.xfeedback.xs2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xfeedback.xs4.msky130_fd_pr__nfet_01v8^2
 let source = onoise_rsrc^2
-let bias = total - m1 - m2 - m3 - m4 - tail - m6 - m7 - rz - feedback - source
+let bias = total - m1 - m2 - m3 - m4 - tail - m6 - m7 - rz - feedback - switches - source
 let last = length(total) - 1
 let total_band = integ(total)
-foreach group m1 m2 m3 m4 tail m6 m7 rz feedback source bias
+foreach group m1 m2 m3 m4 tail m6 m7 rz feedback switches source bias
   let part = $group
   let share_1k = 100 * part[0] / total[0]
   let share_100k = 100 * part[40] / total[40]

@@ -9,7 +9,7 @@ import numpy as np
 
 from griva.loop import gain_at, loop_figures
 from griva.rawfile import read_raw
-from griva.settling import worse_edge
+from griva.settling import recovery_time, worse_edge
 from griva.spectrum import distortion
 from griva.startup import startup_time
 
@@ -67,7 +67,9 @@ def step(options):
     plot = load(options.raw)
     time = real_vector(plot, "time")
     output = real_vector(plot, options.node)
-    worse, rise, fall = worse_edge(time, output, options.edges, options.step, options.stop)
+    worse, rise, fall = worse_edge(
+        time, output, options.edges, options.step, options.stop, of_final=options.of_final
+    )
     for edge in (rise, fall):
         if not edge.settled:
             print(f"step: the edge at {edge.edge:.4g} s never settled", file=sys.stderr)
@@ -76,6 +78,16 @@ def step(options):
         "settle_rise_ns": rise.settle * 1e9,
         "settle_fall_ns": fall.settle * 1e9,
     }
+
+
+def recovery(options):
+    plot = load(options.raw)
+    time = real_vector(plot, "time")
+    end = float(time[-1]) if options.stop is None else options.stop
+    result = recovery_time(time, real_vector(plot, options.node), options.edge, end, options.target)
+    if not result.settled:
+        print(f"recovery: the output never settled after the edge at {options.edge:.4g} s", file=sys.stderr)
+    return {"recover_ns": result.settle * 1e9, "held_v": result.initial, "final_v": result.final}
 
 
 def loop(options):
@@ -122,7 +134,16 @@ def parser():
     command.add_argument("--edges", type=numbers, required=True)
     command.add_argument("--step", type=float, required=True)
     command.add_argument("--stop", type=float)
+    command.add_argument("--of-final", action="store_true", help="band around each edge's final value")
     command.set_defaults(measure=step)
+
+    command = commands.add_parser("recovery")
+    command.add_argument("--raw", required=True)
+    command.add_argument("--node", default="v(vout)")
+    command.add_argument("--edge", type=float, required=True)
+    command.add_argument("--target", type=float, required=True)
+    command.add_argument("--stop", type=float)
+    command.set_defaults(measure=recovery)
 
     command = commands.add_parser("loop")
     command.add_argument("--raw", default="loop.raw")

@@ -19,14 +19,12 @@ class Edge:
     final: float
 
 
-def settling_time(time, output, edge, end, step, accuracy=ACCURACY):
-    """Time from edge until the output stays within accuracy x |step| of its final value."""
+def edge_window(time, output, edge, end):
+    """Samples from edge to end, the mean of the window's last tenth and the level before the edge."""
     time = np.asarray(time, dtype=float)
     output = np.asarray(output, dtype=float)
     if not time[0] <= edge < end <= time[-1] * (1 + 1e-12):
         raise ValueError(f"edge window {edge:.4g} to {end:.4g} s lies outside the trace")
-    if step == 0:
-        raise ValueError("expected step size is zero")
 
     inside = (time >= edge) & (time <= end)
     window_time = time[inside]
@@ -38,6 +36,17 @@ def settling_time(time, output, edge, end, step, accuracy=ACCURACY):
     final = float(window[tail].mean())
     before = output[time < edge]
     initial = float(before[-1] if len(before) else output[0])
+    return window_time, window, tail, initial, final
+
+
+def settling_time(time, output, edge, end, step, accuracy=ACCURACY, of_final=False):
+    """Time from edge until the output stays within a band around its final value.
+
+    The band is accuracy x |step|, or accuracy x |final value| with of_final.
+    """
+    if step == 0:
+        raise ValueError("expected step size is zero")
+    window_time, window, tail, initial, final = edge_window(time, output, edge, end)
 
     # A stuck output would read as settled at once, so a step that misses its size fails.
     if abs(abs(final - initial) - abs(step)) > STEP_TOLERANCE * abs(step):
@@ -45,7 +54,28 @@ def settling_time(time, output, edge, end, step, accuracy=ACCURACY):
             f"output moves {final - initial:+.4g} V at the edge at {edge:.4g} s, expected {abs(step):.4g} V"
         )
 
-    band = accuracy * abs(step)
+    band = accuracy * abs(final if of_final else step)
+    return band_exit(window_time, window, tail, edge, end, initial, final, band)
+
+
+def recovery_time(time, output, edge, end, target, accuracy=ACCURACY):
+    """Time from edge until the output stays within accuracy x |target| of its final value.
+
+    The final value must lie near target, and the output must start outside the band.
+    """
+    if target == 0:
+        raise ValueError("target level is zero")
+    window_time, window, tail, initial, final = edge_window(time, output, edge, end)
+    if abs(final - target) > STEP_TOLERANCE * abs(target):
+        raise ValueError(f"output ends at {final:.4g} V after the edge at {edge:.4g} s, expected {target:.4g} V")
+
+    band = accuracy * abs(target)
+    if abs(initial - final) <= band:
+        raise ValueError(f"output already at {initial:.4g} V before the edge at {edge:.4g} s")
+    return band_exit(window_time, window, tail, edge, end, initial, final, band)
+
+
+def band_exit(window_time, window, tail, edge, end, initial, final, band):
     outside = np.abs(window - final) > band
     result = Edge(edge, end - edge, False, final > initial, initial, final)
     if outside[tail].any():
@@ -65,7 +95,7 @@ def settling_time(time, output, edge, end, step, accuracy=ACCURACY):
     return result
 
 
-def worse_edge(time, output, edges, step, stop=None, accuracy=ACCURACY):
+def worse_edge(time, output, edges, step, stop=None, accuracy=ACCURACY, of_final=False):
     """Measure one rising and one falling edge and return (worse Edge, rise Edge, fall Edge)."""
     time = np.asarray(time, dtype=float)
     if len(edges) != 2:
@@ -76,8 +106,8 @@ def worse_edge(time, output, edges, step, stop=None, accuracy=ACCURACY):
         raise ValueError(f"edges {first:.4g} and {second:.4g} s must both come before {end:.4g} s")
 
     measured = [
-        settling_time(time, output, first, second, step, accuracy),
-        settling_time(time, output, second, end, step, accuracy),
+        settling_time(time, output, first, second, step, accuracy, of_final),
+        settling_time(time, output, second, end, step, accuracy, of_final),
     ]
     rising = [edge for edge in measured if edge.rising]
     falling = [edge for edge in measured if not edge.rising]

@@ -66,6 +66,54 @@ def test_step(cases, edges):
     assert result["settle_ns"] == result["settle_fall_ns"]
 
 
+@pytest.mark.parametrize("edges", ["2e-6,4e-6", "4e-6,2e-6"])
+def test_gain_change(cases, edges):
+    arguments = ["step", "--raw", "gain_change.raw", "--edges", edges, "--step", "0.6", "--of-final"]
+    result = figures(post(*arguments, folder=cases))
+    up = case.GAIN_UP["tau"] * np.log(0.6 / (0.001 * 1.2))
+    down = case.GAIN_DOWN["tau"] * np.log(0.6 / (0.001 * 0.6))
+    assert result["settle_rise_ns"] == pytest.approx(up * 1e9, abs=0.3)
+    assert result["settle_fall_ns"] == pytest.approx(down * 1e9, abs=0.3)
+    assert result["settle_ns"] == result["settle_rise_ns"]
+
+
+def test_gain_change_band_of_step(cases):
+    arguments = ["step", "--raw", "gain_change.raw", "--edges", "2e-6,4e-6", "--step", "0.6"]
+    result = figures(post(*arguments, folder=cases))
+    assert result["settle_rise_ns"] == pytest.approx(case.GAIN_UP["tau"] * np.log(1000) * 1e9, abs=0.3)
+
+
+def test_recovery(cases):
+    result = figures(post("recovery", "--raw", "overload.raw", "--edge", "3e-6", "--target", "1.0", folder=cases))
+    assert list(result) == ["recover_ns", "held_v", "final_v"]
+    expected = case.RECOVERY_TAU * np.log((case.WALL - case.RECOVERY_TARGET) / 1e-3)
+    assert result["recover_ns"] == pytest.approx(expected * 1e9, abs=0.3)
+    assert result["held_v"] == pytest.approx(case.WALL)
+    assert result["final_v"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize(
+    "held, final, message",
+    [(1.0, 1.0, "already at"), (1.75, 0.6, "expected 1 V")],
+)
+def test_recovery_wrong_levels(tmp_path, held, final, message):
+    time, output = case.recovery(held=held, final=final)
+    case.write_raw(tmp_path / "overload.raw", {"time": time, "v(vout)": output}, "Transient Analysis")
+    run = post("recovery", "--raw", "overload.raw", "--edge", "3e-6", "--target", "1.0", folder=tmp_path)
+    assert message in failure(run)
+
+
+def test_recovery_damaged_file(cases, tmp_path):
+    data = (cases / "overload.raw").read_bytes()
+    (tmp_path / "overload.raw").write_bytes(data[: len(data) // 3])
+    failure(post("recovery", "--raw", "overload.raw", "--edge", "3e-6", "--target", "1.0", folder=tmp_path))
+
+
+def test_recovery_missing_file(tmp_path):
+    run = post("recovery", "--raw", "overload.raw", "--edge", "3e-6", "--target", "1.0", folder=tmp_path)
+    assert "no raw file" in failure(run)
+
+
 def test_loop(cases):
     result = figures(post("loop", folder=cases))
     crossing, margin = case.two_pole_exact(case.BETA * case.OPEN_LOOP_GAIN, case.POLES)

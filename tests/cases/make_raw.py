@@ -20,6 +20,20 @@ STEP_STOP = 5e-6
 RISE = {"tau": 20e-9, "ring": 40e6}
 FALL = {"tau": 35e-9, "ring": 25e6}
 
+# Gain change: 0.6 V to 1.2 V and back, plain exponentials
+GAIN_LEVELS = (0.6, 1.2)
+GAIN_EDGES = (2e-6, 4e-6)
+GAIN_STOP = 6e-6
+GAIN_UP = {"tau": 30e-9, "ring": 0.0}
+GAIN_DOWN = {"tau": 20e-9, "ring": 0.0}
+
+# Overload: held at the wall, then back to 1.0 V
+WALL = 1.75
+RECOVERY_TARGET = 1.0
+RECOVERY_EDGE = 3e-6
+RECOVERY_STOP = 5e-6
+RECOVERY_TAU = 25e-9
+
 # Two-pole loop
 BETA = 0.5
 OPEN_LOOP_GAIN = 10 ** (70 / 20)
@@ -94,6 +108,21 @@ def steps(rise=RISE, fall=FALL, seed=2):
     return time, np.where(time < EDGES[1], output, output[-1] + falling)
 
 
+def gain_steps(up=GAIN_UP, down=GAIN_DOWN, seed=4):
+    low, high = GAIN_LEVELS
+    time = uneven_time(GAIN_STOP, 0.5e-9, seed)
+    time = np.unique(np.concatenate((time, GAIN_EDGES)))
+    output = ringing(time, GAIN_EDGES[0], low, high - low, **up)
+    falling = ringing(time, GAIN_EDGES[1], 0.0, low - high, **down)
+    return time, np.where(time < GAIN_EDGES[1], output, output[-1] + falling)
+
+
+def recovery(held=WALL, final=RECOVERY_TARGET, seed=5):
+    time = uneven_time(RECOVERY_STOP, 0.5e-9, seed)
+    time = np.unique(np.append(time, RECOVERY_EDGE))
+    return time, ringing(time, RECOVERY_EDGE, held, final - held, RECOVERY_TAU, 0.0)
+
+
 def two_pole_loop(points_per_decade=20, poles=POLES, loop_gain=BETA * OPEN_LOOP_GAIN):
     frequency = np.logspace(1, 9, 8 * points_per_decade + 1)
     response = np.full(frequency.shape, loop_gain, dtype=complex)
@@ -131,6 +160,10 @@ def write_cases(folder, binary=True):
     write_raw(folder / "loop.raw", vectors, "AC Analysis", binary)
     time, output = startup()
     write_raw(folder / "startup.raw", {"time": time, "v(vout)": output}, "Transient Analysis", binary)
+    time, output = gain_steps()
+    write_raw(folder / "gain_change.raw", {"time": time, "v(vout)": output}, "Transient Analysis", binary)
+    time, output = recovery()
+    write_raw(folder / "overload.raw", {"time": time, "v(vout)": output}, "Transient Analysis", binary)
 
 
 if __name__ == "__main__":
