@@ -76,6 +76,20 @@ TOTAL_GAIN_DB = sum(STAGE_GAINS_DB.values())
 DOMINANT_POLE = GBW_WORST / 10 ** (TOTAL_GAIN_DB / 20)
 LOOP_GAIN_SIGNAL = BETA * GBW_WORST / SIGNAL_FREQUENCY
 
+# Gain 4
+# The op-amp is the same, so each figure is gain 2's translated to beta = 1/4. The flicker part of
+# the output noise lies below the loop bandwidth and grows with the noise gain squared, while the
+# white part also loses bandwidth, a factor of 0.67 rather than 0.5 because the 10 MHz band edge
+# cuts gain 2's noise bandwidth short.
+BETA_G4 = 0.25
+NOISE_GAIN_G4 = 1 / BETA_G4
+CROSSOVER_G4 = BETA_G4 * GBW_TYPICAL
+LOOP_GAIN_SIGNAL_G4 = BETA_G4 * GBW_TYPICAL / SIGNAL_FREQUENCY
+WHITE_BANDWIDTH_G4 = 0.67
+FLICKER_SCALE_G4 = (NOISE_GAIN_G4 / NOISE_GAIN) ** 2
+WHITE_SCALE_G4 = FLICKER_SCALE_G4 * WHITE_BANDWIDTH_G4
+GAIN_4_SETTING = "tt_g4_1"
+
 # Simulated figures
 # make budget runs each bench once at this corner, signoff sim CONFIG BENCH --corner tt --out RUNS/BENCH
 SIMULATION_CORNER = "tt"
@@ -117,6 +131,12 @@ def simulated(folder):
     offset = runs["offset"].rows.get("offset")
     if not offset:
         raise RunError(f"offset has no row offset at {SIMULATION_CORNER} in {Path(folder) / 'offset'}")
+    def gain_4(bench, name):
+        run = read_run(Path(folder) / bench, bench, GAIN_4_SETTING)
+        if name not in run.figures:
+            raise RunError(f"{bench} printed no {name} at gain 4 in {Path(folder) / bench}")
+        return float(f"{run.figures[name]:.6g}"), f"{bench}, {SIMULATION_CORNER}, gain 4, {run.core} core"
+
     return {
         "gain_error_pct": entry("transfer", abs(figure("transfer", "gain") / 2 - 1) * 100),
         "open_loop_gain_db": entry("stage_gain", figure("stage_gain", "opamp_gain_db")),
@@ -134,6 +154,17 @@ def simulated(folder):
         "stage1_gain_db": entry("stage_gain", figure("stage_gain", "stage1_gain_db")),
         "stage2_gain_db": entry("stage_gain", figure("stage_gain", "stage2_gain_db")),
         "dominant_pole_khz": entry("stage_gain", figure("stage_gain", "dominant_pole_khz")),
+        "flicker_uv2": entry("noise", figure("noise", "flicker_uv2")),
+        "white_uv2": entry("noise", figure("noise", "white_uv2")),
+        "g4_gain": gain_4("transfer", "gain"),
+        "g4_crossover_mhz": gain_4("loop", "unity_gain_mhz"),
+        "g4_loop_gain_100k_db": gain_4("loop", "loop_gain_100k_db"),
+        "g4_phase_margin_deg": gain_4("loop", "phase_margin_deg"),
+        "g4_settle_ns": gain_4("step", "settle_ns"),
+        "g4_thd_dbc": gain_4("thd", "thd_dbc"),
+        "g4_flicker_uv2": gain_4("noise", "flicker_uv2"),
+        "g4_white_uv2": gain_4("noise", "white_uv2"),
+        "g4_output_noise_uv": gain_4("noise", "output_noise_uv"),
     }
 
 
@@ -209,6 +240,36 @@ def figures(values):
     ]
 
 
+def gain_4_figures(values):
+    """Gain 2's simulated figures translated to gain 4, beside gain 4's own."""
+    flicker, white = values["flicker_uv2"][0], values["white_uv2"][0]
+    flicker_g4, white_g4 = FLICKER_SCALE_G4 * flicker, WHITE_SCALE_G4 * white
+    noise_g4 = sqrt(flicker_g4 + white_g4)
+    settle = values["settle_ns"][0]
+    thd = values["thd_dbc"][0]
+    empty = ["", ""]
+    return [
+        ["Feedback factor", "", f"{BETA_G4}", *empty, "Rf = 3 Rg at the rgm tap"],
+        ["End-point gain", "3.98 to 4.02 V/V", "", *cell(values, "g4_gain", "{:.4f} V/V"), "1 / beta"],
+        ["Loop crossover fc", "", f"{CROSSOVER_G4 * 1e-6:.2f} MHz", *cell(values, "g4_crossover_mhz", "{:.2f} MHz"),
+         f"beta x {GBW_TYPICAL * 1e-6:.0f} MHz typical GBW"],
+        ["Phase margin", f">= {PHASE_MARGIN_LIMIT} deg", "above gain 2's", *cell(values, "g4_phase_margin_deg", "{:.1f} deg"),
+         "p2 and the feedback pole further out"],
+        ["Settling of 0.5 V step", f"{SETTLE_LIMIT * 1e9:.0f} ns", f"{2 * settle:.0f} ns",
+         *cell(values, "g4_settle_ns", "{:.0f} ns"), "gain 2's simulated settling, twice"],
+        ["Loop gain at 100 kHz", "", f"{20 * log10(LOOP_GAIN_SIGNAL_G4):.1f} dB",
+         *cell(values, "g4_loop_gain_100k_db", "{:.1f} dB"), "beta GBW / f"],
+        ["THD at 100 kHz", f"{THD_LIMIT} dBc", f"{thd + 20 * log10(BETA / BETA_G4):.1f} dBc",
+         *cell(values, "g4_thd_dbc", "{:.1f} dBc"), "gain 2's simulated THD, less the loop gain lost"],
+        ["Flicker noise power", "", f"{flicker_g4:.0f} uV2", *cell(values, "g4_flicker_uv2", "{:.0f} uV2"),
+         f"gain 2's {flicker:.0f} uV2 x {FLICKER_SCALE_G4:.0f}"],
+        ["White noise power", "", f"{white_g4:.0f} uV2", *cell(values, "g4_white_uv2", "{:.0f} uV2"),
+         f"gain 2's {white:.0f} uV2 x {FLICKER_SCALE_G4:.0f} x {WHITE_BANDWIDTH_G4}"],
+        ["Output noise, 1 kHz to 10 MHz", f"{NOISE_LIMIT * 1e6:.0f} uVrms", f"{noise_g4:.0f} uVrms",
+         *cell(values, "g4_output_noise_uv", "{:.0f} uVrms"), "both parts"],
+    ]
+
+
 def document(values):
     currents = [[name, f"{value * 1e6:.0f} uA", "", ""] for name, value in CURRENTS.items()]
     currents.append(["Total", f"{CURRENT * 1e6:.0f} uA", *cell(values, "current_ua", "{:.0f} uA")])
@@ -265,6 +326,23 @@ def document(values):
         f"{open_loop:.1f} dB, {compared(open_loop, TOTAL_GAIN_DB, 'dB')} the designed {TOTAL_GAIN_DB} dB and "
         f"{compared(open_loop, OPEN_LOOP_GAIN_DB, 'dB')} the static need. The dominant pole sits at "
         f"{pole:.1f} kHz ({pole_run}).",
+        "",
+        "Gain 4",
+        "------",
+        "",
+        f"At gain 4 the rgm tap closes the loop, so beta is {BETA_G4} and the op-amp is unchanged. Every figure "
+        "that the loop sets is gain 2's translated: the crossover and the loop gain at 100 kHz halve, "
+        "the step takes about twice as long, and THD rises by the 6 dB of loop gain lost. The Designed "
+        "column takes gain 2's simulated figures from the table above where it can. The noise is split "
+        "into a flicker part, the excess over the 100 kHz density below 100 kHz, and a white part, the "
+        f"rest of the band. The flicker part grows by the noise gain squared ({FLICKER_SCALE_G4:.0f}), and the "
+        f"white part by {FLICKER_SCALE_G4:.0f} x {WHITE_BANDWIDTH_G4}, because the halved bandwidth only "
+        "partly counts inside the 10 MHz band.",
+        "",
+        table(("Figure", "Required", "Designed", "Simulated", "Run", "From"), gain_4_figures(values)),
+        "",
+        "The gain-4 rows are the project's own and are judged at every corner by signoff run; this table "
+        "is the typical corner only.",
         "",
     ]
     return "\n".join(parts)

@@ -45,6 +45,13 @@ FIGURES = {
     "thd": (("thd_dbc", "dBc", None, -66),),
 }
 
+# Gain 4 where it moves the loop, the step and THD, against the project's own gain-4 rows
+FIGURES_G4 = {
+    "loop": (("phase_margin_deg", "deg", 55, None), ("unity_gain_mhz", "MHz", None, None)),
+    "step": (("settle_ns", "ns", None, 250),),
+    "thd": (("thd_dbc", "dBc", None, -66),),
+}
+
 MISMATCH = (("icmr", "ff_hot"), ("icmr", "ss_cold"), ("transfer_mismatch", "ss_cold"))
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -52,13 +59,18 @@ SINGLE = re.compile(rf"^({NUMBER})$")
 SPREAD = re.compile(rf"^({NUMBER})\.\.({NUMBER})\(sigma ({NUMBER})\)$")
 
 
-# signoff sim's first line
+# signoff sim's lines
 
-def parse_line(line, bench, corner):
-    """Figures from 'BENCH CORNER[ mismatch]: name=value, ...': a float, or (least, greatest, sigma)."""
+def parse_line(line, bench, corner, at=None):
+    """Figures from 'BENCH CORNER[ NAME=VALUE ...][ mismatch]: name=value, ...'.
+
+    Each figure is a float, or (least, greatest, sigma) for a mismatch run. The line's settings
+    must be exactly at (none by default).
+    """
     head, colon, body = line.partition(": ")
-    if not colon or head.split()[:2] != [bench, corner]:
-        raise RecordError(f"not a line of {bench} at {corner}: {line!r}")
+    words = head.split()
+    if not colon or words[:2] != [bench, corner] or line_settings(words[2:]) != (at or {}):
+        raise RecordError(f"not a line of {bench} at {corner} {at or ''}: {line!r}")
     figures = {}
     for item in body.split(", "):
         name, equals, value = item.partition("=")
@@ -69,10 +81,33 @@ def parse_line(line, bench, corner):
     return figures
 
 
-def simulate(bench, corner, samples, environment):
-    tag = f"{bench}.{corner}" + (f".samples{samples}" if samples else "")
+def line_settings(words):
+    settings = {}
+    for word in words:
+        if word == "mismatch":
+            continue
+        name, equals, value = word.partition("=")
+        if not equals or not SINGLE.match(value):
+            return None
+        settings[name] = float(value)
+    return settings
+
+
+def pick_line(lines, bench, corner, at=None):
+    """The figures of the one line of bench at corner with exactly the settings at."""
+    for line in lines:
+        words = line.partition(": ")[0].split()
+        if words[:2] == [bench, corner] and line_settings(words[2:]) == (at or {}):
+            return parse_line(line, bench, corner, at)
+    raise RecordError(f"no line of {bench} at {corner} {at or ''} among {len(lines)} lines")
+
+
+def simulate(bench, corner, samples, gain, environment):
+    at = {"g4": 1.0 if gain == 4 else 0.0}
+    tag = f"{bench}.{corner}.gain{gain}" + (f".samples{samples}" if samples else "")
     out = OUT / tag
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "-j", "1", "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "-j", "1", "--out", str(out),
+               "--at", f"g4={at['g4']:g}"]
     if samples:
         command += ["--samples", str(samples)]
     run = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
@@ -82,7 +117,7 @@ def simulate(bench, corner, samples, environment):
     if run.returncode not in (0, 1) or (run.returncode == 1 and not row_missed) or not lines:
         tail = "\n".join((run.stdout + run.stderr).splitlines()[-15:])
         raise RecordError(f"{' '.join(command)} exited {run.returncode}\n{tail}")
-    return parse_line(lines[0], bench, corner)
+    return pick_line(lines, bench, corner, at)
 
 
 def run_all(jobs):
@@ -91,8 +126,9 @@ def run_all(jobs):
     environment = dict(os.environ)
     environment["PATH"] = os.pathsep.join([str(Path(sys.executable).parent), environment.get("PATH", "")])
 
-    cases = [(bench, corner[0], 0) for corner in CROSSINGS for bench in FIGURES]
-    cases += [(bench, corner, SAMPLES) for bench, corner in MISMATCH]
+    cases = [(bench, corner[0], 0, 2) for corner in CROSSINGS for bench in FIGURES]
+    cases += [(bench, corner[0], 0, 4) for corner in CROSSINGS for bench in FIGURES_G4]
+    cases += [(bench, corner, SAMPLES, 2) for bench, corner in MISMATCH]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {case: pool.submit(simulate, *case, environment) for case in cases}
     return {case: future.result() for case, future in futures.items()}
@@ -126,23 +162,25 @@ def table(header, rows):
 
 def crossing_rows(results):
     rows, misses = [], []
-    for bench, figures in FIGURES.items():
-        for name, unit, low, high in figures:
-            cells = [f"{bench}.{name}"]
-            for corner in CROSSINGS:
-                value = results[(bench, corner[0], 0)][name]
-                flag = " (miss)" if missed(value, low, high) else ""
-                if flag:
-                    misses.append(f"{bench}.{name} = {value:.4g} {unit} at {corner[0]}")
-                cells.append(f"{value:.4g}{flag}")
-            rows.append(cells + [bound_text(low, high, unit)])
+    for gain, table_figures in ((2, FIGURES), (4, FIGURES_G4)):
+        for bench, figures in table_figures.items():
+            for name, unit, low, high in figures:
+                label = f"{bench}.{name}" + (" at gain 4" if gain == 4 else "")
+                cells = [label]
+                for corner in CROSSINGS:
+                    value = results[(bench, corner[0], 0, gain)][name]
+                    flag = " (miss)" if missed(value, low, high) else ""
+                    if flag:
+                        misses.append(f"{label} = {value:.4g} {unit} at {corner[0]}")
+                    cells.append(f"{value:.4g}{flag}")
+                rows.append(cells + [bound_text(low, high, unit)])
     return rows, misses
 
 
 def mismatch_rows(results):
     rows, misses = [], []
     for bench, corner in MISMATCH:
-        figures = results[(bench, corner, SAMPLES)]
+        figures = results[(bench, corner, SAMPLES, 2)]
         for name, unit, low, high in FIGURES[bench.removesuffix("_mismatch")]:
             value = figures[name]
             # signoff prints one number where every sample gave the same
@@ -180,7 +218,9 @@ def document(results):
         "",
         "A figure outside its bound is marked (miss). The bounds are the specification's for gain, phase "
         "margin and start-up, the 0.3 to 1.3 V output span for the swing, and zero for a headroom margin "
-        "(Vds less Vdsat). THD is run too, since it is the row that a headroom miss moves first.",
+        "(Vds less Vdsat). THD is run too, since it is the row that a headroom miss moves first. The figures "
+        "marked at gain 4 are the same benches with g4 high (``--at g4=1``), against the project's own gain-4 "
+        "rows, and the others are taken with g4 low.",
         "",
         table(["Figure", *corners, "Bound"], crossing_table),
         "",

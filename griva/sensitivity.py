@@ -34,6 +34,8 @@ class Figure:
     kind: str
     digits: int
     title: str
+    # the run's folder under spec/BENCH: the corner, or the corner with a row's settings
+    setting: str = CORNER
 
 
 FIGURES = (
@@ -45,6 +47,8 @@ FIGURES = (
     Figure("dynamic_range_db", "noise", "DR", "dB", "difference", 2, "Dynamic range"),
     Figure("settle_ns", "step", "Settling", "ns", "percent", 1, "Settling time"),
     Figure("thd_dbc", "thd", "THD", "dBc", "difference", 2, "THD"),
+    Figure("dynamic_range_db", "noise", "DR g4", "dB", "difference", 2, "Dynamic range at gain 4", f"{CORNER}_g4_1"),
+    Figure("thd_dbc", "thd", "THD g4", "dBc", "difference", 2, "THD at gain 4", f"{CORNER}_g4_1"),
     Figure("systematic_offset_mv", "transfer", "Offset", "mV", "difference", 2, "Systematic offset"),
     Figure("gain", "transfer", "Gain", "V/V", "percent", 3, "Closed-loop gain"),
 )
@@ -74,6 +78,7 @@ PARAMETERS = (
     Parameter("Cc area", "griva_stage2", ("XCc1", "XCc2", "XCc3", "XCc4"), "area"),
     Parameter("Rz L", "griva_stage2", ("XRz",), "length"),
     Parameter("Divider unit L", "griva_feedback", ("XRf1", "XRf2", "XRg1", "XRg2"), "length"),
+    Parameter("Tap switch W", "griva_feedback", ("XS2", "XS4"), "width"),
 )
 
 
@@ -152,16 +157,18 @@ def parse_figures(text, names, source):
     return {name: values[name] for name in names}
 
 
-def bench_figures(out, bench):
-    folder = out / "spec" / bench / CORNER
+def bench_figures(out, bench, setting=CORNER):
+    """The figures of one bench at one setting, keyed by their column labels."""
+    folder = out / "spec" / bench / setting
     texts = []
     for log in ("run.log", "post.log"):
         if (folder / log).is_file():
             texts.append((folder / log).read_text(errors="replace"))
     if not texts:
         raise SensitivityError(f"{folder}: no run.log")
-    names = [figure.name for figure in FIGURES if figure.bench == bench]
-    return parse_figures("\n".join(texts), names, folder)
+    figures = [figure for figure in FIGURES if figure.bench == bench and figure.setting == setting]
+    values = parse_figures("\n".join(texts), [figure.name for figure in figures], folder)
+    return {figure.label: values[figure.name] for figure in figures}
 
 
 # Cases
@@ -205,8 +212,8 @@ def run_case(case, step, environment):
         raise SensitivityError(f"{case.label}: signoff sim exited {run.returncode}, kept in {folder}\n{tail}")
 
     try:
-        for bench in BENCHES:
-            case.figures.update(bench_figures(out, bench))
+        for bench, setting in dict.fromkeys((figure.bench, figure.setting) for figure in FIGURES):
+            case.figures.update(bench_figures(out, bench, setting))
     except SensitivityError as error:
         raise SensitivityError(f"{case.label}: {error}, kept in {folder}") from None
 
@@ -285,7 +292,7 @@ def nominal_value(figure, value):
 def levers(nominal, cases):
     sentences = []
     for figure in FIGURES:
-        changes = [(change(figure, case.figures[figure.name], nominal.figures[figure.name]), case) for case in cases]
+        changes = [(change(figure, case.figures[figure.label], nominal.figures[figure.label]), case) for case in cases]
         value, case = max(changes, key=lambda item: abs(item[0]))
         amount = f"{signed(value, figure.digits)} {change_unit(figure)}"
         name = figure.title if figure.title.isupper() else figure.title[0].lower() + figure.title[1:]
@@ -305,7 +312,7 @@ def document(nominal, cases, step):
     bench_list = " ".join(BENCHES)
 
     nominal_rows = [
-        (figure.title, figure.label, nominal_value(figure, nominal.figures[figure.name]),
+        (figure.title, figure.label, nominal_value(figure, nominal.figures[figure.label]),
          figure.bench)
         for figure in FIGURES
     ]
@@ -314,7 +321,7 @@ def document(nominal, cases, step):
         ("", *(change_unit(figure) for figure in FIGURES)),
     ]
     rows = [
-        (case.label, *(change_text(figure, change(figure, case.figures[figure.name], nominal.figures[figure.name]))
+        (case.label, *(change_text(figure, change(figure, case.figures[figure.label], nominal.figures[figure.label]))
                        for figure in FIGURES))
         for case in cases
     ]

@@ -13,7 +13,7 @@ PRINTED = {
     "loop": "",
     "step": "",
     "thd": "",
-    "noise": "output_noise_uv = 100.838\n",
+    "noise": "output_noise_uv = 100.838\nflicker_uv2 = 226.7\nwhite_uv2 = 9941.2\n",
     "transfer": "isupply             = -4.318376e-04\ngain = 1.998\npower_mw = 0.777308\n",
 }
 POSTS = {
@@ -23,9 +23,30 @@ POSTS = {
 }
 
 
+# gain 4, in the folder that a row's at = {g4 = 1} gives
+PRINTED_G4 = {
+    "transfer": "gain = 3.9911\n",
+    "loop": "",
+    "step": "",
+    "thd": "",
+    "noise": "output_noise_uv = 146.2\nflicker_uv2 = 885.8\nwhite_uv2 = 20490\n",
+}
+POSTS_G4 = {
+    "loop": "phase_margin_deg = 78.1\nunity_gain_mhz = 5.31\nloop_gain_100k_db = 34.6\n",
+    "step": "settle_ns = 150.2\n",
+    "thd": "thd_dbc = -80.1\n",
+}
+
+
 def budget_runs(folder):
     for bench, printed in PRINTED.items():
         write_run(folder / bench, bench, "tt", printed or "Note: no figures from the deck\n", POSTS.get(bench))
+        if bench in PRINTED_G4:
+            single = folder / bench / "spec" / bench / budget.GAIN_4_SETTING
+            single.mkdir()
+            (single / "run.log").write_text(PRINTED_G4[bench] or "Note: no figures from the deck\n")
+            if bench in POSTS_G4:
+                (single / "post.log").write_text(POSTS_G4[bench])
     offset = folder / "offset"
     where = '"tt, 3sigma of 30 samples"'
     write_run(offset, "offset", "tt_sample_1", "offset_mv = -1.2\n", rows=[("offset", where, -5.2012),
@@ -59,6 +80,26 @@ def test_simulated_figures(tmp_path):
     assert values["offset_mv"] == (pytest.approx(5.2012), "offset, tt, extracted core, 2 samples")
     assert values["current_ua"][0] == pytest.approx(431.838)
     assert values["phase_margin_deg"][0] == pytest.approx(72.3678)
+    assert values["g4_settle_ns"] == (pytest.approx(150.2), "step, tt, gain 4, extracted core")
+    assert values["g4_white_uv2"][0] == pytest.approx(20490)
+
+
+def test_gain_4_translation(tmp_path):
+    rows = {row[0]: row for row in budget.gain_4_figures(budget.simulated(budget_runs(tmp_path)))}
+    assert budget.CROSSOVER_G4 * 1e-6 == pytest.approx(5.25)
+    assert rows["Loop gain at 100 kHz"][2] == "34.4 dB"
+    assert rows["Settling of 0.5 V step"][2] == "171 ns"
+    assert rows["THD at 100 kHz"][2] == "-71.5 dBc"
+    assert rows["Flicker noise power"][2] == "907 uV2"
+    assert rows["White noise power"][2] == "26642 uV2"
+    assert rows["Output noise, 1 kHz to 10 MHz"][2] == "166 uVrms"
+
+
+def test_gain_4_run_missing_fails(tmp_path):
+    folder = budget_runs(tmp_path)
+    (folder / "thd" / "spec" / "thd" / budget.GAIN_4_SETTING / "post.log").write_text("sfdr_db = 80.2\n")
+    with pytest.raises(RunError, match="thd printed no thd_dbc at gain 4"):
+        budget.simulated(folder)
 
 
 def test_record_round_trip(tmp_path):

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from griva import crossings
-from griva.crossings import RecordError, missed, parse_line
+from griva.crossings import RecordError, missed, parse_line, pick_line
 
 
 def test_single_run_line():
@@ -38,6 +38,32 @@ def test_line_of_another_bench_or_corner_fails():
         parse_line("step ff_cold: settle_ns=70", "loop", "ff_cold")
 
 
+LINES = [
+    "loop ff_cold g4=0.0: phase_margin_deg=64.3",
+    "loop ff_cold g4=1: phase_margin_deg=77.2",
+    "loop ff_cold g4=1 vdd=1.71: phase_margin_deg=75.0",
+    "row phase_margin, met on the schematic: 64.3 deg (at least 55) at ff_cold",
+]
+
+
+@pytest.mark.parametrize("lines", [LINES, LINES[::-1]])
+def test_pick_line_by_settings_in_either_order(lines):
+    assert pick_line(lines, "loop", "ff_cold", {"g4": 1.0}) == {"phase_margin_deg": 77.2}
+    assert pick_line(lines, "loop", "ff_cold", {"g4": 0.0}) == {"phase_margin_deg": 64.3}
+    assert pick_line(lines, "loop", "ff_cold", {"g4": 1.0, "vdd": 1.71}) == {"phase_margin_deg": 75.0}
+
+
+def test_pick_line_missing_or_garbled_fails():
+    with pytest.raises(RecordError):
+        pick_line(LINES, "loop", "ff_hot", {"g4": 1.0})
+    with pytest.raises(RecordError):
+        pick_line(LINES, "loop", "ff_cold")
+    with pytest.raises(RecordError):
+        pick_line(["loop ff_cold g4=1: phase_margin_deg=seventy"], "loop", "ff_cold", {"g4": 1.0})
+    with pytest.raises(RecordError):
+        pick_line([], "loop", "ff_cold", {"g4": 1.0})
+
+
 def test_bounds_catch_either_side_and_nan():
     assert missed(1.989, 1.99, 2.01) and missed(2.011, 1.99, 2.01)
     assert not missed(2.0, 1.99, 2.01)
@@ -48,7 +74,7 @@ def test_bounds_catch_either_side_and_nan():
 def test_mismatch_judges_the_worse_end_in_both_orders(monkeypatch):
     monkeypatch.setattr(crossings, "MISMATCH", (("icmr", "ff_hot"),))
     for least, greatest in ((-5.0, 70.0), (70.0, -5.0)):
-        results = {("icmr", "ff_hot", 30): {
+        results = {("icmr", "ff_hot", 30, 2): {
             "tail_margin_mv": (100.0, 120.0, 3.0),
             "m1_margin_mv": (least, greatest, 10.0),
             "m2_margin_mv": 50.0,
