@@ -17,9 +17,10 @@ XM1 mir inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1
 XM2 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 
 * mirror load
-* W/L of 240 at 60 uA keeps Vgs near 0.5 V at ff_hot so the pair stays saturated at the 0.15 V input;
-* L = 1 um for flicker noise and matching
-XM3 mir mir vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
-XM4 o1 mir vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
+* W/L of 480 at 60 uA holds the drains near 0.48 V at ff_hot and 1.71 V, so the pair keeps 80 mV
+* over Vdsat at the 0.15 V input (42 mV at W/L 240) and THD at gain 4 stays below -66 dBc;
+* L = 1 um for flicker noise and matching; 30 um fingers in units of two for the ABBA row
+XM3 mir mir vss vss sky130_fd_pr__nfet_01v8 w=480 l=1 nf=16 ad=69.6 as=78.3 pd=484.64 ps=545.22
+XM4 o1 mir vss vss sky130_fd_pr__nfet_01v8 w=480 l=1 nf=16 ad=69.6 as=78.3 pd=484.64 ps=545.22
 
 .ends griva_stage1

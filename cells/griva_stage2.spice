@@ -3,9 +3,10 @@
 .subckt griva_stage2 o1 out vbp vdd vss
 
 * common source
-* W/L of 2000 holds Vgs6 near 0.52 V at ff_hot, so the pair's o1 side stays saturated at the 0.15 V
-* input; short channel for a high p2
-XM6 out o1 vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=40 ad=145 as=152.2 pd=1012 ps=1062
+* W/L of 3600 sets Vgs6, and so o1, equal to the mirror's Vgs at 255 uA, so both pair drains sit
+* alike with headroom at the 0.15 V input and their second harmonics cancel; widened with the
+* mirror, not alone, which made THD worse; short channel for a high p2
+XM6 out o1 vss vss sky130_fd_pr__nfet_01v8 w=1800 l=0.5 nf=40 ad=261 as=274.05 pd=1823.2 ps=1914.38
 
 * current-source load
 * 17 fingers of the bias unit (255 uA); wide for a Vsd,sat near 0.3 V at ss_hot with the output at 1.3 V
