@@ -46,7 +46,7 @@ proc draw_griva_stage1 {} {
     set pitch 1.29
     set pair_edge 5.305
     set pair_pad {5.205 5.435}
-    set mirror_pad {7.66 7.89}
+    set mirror_pad {15.16 15.39}
     set tail_pad {15.205 15.435}
     set dummy_edge 1.405
 
@@ -54,12 +54,12 @@ proc draw_griva_stage1 {} {
     # Neighbouring devices keep 0.7 um of diffusion between them: any closer,
     # the implant layers of two generator cells fall below their spacing rule.
     set rail 2.0
-    set mirror_ring {1.0 2.25 66.56 20.8}
-    set mirror_y 11.45
+    set mirror_ring {1.0 2.25 69.16 35.8}
+    set mirror_y 18.95
     set pair_x 1.0
-    set pair_y 26.4
+    set pair_y 41.4
     set pair_ring [list $pair_x $pair_y [expr {$pair_x + 33.36}] [expr {$pair_y + 27.0}]]
-    set tail_ring {36.6 23.4 49.21 56.4}
+    set tail_ring {36.6 38.4 50.5 71.4}
     set tail_x [expr {([lindex $tail_ring 0] + [lindex $tail_ring 2]) / 2.0}]
     set tail_y [expr {([lindex $tail_ring 1] + [lindex $tail_ring 3]) / 2.0}]
     set width [expr {[lindex $mirror_ring 2] + 1.0}]
@@ -180,10 +180,10 @@ proc draw_griva_stage1 {} {
 
     # tail source
     apply $ring n {*}$tail_ring
-    apply $place tail sky130_fd_pr__pfet_01v8 $tail_x $tail_y w 30 l 1 nf 8 guard 0
+    apply $place tail sky130_fd_pr__pfet_01v8 $tail_x $tail_y w 30 l 1 nf 9 guard 0
     set drain_tracks [list $tail_track [expr {[lindex $row_y 2] - 3.2}]]
-    for {set k 0} {$k <= 8} {incr k} {
-        set stripe [expr {$tail_x + ($k - 4) * $pitch}]
+    for {set k 0} {$k <= 9} {incr k} {
+        set stripe [expr {$tail_x + ($k - 4.5) * $pitch}]
         if {$k % 2} {
             apply $via $stripe $tail_y
         } else {
@@ -198,7 +198,7 @@ proc draw_griva_stage1 {} {
 
     # vbp through the block
     set vbp_line [list [expr {$tail_y + 15.3}] [expr {$tail_y + 15.8}]]
-    apply $rect m1 [expr {$tail_x - 4.995}] [expr {$tail_y + [lindex $tail_pad 0]}] [expr {$tail_x + 4.995}] [expr {$tail_y + 15.9}]
+    apply $rect m1 [expr {$tail_x - 5.64}] [expr {$tail_y + [lindex $tail_pad 0]}] [expr {$tail_x + 5.64}] [expr {$tail_y + 15.9}]
     apply $rect m2 0 [lindex $vbp_line 0] $width [lindex $vbp_line 1]
     apply $rect via1 [expr {$tail_x - 2.0}] [lindex $vbp_line 0] [expr {$tail_x + 2.0}] [lindex $vbp_line 1]
     box values 0um [lindex $vbp_line 0]um 0.5um [lindex $vbp_line 1]um
@@ -208,37 +208,49 @@ proc draw_griva_stage1 {} {
 
     # mirror load, interdigitated
     # A is the diode XM3 (drain mir), B is XM4 (drain o1); ABBA keeps both centroids on the row centre.
-    set mirror_pattern {A B B A  A B B A  A B B A  A B B A}
+    # Each | is a p-tap column, since with 30 um fingers the ring alone leaves the middle of the row
+    # beyond the 15 um latch-up reach of a tap. The columns carry no metal, so the gate straps cross them.
+    set mirror_pattern {A B B A | A B B A  A B B A | A B B A}
     set mirror_first [expr {[lindex $mirror_ring 0] + 2.435}]
     set mirror_pitch 3.57
     set o1_y [expr {$mirror_y + 2.0}]
     set vss_y [expr {$mirror_y - 3.0}]
-    set strap [list [expr {$mirror_y + [lindex $mirror_pad 0]}] [expr {$mirror_y + 8.29}]]
+    set strap [list [expr {$mirror_y + [lindex $mirror_pad 0]}] [expr {$mirror_y + 15.79}]]
     apply $ring p {*}$mirror_ring
     apply $rect m1 [lindex $mirror_ring 0] $rail [lindex $mirror_ring 2] [lindex $mirror_ring 1]
 
+    set x $mirror_first
     set index 0
     foreach device $mirror_pattern {
+        if {$device eq "|"} {
+            set x [expr {$x + 2.435}]
+            foreach {layer grow shrink} {psd 0.205 0  psc 0.085 0.5  li 0.085 0} {
+                apply $rect $layer [expr {$x - $grow}] [expr {[lindex $mirror_ring 1] - $grow + $shrink}] \
+                    [expr {$x + $grow}] [expr {[lindex $mirror_ring 3] + $grow - $shrink}]
+            }
+            set x [expr {$x + 2.435 - $mirror_pitch}]
+            continue
+        }
         incr index
-        set x [expr {$mirror_first + $index * $mirror_pitch}]
-        apply $place mirror_$index sky130_fd_pr__nfet_01v8 $x $mirror_y w 15 l 1 nf 2 guard 0
+        set x [expr {$x + $mirror_pitch}]
+        apply $place mirror_$index sky130_fd_pr__nfet_01v8 $x $mirror_y w 30 l 1 nf 2 guard 0
         apply $via $x $vss_y
         foreach stripe [list [expr {$x - $pitch}] [expr {$x + $pitch}]] {
             if {$device eq "A"} {
-                apply $rect m1 [expr {$stripe - 0.115}] [expr {$mirror_y + 7.4}] [expr {$stripe + 0.115}] [lindex $strap 0]
+                apply $rect m1 [expr {$stripe - 0.115}] [expr {$mirror_y + 14.9}] [expr {$stripe + 0.115}] [lindex $strap 0]
             } else {
                 apply $via $stripe $o1_y
             }
         }
     }
     set mirror_left [expr {$mirror_first + $mirror_pitch - $dummy_edge}]
-    set mirror_right [expr {$mirror_first + $index * $mirror_pitch + $dummy_edge}]
+    set mirror_right [expr {$x + $dummy_edge}]
     apply $rect m1 $mirror_left [lindex $strap 0] $mirror_right [lindex $strap 1]
     apply $rect m1 $mirror_left [expr {$mirror_y - [lindex $mirror_pad 1]}] $mirror_right [expr {$mirror_y - [lindex $mirror_pad 0]}]
 
     # mirror dummies, tied to vss
-    foreach x [list $mirror_first [expr {$mirror_first + ($index + 1) * $mirror_pitch}]] end {left right} {
-        apply $place mirror_dummy_$end sky130_fd_pr__nfet_01v8 $x $mirror_y w 15 l 1 nf 2 guard 0
+    foreach x [list $mirror_first [expr {$x + $mirror_pitch}]] end {left right} {
+        apply $place mirror_dummy_$end sky130_fd_pr__nfet_01v8 $x $mirror_y w 30 l 1 nf 2 guard 0
         apply $rect m1 [expr {$x - $dummy_edge}] [lindex $mirror_ring 1] [expr {$x + $dummy_edge}] [expr {$mirror_y + [lindex $mirror_pad 1]}]
     }
 
@@ -251,7 +263,7 @@ proc draw_griva_stage1 {} {
     label o1 c m2
 
     # mir and o1 down from the pair
-    set jog {21.8 22.4}
+    set jog {36.8 37.4}
     set mir_drop [expr {$mirror_first + $mirror_pitch}]
     set exit_top [expr {$exit_y + 0.25}]
     apply $rect m2 [expr {$mir_riser - 0.25}] [lindex $jog 0] [expr {$mir_riser + 0.25}] $exit_top

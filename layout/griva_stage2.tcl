@@ -7,7 +7,7 @@ proc draw_griva_stage2 {} {
     edit
 
     set width 95.0
-    set height 63.56
+    set height 83.56
     set rail 2.0
 
     # Generator geometry below is relative to each device's origin (its centre).
@@ -28,24 +28,31 @@ proc draw_griva_stage2 {} {
     paint metal1
     label vdd c metal1
 
-    # XM6 common source, p-tap ring
-    # Gate contacts on the top only, and no metal on the ring's top side, so the
-    # gate bar leaves the ring on metal1 and the sources reach the bottom side.
+    # XM6 common source, two halves in p-tap rings
+    # Drawn as two halves of 20 fingers that share their middle ring side, since at 40 um fingers
+    # one ring leaves the middle fingers beyond the 15 um latch-up reach of a tap.
+    # Gate contacts on the top only, and no metal on the ring's top side or the shared side, so the
+    # gate bar leaves the rings on metal1 and the sources reach the bottom side.
     # Full via rows on two adjacent ring sides overlap at the corner and break the
     # mcon rules, so the side under the rail is drawn at 98 %.
     set m6_x 17.6
-    set m6_y 15.015
+    set m6_w 40
+    set m6_y [expr {2.36 + $m6_w / 2.0 + 0.155}]
     set m6_pitch 0.79
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 xm6 w 25 l 0.5 nf 40 \
-        topc 1 botc 0 guard 1 viagt 0 viagb 98 viagl 100 viagr 100
-    apply $place xm6 $m6_x $m6_y
-    set m6_bottom [expr {$m6_y - 12.655}]
-    set m6_top [expr {$m6_y + 12.345}]
+    set m6_half 8.47
+    set m6_centres [list [expr {$m6_x - $m6_half}] [expr {$m6_x + $m6_half}]]
+    foreach name {xm6_left xm6_right} centre $m6_centres sides {{viagl 100 viagr 0} {viagl 0 viagr 100}} {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $m6_w l 0.5 nf 20 \
+            topc 1 botc 0 guard 1 viagt 0 viagb 98 {*}$sides
+        apply $place $name $centre $m6_y
+    }
+    set m6_bottom [expr {$m6_y - $m6_w / 2.0 - 0.155}]
+    set m6_top [expr {$m6_y + $m6_w / 2.0 - 0.155}]
 
     # XM7 load, n-tap ring
     set m7_x 12.765
-    set m7_y 46.02
+    set m7_y 66.02
     set m7_pitch 1.29
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__pfet_01v8 xm7 w 30 l 1 nf 17 \
@@ -56,7 +63,7 @@ proc draw_griva_stage2 {} {
 
     # Rz, turned so that o1 and zc face left and right
     set rz_x 30.305
-    set rz_y 33.74
+    set rz_y 53.74
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 xrz l 3.3 \
         guard 1 viagl 0 viagr 0 viagt 100 viagb 100
@@ -66,28 +73,31 @@ proc draw_griva_stage2 {} {
 
     # Miller units, 2 x 2
     set cap_left 36.0
-    set cap_bottom 6.34
-    set cap_pitch_x 29.86
-    set cap_pitch_y 28.4
+    set cap_bottom 25.34
+    set cap_side 26.5
+    set cap_pitch_x [expr {$cap_side + 3.86}]
+    set cap_pitch_y [expr {$cap_side + 2.4}]
     set unit 0
     foreach row {0 1} {
         foreach column {0 1} {
             incr unit
             box values 0 0 0 0
-            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcc$unit w 26 l 26
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcc$unit w $cap_side l $cap_side
             apply $place xcc$unit \
-                [expr {$cap_left + 13.93 + $column * $cap_pitch_x}] \
-                [expr {$cap_bottom + 13.2 + $row * $cap_pitch_y}]
+                [expr {$cap_left + $cap_side / 2.0 + 0.93 + $column * $cap_pitch_x}] \
+                [expr {$cap_bottom + $cap_side / 2.0 + 0.2 + $row * $cap_pitch_y}]
         }
     }
-    set cap_right [expr {$cap_left + 27.86 + $cap_pitch_x}]
-    set cap_top [expr {$cap_bottom + 26.4 + $cap_pitch_y}]
+    set cap_right [expr {$cap_left + $cap_side + 1.86 + $cap_pitch_x}]
+    set cap_top [expr {$cap_bottom + $cap_side + 0.4 + $cap_pitch_y}]
 
     # XM6 sources to the ring
-    for {set i 0} {$i <= 40} {incr i 2} {
-        set x [expr {$m6_x + ($i - 20) * $m6_pitch}]
-        box values [expr {$x - 0.115}] [expr {$rail - 0.1}] [expr {$x + 0.115}] [expr {$m6_bottom + 0.1}]
-        paint metal1
+    foreach centre $m6_centres {
+        for {set i 0} {$i <= 20} {incr i 2} {
+            set x [expr {$centre + ($i - 10) * $m6_pitch}]
+            box values [expr {$x - 0.115}] [expr {$rail - 0.1}] [expr {$x + 0.115}] [expr {$m6_bottom + 0.1}]
+            paint metal1
+        }
     }
 
     # XM7 sources to the ring
@@ -100,10 +110,12 @@ proc draw_griva_stage2 {} {
     # out, drain plates and spine
     box values [expr {$m6_x - 16.0}] $m6_bottom [expr {$m6_x + 16.0}] $m6_top
     paint metal2
-    for {set i 1} {$i < 40} {incr i 2} {
-        set x [expr {$m6_x + ($i - 20) * $m6_pitch}]
-        box values [expr {$x - 0.13}] $m6_bottom [expr {$x + 0.13}] $m6_top
-        paint via1
+    foreach centre $m6_centres {
+        for {set i 1} {$i < 20} {incr i 2} {
+            set x [expr {$centre + ($i - 10) * $m6_pitch}]
+            box values [expr {$x - 0.13}] $m6_bottom [expr {$x + 0.13}] $m6_top
+            paint via1
+        }
     }
     box values [expr {$m7_x - 11.2}] $m7_bottom [expr {$m7_x + 11.2}] $m7_top
     paint metal2
@@ -124,14 +136,13 @@ proc draw_griva_stage2 {} {
     label out e metal2
 
     # o1, gate bar, line and port
-    set o1_low 28.5
-    set o1_high 29.0
-    set bar_low [expr {$m6_y + 12.505}]
-    set bar_high [expr {$m6_y + 12.735}]
-    box values [expr {$m6_x - 15.635}] $bar_low [expr {$m6_x + 15.635}] $bar_high
+    set o1_low 48.5
+    set o1_high 49.0
+    set bar_low [expr {$m6_y + $m6_w / 2.0 + 0.005}]
+    set bar_high [expr {$m6_y + $m6_w / 2.0 + 0.235}]
+    box values [expr {$m6_x - 16.205}] $bar_low [expr {$m6_x + 16.205}] $bar_high
     paint metal1
-    foreach k {0 20 39} {
-        set x [expr {$m6_x + ($k - 19.5) * $m6_pitch}]
+    foreach x [list [expr {$m6_x - 15.975}] $m6_x [expr {$m6_x + 15.975}]] {
         box values [expr {$x - 0.23}] $bar_low [expr {$x + 0.23}] $o1_high
         paint metal1
     }
@@ -146,8 +157,8 @@ proc draw_griva_stage2 {} {
     label o1 w metal2
 
     # vbp, gate bar, line and port
-    set vbp_low 29.4
-    set vbp_high 29.9
+    set vbp_low 49.4
+    set vbp_high 49.9
     set bar_low [expr {$m7_y - 15.255}]
     set bar_high [expr {$m7_y - 15.025}]
     box values [expr {$m7_x - 10.8}] $bar_low [expr {$m7_x + 10.8}] $bar_high
@@ -166,7 +177,7 @@ proc draw_griva_stage2 {} {
     label vbp w metal2
 
     # Rz ring to the XM6 ring
-    box values [expr {$m6_x + 16.255}] [expr {$m6_y + 12.5}] [expr {$rz_x + 4.41}] [expr {$rz_y - 3.15}]
+    box values [expr {$m6_x + 16.825}] [expr {$m6_y + $m6_w / 2.0}] [expr {$rz_x + 4.41}] [expr {$rz_y - 3.15}]
     paint metal1
 
     # zc, stack from Rz up to metal4
@@ -179,18 +190,18 @@ proc draw_griva_stage2 {} {
     # top plates, bar in the row gap
     # Each unit brings its bottom plate up to a metal4 strip on its right side,
     # so the top plates join in the row gap, clear of those strips.
-    set gap_y [expr {$cap_bottom + 26.4 + ($cap_pitch_y - 26.4) / 2.0}]
+    set gap_y [expr {$cap_bottom + $cap_side + 0.4 + ($cap_pitch_y - $cap_side - 0.4) / 2.0}]
     box values [expr {$stack_x - 0.6}] [expr {$gap_y - 0.74}] [expr {$cap_right - 1.855}] [expr {$gap_y + 0.74}]
     paint metal4
     label zc c metal4
     foreach column {0 1} {
-        set x [expr {$cap_left + 13.93 + $column * $cap_pitch_x}]
-        box values [expr {$x - 13.535}] [expr {$gap_y - 1.395}] [expr {$x + 12.075}] [expr {$gap_y + 1.395}]
+        set x [expr {$cap_left + $cap_side / 2.0 + 0.93 + $column * $cap_pitch_x}]
+        box values [expr {$x - $cap_side / 2.0 - 0.535}] [expr {$gap_y - 1.395}] [expr {$x + $cap_side / 2.0 - 0.925}] [expr {$gap_y + 1.395}]
         paint metal4
     }
 
     # bottom plates joined on metal3
-    set column_gap [expr {$cap_left + 27.86}]
+    set column_gap [expr {$cap_left + $cap_side + 1.86}]
     box values $column_gap $cap_bottom [expr {$column_gap + 2.0}] $cap_top
     paint metal3
     box values $cap_left [expr {$gap_y - 1.0}] $cap_right [expr {$gap_y + 1.0}]
