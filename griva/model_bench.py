@@ -12,7 +12,7 @@ import numpy as np
 from scipy.optimize import minimize
 
 from griva.model_fit import (
-    FitError, fit_open_loop, fit_transfer, input_capacitance, slew_rates,
+    FitError, fit_open_loop, fit_transfer, input_capacitance, level_slopes, slew_rates,
 )
 from griva.rawfile import read_raw
 from griva.settling import worse_edge
@@ -24,6 +24,11 @@ OSDI = ROOT / "build" / "model" / "griva_opamp.osdi"
 
 # Output at mid-scale, where the open-loop run is biased
 VMID = 0.80
+
+# Open-loop runs at three inputs, for the second pole and the zero at three output levels;
+# the servo holds the output at twice the input, and the middle run sits at VMID.
+OPEN_LOOP_INPUTS = (0.20, 0.40, 0.60)
+GAIN = 2.0
 
 # Edges of the steps: rising at 1 us, falling at 3 us, run to 5 us
 EDGES = (1e-6, 3e-6)
@@ -113,13 +118,16 @@ def real(plot, name):
 
 def fit(corner):
     runs = {}
-    runs.update(corner.simulate("open_loop", ["open_loop.raw"]))
+    levels, open_loops = [], []
+    for vin in OPEN_LOOP_INPUTS:
+        plot = corner.simulate("open_loop", ["open_loop.raw"], run=f"{vin:.2f}", VIN=f"{vin:.2f}")["open_loop.raw"]
+        levels.append(GAIN * vin)
+        open_loops.append(fit_open_loop(plot["frequency"], plot["v(out)"]))
+    open_loop = open_loops[int(np.argmin(np.abs(np.array(levels) - VMID)))]
+    pole2_slope, zero_slope = level_slopes(levels, open_loops, VMID)
     runs.update(corner.simulate("transfer", ["transfer_up.raw", "transfer_down.raw"]))
     runs.update(corner.simulate("slew", ["slew.raw"]))
     runs.update(corner.simulate("input_capacitance", ["input_capacitance.raw"]))
-
-    plot = runs["open_loop.raw"]
-    open_loop = fit_open_loop(plot["frequency"], plot["v(out)"])
 
     outputs, inputs = [], []
     for raw in ("transfer_down.raw", "transfer_up.raw"):
@@ -139,6 +147,7 @@ def fit(corner):
 
     parameters = {
         "a0": transfer.gain, "gbw": open_loop.gbw, "fp2": open_loop.pole2, "fz": open_loop.zero,
+        "fp2_slope": pole2_slope, "fz_slope": zero_slope,
         "slew_rise": slew[0], "slew_fall": slew[1],
         "out_slew_rise": slew[0], "out_slew_fall": slew[1],
         "vos": transfer.offset, "vmid": transfer.vmid, "square": transfer.square, "cubic": transfer.cubic,
@@ -262,6 +271,8 @@ def main(arguments=None):
             "gbw_mhz": parameters["gbw"] * 1e-6,
             "fp2_mhz": parameters["fp2"] * 1e-6,
             "fz_mhz": parameters["fz"] * 1e-6,
+            "fp2_slope_per_v": parameters["fp2_slope"],
+            "fz_slope_per_v": parameters["fz_slope"],
             "slew_rise_v_per_us": parameters["slew_rise"] * 1e-6,
             "slew_fall_v_per_us": parameters["slew_fall"] * 1e-6,
             "out_slew_rise_v_per_us": parameters["out_slew_rise"] * 1e-6,

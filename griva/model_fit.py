@@ -152,6 +152,26 @@ def fit_open_loop(frequency, response):
     )
 
 
+def level_slopes(levels, fits, vmid):
+    """Relative slopes per volt of the second pole and of the inverse zero against the output
+    level, from open-loop fits at several levels, by a straight line through them, taken about
+    the fit at vmid: fp2(v) = fp2 (1 + fp2_slope (v - vmid)), 1 / fz(v) = (1 + fz_slope (v - vmid)) / fz."""
+    levels = np.asarray(levels, dtype=float)
+    if len(levels) < 2 or len(levels) != len(fits) or np.ptp(levels) <= 0:
+        raise FitError("the level slopes need open-loop fits at two levels or more")
+    middle = int(np.argmin(np.abs(levels - vmid)))
+    if abs(levels[middle] - vmid) > 1e-9:
+        raise FitError(f"no open-loop fit at the mid level {vmid} V")
+    pole2 = np.array([fit.pole2 for fit in fits])
+    inverse_zero = np.array([1 / fit.zero for fit in fits])
+    _finite(pole2, inverse_zero)
+    if inverse_zero[middle] == 0:
+        raise FitError("the open-loop fit at the mid level found no zero")
+    pole2_slope = np.polyfit(levels - vmid, pole2, 1)[0] / pole2[middle]
+    zero_slope = np.polyfit(levels - vmid, inverse_zero, 1)[0] / inverse_zero[middle]
+    return float(pole2_slope), float(zero_slope)
+
+
 # Static transfer: vid = vos + F(vout) / A0, with u = vout - vmid and
 # F = u + a2 u^2 + a3 u^3 + whigh (e^((vout - vhigh) / whigh) - e^((vmid - vhigh) / whigh))
 #                          - wlow (e^((vlow - vout) / wlow) - e^((vlow - vmid) / wlow))

@@ -6,13 +6,18 @@
 module griva_opamp_model(inp, inn, out, vss);
     inout inp, inn, out, vss;
     electrical inp, inn, out, vss;
-    electrical dominant, second, lead;
+    electrical dominant, second, slope, lead;
 
     // gain, poles and zero; fz < 0 puts the zero in the right half-plane
     parameter real a0 = 2000 from (1:inf);
     parameter real gbw = 20e6 from (0:inf);
     parameter real fp2 = 70e6 from (0:inf);
     parameter real fz = -300e6 exclude 0;
+
+    // the second pole and the zero move with the output level: fp2 (1 + fp2_slope (v - vmid)),
+    // and 1 / fz scaled by (1 + fz_slope (v - vmid)), both per volt
+    parameter real fp2_slope = 0;
+    parameter real fz_slope = 0;
 
     // slewing by edge, of the input transconductance and of the output stage
     parameter real slew_rise = 20e6 from (0:inf);
@@ -39,11 +44,14 @@ module griva_opamp_model(inp, inn, out, vss);
     localparam real unit_g = 1e-3;
     localparam real unit_t = 1e-9;
 
+    // The second pole is held above this fraction of fp2 however far the level moves.
+    localparam real fp2_floor = 0.25;
+
     // Walls continue as straight lines past this argument, so a Newton step far past a
     // rail cannot overflow.
     localparam real wall_limit = 40;
 
-    real wu, tau2, tauz, vid, limit, drive, u, high, low, shape, lag, rate;
+    real wu, level, tau2, tauz, vid, limit, drive, u, high, low, shape, lag, rate;
 
     analog function real wall;
         input x;
@@ -58,8 +66,9 @@ module griva_opamp_model(inp, inn, out, vss);
 
     analog begin
         wu = `M_TWO_PI * gbw;
-        tau2 = 1 / (`M_TWO_PI * fp2);
-        tauz = 1 / (`M_TWO_PI * fz);
+        level = V(dominant, vss) - vmid;
+        tau2 = 1 / (`M_TWO_PI * fp2 * max(1 + fp2_slope * level, fp2_floor));
+        tauz = (1 + fz_slope * level) / (`M_TWO_PI * fz);
 
         // input transconductance, tanh-limited at the slew rate of each edge
         vid = V(inp, vss) - V(inn, vss) - vos;
@@ -80,8 +89,10 @@ module griva_opamp_model(inp, inn, out, vss);
         rate = lag > 0 ? out_slew_rise : out_slew_fall;
         I(second, vss) <+ unit_g * unit_t * (ddt(V(second, vss)) - rate * tanh(lag / (tau2 * rate)));
 
-        // zero: out = v2 + tauz dv2/dt
-        I(lead, vss) <+ unit_g * (V(lead, vss) - ddt(tauz * V(second, vss)));
+        // zero: out = v2 + tauz dv2/dt, with dv2/dt (times unit_t) on its own node, since
+        // tauz moves with the level and a product with ddt cost the solver thirty times the steps
+        I(slope, vss) <+ unit_g * (V(slope, vss) - ddt(unit_t * V(second, vss)));
+        I(lead, vss) <+ unit_g * (V(lead, vss) - tauz / unit_t * V(slope, vss));
         V(out, vss) <+ V(second, vss) + V(lead, vss);
 
         // inverting input capacitance

@@ -6,7 +6,8 @@ import pytest
 
 from griva import model_bench
 from griva.model_fit import (
-    FitError, fit_open_loop, fit_transfer, input_capacitance, open_loop_response, shape, slew_rates,
+    FitError, fit_open_loop, fit_transfer, input_capacitance, level_slopes, open_loop_response, shape,
+    slew_rates,
 )
 from griva.rawfile import RawFileError, read_raw
 from conftest import CASES, ROOT
@@ -39,6 +40,24 @@ def test_open_loop_refuses_a_third_pole_near_crossover():
     response = open_loop_response(FREQUENCY, 2000, 10e3, 70e6, 1e12) / (1 + 1j * FREQUENCY / 25e6)
     with pytest.raises(FitError, match="miss"):
         fit_open_loop(FREQUENCY, response)
+
+
+def test_level_slopes_recover_a_moving_pole_and_zero():
+    levels = [0.4, 0.8, 1.2]
+    fits = [
+        fit_open_loop(FREQUENCY, open_loop_response(
+            FREQUENCY, 2000, 10e3, 70e6 * (1 - 0.2 * (level - 0.8)), -250e6 / (1 + 0.5 * (level - 0.8))))
+        for level in levels
+    ]
+    pole2_slope, zero_slope = level_slopes(levels, fits, 0.8)
+    assert pole2_slope == pytest.approx(-0.2, rel=0.02)
+    assert zero_slope == pytest.approx(0.5, rel=0.05)
+
+
+def test_level_slopes_refuse_fits_without_the_mid_level():
+    fits = [fit_open_loop(FREQUENCY, open_loop_response(FREQUENCY, 2000, 10e3, 70e6, -250e6))] * 2
+    with pytest.raises(FitError, match="mid level"):
+        level_slopes([0.4, 1.2], fits, 0.8)
 
 
 # Static transfer
@@ -181,13 +200,20 @@ Rf2 outa fba 10k
 Rg2 fba 0 10k
 Rservo fba inn 1g
 Cservo inn 0 1
+.model opmoving griva_opamp_model a0=2000 gbw=20e6 fp2=70e6 fz=-250e6 fp2_slope=-0.2 fz_slope=0.5
+Vhigh inph 0 dc 0.6 ac 1
+Nmoving inph innh outh 0 opmoving
+Rf3 outh fbh 10k
+Rg3 fbh 0 10k
+Rservoh fbh innh 1g
+Cservoh innh 0 1
 .control
 pre_osdi model.osdi
 set num_threads=1
 tran 0.2n 5u 0 0.2n
 write steps.raw v(outs)
 ac dec 20 1 1g
-write gain.raw v(outa)
+write gain.raw v(outa) v(outh)
 .endc
 .end
 """
@@ -222,6 +248,14 @@ def test_model_gain_follows_its_parameters(model_runs):
     assert fit.gbw == pytest.approx(20e6, rel=0.01)
     assert fit.pole2 == pytest.approx(70e6, rel=0.01)
     assert fit.zero == pytest.approx(-250e6, rel=0.03)
+
+
+def test_model_pole_and_zero_move_with_the_level(model_runs):
+    """At an output of 1.2 V, 0.4 V above vmid, the second pole falls by 8 % and the zero by 1 / 1.2."""
+    plot = read_raw(model_runs / "gain.raw", plot="AC Analysis")
+    fit = fit_open_loop(plot["frequency"], plot["v(outh)"])
+    assert fit.pole2 == pytest.approx(70e6 * 0.92, rel=0.01)
+    assert fit.zero == pytest.approx(-250e6 / 1.2, rel=0.03)
 
 
 # Comparison figures of the bench

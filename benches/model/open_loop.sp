@@ -1,11 +1,11 @@
-* GRIVA model fit: open-loop gain of the core with the divider and 3 pF on its output
+* GRIVA model fit: open-loop gain of the core with the divider and 3 pF on its output, at an input level set by the bench
 
 .include @HEADER@
 .include @NETLIST@
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-Vinp inp 0 dc 0.40 ac 1
+Vinp inp 0 dc @VIN@ ac 1
 Xcore inp inn out iref vdd 0 griva_opamp
 * gain 2: g4 low through a standard cell's output resistance
 Vg4 g4drive 0 0
