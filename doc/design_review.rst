@@ -62,3 +62,58 @@ The plan was reviewed before any circuit existed, with only the specification an
      - minor
      - Stage 2 at 250 uA, sized by the ratio and by the Vgs6 bound.
      - Bench transfer prints the systematic offset at the nominal point (-0.28 mV at tt on the schematic).
+
+Second round: the second gain setting
+-------------------------------------
+
+The plan for gain 4 was reviewed in the same way before it was built. The figures below are from `signoff run signoff/griva.toml` on the extracted core with the schematic divider, unless a row names another run. Findings 15, 17 and 18 concern the controller and power-down, which are not built yet, and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 11
+     - The case for switching Cc rested on a settling estimate that was too slow by half; with all four Miller units, gain 4 settles inside 250 ns at ss_hot by estimate.
+     - serious
+     - Cc stays whole at both settings, and no switch enters the Miller loop.
+     - Row settling_g4 at every corner, worst 200.8 ns at ss_hot.
+   * - 12
+     - The noise column scaled all noise power with the bandwidth; taken apart into flicker and white, the output noise at gain 4 misses the dynamic-range row.
+     - serious
+     - Flicker and white apart in the budget; the mirror's gate area at a fixed W/L named as the lever. The circuit needed other levers, since the flicker part is 3 % of the noise at gain 4 (Design failures, note 14).
+     - Row dynamic_range_g4, 66.19 dB at ss_hot. Bench noise_shares at gain 4 on the schematic (`signoff sim signoff/griva.toml noise_shares --corner ss_hot --schematic --at g4=1`): mirror 49 %, divider 28 %, pair 14 % of the band's noise power.
+   * - 13
+     - THD at gain 4 had no estimate; with 6 dB less loop gain at 100 kHz it misses -66 dBc by about half a decibel at ff_hot.
+     - serious
+     - The NMOS Vgs at the 0.15 V input as the lever. The circuit moved the mirror, M6 and the tail together (Design failures, notes 13 and 15).
+     - Row thd_g4 at every corner, worst -78.44 dBc at ss_cold, and row thd_g4_fast_low_supply at ff_hot and 1.71 V, -74.28 dBc.
+   * - 14
+     - A released Miller unit loads the output or kicks it when it is reconnected.
+     - serious
+     - No Miller unit is switched.
+     - Row phase_margin_g4 at every corner with the core as drawn, worst 76.7 deg at ff_cold. Row gain_change at every corner, worst 186.8 ns at ss_hot, and row overload_g4, worst 221.2 ns at ss_hot.
+   * - 15
+     - The start-up count does not cover the start-up row, so ready would rise before the output is in its band.
+     - serious
+     - The host holds rst_n or en low until the supply and the reference are up, and a wake count runs from the pd edge.
+     - Not built yet: the wake row and the d_cosim run with the lagging reference come with the controller and power-down (signoff/pending).
+   * - 16
+     - The tap switch's overdrive at ss_cold and 1.71 V is about 0.28 V, not 1.06 V, so its on-resistance is near four times the first estimate.
+     - minor
+     - The switches are sized at ss_cold and 1.71 V.
+     - The gain-2 rows with the switches in place: phase_margin 63.2 deg at ff_cold, dynamic_range 69.88 dB at ss_hot, function at worst 1.9974 V/V at ff_hot.
+   * - 17
+     - The settle count equals the gain_change limit, counted from an edge before the end state began.
+     - minor
+     - 30 cycles, counted from the g4 edge.
+     - Not built yet: the controller's testbench count check (signoff/pending).
+   * - 18
+     - An asynchronous reset in the middle of a gain change moved two controls together through a poorly damped state.
+     - minor
+     - Gone with finding 11, since only g4 remains.
+     - Not built yet: the controller's reset-in-sequence case (signoff/pending).

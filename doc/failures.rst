@@ -114,6 +114,68 @@ We added griva_decap, a pfet_01v8 of 1800 um2 (25 fingers of 18 x 4 um) from vbp
 
 The fixed-seed mismatch figures moved too, although griva_decap plays no part at DC: the schematic offset at ss_cold went from 4.85 to 3.77 mV (`signoff sim signoff/griva.toml offset --schematic`), and the gain spread of note 10 narrowed. We take it that the added device changes the draws that the fixed seeds give the other devices, and have not checked that further.
 
+13. THD at gain 4
+-----------------
+
+The design review put thd_g4 near -65.5 dBc at ff_hot, half a decibel short of -66 dBc (second round, finding 13). With the tap switches in place and the sizes of that time (tail of 8 fingers, mirror 240/1, M6 1000/0.5), the schematic gave -64.0 dBc at ff_hot and 1.89 V, and -59.3 dBc at 1.71 V. The 0.7 Vpp sine on 0.95 V at gain 4 takes the input down to 0.15 V, where the pair's drains have the least headroom. Both drains sit near an NMOS Vgs, the mir side at the mirror's and the o1 side at M6's, so the plan's lever was to lower both.
+
+Each attempt below is from `signoff sim signoff/griva.toml thd --corner ff_hot --schematic --at g4=1 --at vdd=V`, in a copy of the project with the change applied to the sizes of that time.
+
+=======  ====================================================  ==========  ==========
+Attempt  Change                                                1.89 V      1.71 V
+=======  ====================================================  ==========  ==========
+0        none (tail 8 fingers, mirror 240/1, M6 1000/0.5)      -64.0 dBc   -59.3 dBc
+1        mirror 480/1                                          -55.5 dBc   -51.9 dBc
+2        M6 2000/0.5                                           -51.6 dBc   -47.4 dBc
+3        tail 10 fingers                                       -55.7 dBc   -51.6 dBc
+4        mirror 480/1, M6 2000/0.5                             -71.4 dBc   -66.4 dBc
+5        mirror 480/1, M6 1600/0.5                             -72.2 dBc   -69.5 dBc
+6        mirror 480/1, M6 1800/0.5                             -81.1 dBc   -74.7 dBc
+7        mirror 960/2, M6 1800/0.5                             -60.7 dBc   -57.2 dBc
+8        mirror 720/1.5, M6 2200/0.5                           -70.8 dBc   -67.9 dBc
+9        attempt 6 with the tail at 9 fingers                  not run     -65.4 dBc
+10       tail 9 fingers, mirror 480/1, M6 1600/0.5, Cc +4 %    -80.6 dBc   -74.4 dBc
+=======  ====================================================  ==========  ==========
+
+Each lever alone made THD worse (attempts 1 to 3), and so did the tail alone with the rest kept (attempt 9). Moved together, so that the mirror's Vgs and M6's Vgs fall alike, they made it better. We take it that the two pair halves then keep matched headroom at the 0.15 V input and their second harmonics cancel, as the comment on M6 says; the runs show the effect and not its cause. A longer mirror at the same W/L (attempts 7 and 8) raised its Vgs and lost the balance. Attempt 6 went in first, and note 15 moved it to attempt 10, which is the design now. On the extracted core, `signoff run signoff/griva.toml` gives thd_g4 at worst -78.44 dBc (ss_cold) and -74.28 dBc at ff_hot and 1.71 V, and the gain-2 thd_fast_low_supply row moved from -66.9 to -77.32 dBc.
+
+14. Dynamic range at gain 4
+---------------------------
+
+With the switches in place and the first sizes, dynamic_range_g4 was 65.79 dB at ss_hot on the schematic and 65.89 dB on the extracted core, against 66 dB. The plan named the mirror's gate area at a fixed W/L as the lever, for its flicker noise (second round, finding 12). Each attempt is from `signoff sim signoff/griva.toml noise --corner ss_hot --schematic --at g4=1`, and the costs from the loop and step benches at the row's worst corner.
+
+=======  =========================================  ==========  ===========================================
+Attempt  Change                                     DR g4       Cost
+=======  =========================================  ==========  ===========================================
+0        none (first sizes)                         65.79 dB
+1        pair W/L 240                               66.25 dB    phase margin at gain 2, ff_cold, 59.4 deg
+2        Cc 16 % larger                             66.55 dB    settling_g4 at ss_hot 248 ns of 250
+3        mirror 720/1.5                             66.21 dB    THD at gain 4 (note 13, attempt 8)
+4        mirror 960/2, M6 1800/0.5                  66.09 dB    THD at gain 4 (note 13, attempt 7)
+5        mirror 480/1, M6 1800/0.5                  66.12 dB
+6        attempt 5 with the tail at 9 fingers,      65.99 dB    the open-loop unity gain (note 15)
+         M6 1600/0.5
+7        attempt 6 with Cc 4 % larger (kept)        66.09 dB
+=======  =========================================  ==========  ===========================================
+
+The gate-area lever gave little, because at gain 4 the flicker part is small. In attempt 7 the noise bench gives 911 uV2 of flicker below the 30800 uV2 in all, and the noise_shares bench at gain 4 (`signoff sim signoff/griva.toml noise_shares --corner ss_hot --schematic --at g4=1`) puts 49 % of the band's noise power in the mirror, 28 % in the divider, 14 % in the pair and 6 % in the source. The mirror's share is mostly white, and only more gm1 against gm3, or a narrower band, moves it. On the extracted core the row is 66.19 dB at ss_hot (`signoff run signoff/griva.toml`), met with 0.19 dB to spare.
+
+15. Open-loop unity gain lost to the resize
+-------------------------------------------
+
+After note 13's attempt 6, `signoff run signoff/griva_opamp.toml` gave opamp_unity_gain 15.28 MHz at ss_hot on the extracted core, against at least 16 MHz (16.5 MHz before the resize). The wider mirror and M6 add capacitance on o1, and the extracted o1 grew to 305 fF, with 123 fF to vss and 90 fF to out (52 fF before). From `signoff sim signoff/griva_opamp.toml opamp_open_loop --corner ss_hot --schematic`, the schematic's unity gain fell from 17.48 MHz to 16.87 MHz with the mirror alone, to 16.73 MHz with M6 at 2000/0.5 alone, and to 16.31 MHz with both, and extraction takes about 1 MHz more.
+
+A ninth tail finger raises the tail to 135 uA and gm1 by about 6 %. With M6 left at 1800/0.5 it cost THD (note 13, attempt 9), so M6 went down to 1600/0.5 with it. That lost 0.13 dB of dynamic range at gain 4 (note 14, attempt 6), and the Cc units went from 26 to 26.5 um for 4 % more Cc (attempt 7). The schematic then gives 17.43 MHz at ss_hot, and the extracted core 16.35 MHz (`signoff sim signoff/griva_opamp.toml opamp_open_loop --corner ss_hot`). The margin is 2 %, the least of any row of the core. The layout scripts follow the new sizes, with the tail's ring 1.29 um wider and M6's halves 5 um shorter, and the planted faults tail_one_finger and cc_plates_to_vss were rewritten for them. Power at tt is now 0.80 mW, against 0.78 mW in note 6.
+
+16. Model settling at ff_hot after the resize
+---------------------------------------------
+
+With the sizes of note 15, the model_settling row missed at ff_hot: 27.1 % against at most 15 %. The transistors' falling 0.5 V step settled in 75.0 ns and the model's in 95.4 ns. After the fall both ring back, the transistors to 0.32 mV and the model to 0.65 mV, which is just outside the 0.5 mV band.
+
+Attempt 1 gave the fit of the slew limits 120 rounds in place of 60, and the miss stayed at 27.7 %. A 10 mV step showed that the cause is linear: the model overshot by 4.5 % and the transistors by 3.2 %. Open-loop runs of the extracted core at ff_hot with the input at 0.20 to 0.60 V moved the fitted second pole from 41.2 to 34.9 MHz and the zero from -171 to -118 MHz, while the model had taken both at the 0.40 V input alone. The falling step ends at a 0.55 V output, where the pole is 5 % higher and the loop better damped. The model with the pole and zero of 0.275 V in settled the fall in 75.7 ns.
+
+Attempt 2, which we kept: the model's second pole and inverse zero move linearly with the output level, with slopes fitted from open-loop runs at 0.20, 0.40 and 0.60 V in (about -21 % per volt for the pole at ff_hot). The zero's first form, tauz times ddt, cost ngspice thirty times the time steps (116000 rows against 10064 for one slew trial), so dv2/dt now has its own node. From `signoff run signoff/griva.toml` on the extracted core, the row is now at worst 5.59 % at ff_hot and 0.62 % at tt.
+
 Wiring after extraction
 -----------------------
 
