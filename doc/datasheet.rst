@@ -1,7 +1,7 @@
 GRIVA datasheet
 ===============
 
-GRIVA is a non-inverting gain-of-2 ADC driver on SKY130. It takes a telemetry sense voltage of 0.15 to 0.65 V from a 1 kOhm source and drives it as 0.3 to 1.3 V onto the 3 pF sampling capacitor of a 10-bit SAR converter. The amplifier is a two-stage Miller op-amp with a PMOS input pair, and a res_high_po divider with Rf = Rg sets the gain.
+GRIVA is a non-inverting ADC driver on SKY130 with two gain settings. At gain 2 it takes a telemetry sense voltage of 0.15 to 0.65 V from a 1 kOhm source and drives it as 0.3 to 1.3 V onto the 3 pF sampling capacitor of a 10-bit SAR converter; at gain 4, selected by the g4 pin, it takes 0.15 to 0.325 V to 0.6 to 1.3 V. The amplifier is a two-stage Miller op-amp with a PMOS input pair, and a res_high_po divider with Rf = Rg sets the gain, with its middle tap (gain 2) or its lower tap (gain 4) switched to the inverting input.
 
 The op-amp core (griva_opamp) is drawn and extracted. The divider (griva_feedback) is still a schematic, so every simulated figure below comes from the extracted core with the schematic divider, unless it says otherwise.
 
@@ -21,9 +21,10 @@ Block diagram
                   | griva_stage1 |      +--------------+     |
              +--->| inn          |                           |
              |    +--------------+                           |
-             |           fb       +----------------+         |
+             |           inn      +----------------+         |
              +--------------------| griva_feedback |<--------+
                                   +----------------+
+                                          ^ g4
 
 ============  ==============  ===========================================================================
 Block         Cell            Contents
@@ -32,7 +33,8 @@ Bias          griva_bias      wide-swing cascoded NMOS and PMOS mirrors fed from
 Decoupling    griva_decap     PMOS gate capacitance that holds the bias line vbp to vdd
 Stage 1       griva_stage1    PMOS pair on pfet_01v8_lvt in its own n-well, NMOS mirror load, PMOS tail
 Stage 2       griva_stage2    NMOS common source with a PMOS load, Miller Cc on cap_mim_m3_1, Rz on res_high_po
-Feedback      griva_feedback  Rf from vout to fb and Rg from fb to vss, 10 kOhm each on res_high_po
+Feedback      griva_feedback  Rf from vout to fb and Rg from fb to vss, 10 kOhm each on res_high_po, with
+                              NMOS tap switches to inn from fb (gain 2) and from Rg's middle (gain 4)
 ============  ==============  ===========================================================================
 
 The input pair is the low-threshold pfet_01v8_lvt, because the standard pfet_01v8 would need its source above the supply at the 0.65 V input. Every other transistor is nfet_01v8 or pfet_01v8.
@@ -48,6 +50,7 @@ Pin     Direction  Description
 vin     input      driver input, after the source's 1 kOhm
 vout    output     driver output, to the converter's sampling capacitor
 iref    input      sinks the 10 uA reference current
+g4      input      gain select: low for gain 2, high for gain 4 (a logic level of the supply)
 vdd     supply     positive supply
 vss     supply     ground
 ======  =========  ===========================================================
@@ -88,6 +91,11 @@ Power-up
 
 The driver has no enable and no power-down state. It starts when the supply and the reference current come up. The bias is fed from a plain mirror of the reference, so it has no zero-current state and needs no start-up circuit. The start-up row in the electrical characteristics gives the time from the start of a 1 us ramp of both until the output stays within 1 % of 0.80 V, with the input held at 0.40 V.
 
+Gain setting
+------------
+
+g4 low closes XS2 between the divider's middle tap and the inverting input, for gain 2; g4 high closes XS4 on the lower tap, for gain 4. The Miller capacitor is the same at both settings, and no switch is in the compensation. A change of g4 settles to 0.1 % of the new output within the gain_change row's figure, and the overload_g4 row gives the recovery from the output's upper wall at gain 4. Every bench drives g4 through 2 kOhm with 1 ns edges, a stand-in for a standard cell's output. No controller sequences g4 yet, so the host drives it directly.
+
 Layout
 ------
 
@@ -102,16 +110,18 @@ The op-amp core is drawn by a Magic script from the kit's device generators and 
 Behavioural model
 -----------------
 
-model/griva_opamp.va is a Verilog-A model of the op-amp core for ngspice (``make model`` compiles it with OpenVAF), with the pins inp, inn, out and vss. It carries the open-loop gain, two poles and a zero, a square and a cubic term of the static transfer with soft walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, and the inverting input's capacitance to ground and to the non-inverting input. Its parameters are fitted at each corner by the model bench from block simulations of the extracted core, so the figures below belong to one corner each, and the bench prints them in its run. Its 0.1 % settling time on the 0.5 V step agrees with the extracted core's within 14.1 % at every sign-off corner (the row above), and the Model records give its static linearity and long spectra.
+model/griva_opamp.va is a Verilog-A model of the op-amp core for ngspice (``make model`` compiles it with OpenVAF), with the pins inp, inn, out and vss. It carries the open-loop gain, two poles and a zero (the second pole and the zero moving with the output level), a square and a cubic term of the static transfer with soft walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, and the inverting input's capacitance to ground and to the non-inverting input. Its parameters are fitted at each corner by the model bench from block simulations of the extracted core, so the figures below belong to one corner each, and the bench prints them in its run. Its 0.1 % settling time on the 0.5 V step agrees with the extracted core's within 5.6 % at every sign-off corner (the row above), and the Model records give its static linearity and long spectra.
 
 ==============  ==============  ==============  ============================================
 Parameter       tt              ff_hot          Fitted from
 ==============  ==============  ==============  ============================================
-Open-loop gain  66.7 dB         68.3 dB         closed-loop DC sweep, slope at 0.80 V out
-GBW             21.3 MHz        20.7 MHz        open-loop AC with the divider and 3 pF
-Second pole     74 MHz          56 MHz          open-loop AC
-Zero            -270 MHz        -166 MHz        open-loop AC (negative: right half-plane)
-Cin and Cdiff   250 and 117 fF  238 and 138 fF  closed-loop current into the inverting input
+Open-loop gain  65.9 dB         65.1 dB         closed-loop DC sweep, slope at 0.80 V out
+GBW             21.8 MHz        21.0 MHz        open-loop AC with the divider and 3 pF
+Second pole     49 MHz          38 MHz          open-loop AC at 0.80 V out
+Pole slope      -20 % per V     -21 % per V     open-loop AC at 0.40, 0.80 and 1.20 V out
+Zero            -227 MHz        -144 MHz        open-loop AC at 0.80 V out (negative: right half-plane)
+Zero slope      55 % per V      47 % per V      of the inverse zero, from the same three runs
+Cin and Cdiff   250 and 124 fF  238 and 146 fF  closed-loop current into the inverting input
 ==============  ==============  ==============  ============================================
 
 These figures are from the model bench of `signoff run signoff/griva.toml` (build/signoff/griva/spec/model/CORNER/command.log).
@@ -120,8 +130,6 @@ What is not covered
 -------------------
 
 The feedback divider is not drawn. Its rows use the schematic with the kit's res_high_po devices, and the layout's parasitics and gradients around it are not in any figure.
-
-The SFDR row is a stretch goal of the specification, and it is missed by 0.03 dB at ff_hot. There the model follows the transistors, whose THD bench gives a second harmonic of -72.2 dBc at that corner.
 
 The specification takes the offset on schematic transistors. The offset row and histogram here come from the extracted core. The project overview gives the schematic figure under Results.
 

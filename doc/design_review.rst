@@ -16,32 +16,32 @@ The plan was reviewed before any circuit existed, with only the specification an
      - On pfet_01v8 the pair needs a Vsg of 1.13 V at tt and 1.24 V at ss_cold, so at the 0.65 V input its source would sit above the 1.71 V supply and the tail would be cut off.
      - serious
      - The input pair alone moves to pfet_01v8_lvt in its own n-well. The circuit ties that n-well to vdd rather than to the pair's source (Design failures, note 3).
-     - Bench icmr at every corner on the schematic (tail margin 149 mV at ss_cold, `make blocks`), and at the crossings and with 30 mismatch samples (`make crossings`, worst tail margin 141 mV at ss_cold). Benches thd and step at ss_cold and ff_hot on the extracted core in every `signoff run`.
+     - Bench icmr at every corner on the schematic (tail margin 143 mV at ss_cold, `make blocks`), and at the crossings and with 30 mismatch samples (`make crossings`, worst tail margin 136 mV at ss_cold). Benches thd and step at ss_cold and ff_hot on the extracted core in every `signoff run`.
    * - 2
      - With the low-threshold pair, both pair drains bind at the 0.15 V input at ff_hot, where the mirror and M6 set them near 0.5 V.
      - serious
-     - The mirror runs in weak inversion and M6 is sized for a low Vgs6. The circuit needed more than the plan gave: the vdd-tied n-well and M6 at W/L 2000 (Design failures, note 3).
-     - Bench icmr at every corner on the schematic, printing both pair margins and V(o1) at the 0.15 V input (67 and 74 mV, 0.51 V at ff_hot, `make blocks`), and with 30 mismatch samples (worst 64 mV, `make crossings`). Bench thd at ff_hot on the extracted core (-71.5 dBc), and the row thd_fast_low_supply at ff_hot and 1.71 V (-66.9 dBc). The pair leaves saturation at the fs_hot crossing, which is outside the sign-off corners (Design failures, note 8, and signoff/pending).
+     - The mirror runs in weak inversion and M6 is sized for a low Vgs6. The circuit needed more than the plan gave: the vdd-tied n-well, and M6 at W/L 2000 at first and now 3200 with the mirror at W/L 480 (Design failures, notes 3, 13 and 15).
+     - Bench icmr at every corner on the schematic, printing both pair margins and V(o1) at the 0.15 V input (100 and 101 mV, 0.49 V at ff_hot, `make blocks`), and with 30 mismatch samples (worst 97 mV, `make crossings`). Row thd at every corner on the extracted core (worst -75.7 dBc at ss_cold), and the row thd_fast_low_supply at ff_hot and 1.71 V (-77.3 dBc). The pair leaves saturation at the fs_hot crossing, which is outside the sign-off corners (Design failures, note 8, and signoff/pending).
    * - 3
      - The noise budget left out the NMOS mirror's flicker noise and used an optimistic gm1, for an estimate of 65.4 dB.
      - serious
-     - Rf = Rg = 10 kOhm, mirror L of 1 um, and a budget with the mirror and pair flicker noise. The circuit went further: stage 1 at 120 uA with the pair at W/L 160 and the mirror at W/L 240 (Design failures, notes 4 and 6).
-     - Row dynamic_range, 69.82 dB at ss_hot on the extracted core (`signoff run`). Bench noise_shares at every corner on the schematic, printing the share of each signal-path device, the divider, the source and the bias at 1 kHz, at 100 kHz and over the band (`make blocks`). At ss_hot the two mirror devices carry 49 % of the band's noise power, the divider 32 % and the pair 13 %.
+     - Rf = Rg = 10 kOhm, mirror L of 1 um, and a budget with the mirror and pair flicker noise. The circuit went further: stage 1 at 120 uA with the pair at W/L 160 and the mirror at W/L 240 (Design failures, notes 4 and 6), and for gain 4 the tail at 135 uA and the mirror at W/L 480 (notes 13 and 15).
+     - Row dynamic_range, 69.88 dB at ss_hot on the extracted core (`signoff run`). Bench noise_shares at every corner on the schematic, printing the share of each signal-path device, the divider, the source and the bias at 1 kHz, at 100 kHz and over the band (`make blocks`). At ss_hot the two mirror devices carry 44 % of the band's noise power, the divider 35 % and the pair 13 %.
    * - 4
      - The planned model has no input capacitance, so its loop lacks the feedback pole and its settling time differs from the transistors' by about 34 % at ss_hot.
      - serious
      - The model carries the inverting input's capacitance and closes its loop through the same divider netlist.
-     - The model carries the inverting input's capacitance to ground (Cin) and to the non-inverting input (Cdiff), both fitted from a closed-loop input-current run, and its loop uses the divider netlist that signoff gives the bench (Design failures, note 11). Row model_settling at every corner on the extracted core, worst 14.1 % at ff_hot (`signoff run`). The finding-4 run, the same bench with both capacitances taken out, in Model records, under Input capacitance (`make linearity`). The pytest cases of the two-capacitance fit and of a two-pole response.
+     - The model carries the inverting input's capacitance to ground (Cin) and to the non-inverting input (Cdiff), both fitted from a closed-loop input-current run, and its loop uses the divider netlist that signoff gives the bench (Design failures, note 11). Row model_settling at every corner on the extracted core, worst 5.6 % at ff_hot (`signoff run`; Design failures, note 16). The finding-4 run, the same bench with both capacitances taken out, in Model records, under Input capacitance (`make linearity`). The pytest cases of the two-capacitance fit and of a two-pole response.
    * - 5
      - The planted circuit faults as first sketched are not caught.
      - serious
      - Each fault is a slip that fails its row against the design's own margins, and the design is not changed to catch it. Cc is sized for the loop, so the Miller fault is the bottom plates strapped to vss (Design failures, notes 5 and 7).
-     - Fault cc_plates_to_vss, caught by phase_margin at every corner (-11.6 deg at ff_cold). Fault bias_feed_from_vbn, caught by startup at every corner (20 us). Fault tail_one_finger, the stage-1 tail at one finger of eight, caught by settling at every corner (497 to 767 ns), which moves the model's fitted unity-gain frequency and input-stage slew rates down by a factor of six to nine (Model records, under Tail fault). All three patch the schematic and the layout script and are rebuilt with `make layout`. Fault pair_unit_swapped (layout), caught by lvs of the core in `signoff run signoff/griva_opamp.toml`.
+     - Fault cc_plates_to_vss, caught by phase_margin at every corner (-12.4 to -16.6 deg). Fault bias_feed_from_vbn, caught by startup at every corner (20 us). Fault tail_one_finger, the stage-1 tail at one finger of nine, caught by settling at every corner (499 to 765 ns), which moves the model's fitted unity-gain frequency and input-stage slew rates down by a factor of six to ten (Model records, under Tail fault). All three patch the schematic and the layout script and are rebuilt with `make layout`. Fault pair_unit_swapped (layout), caught by lvs of the core in `signoff run signoff/griva_opamp.toml`.
    * - 6
      - The startup row can pass on a driver that never starts, since an output parked at a rail is already within 1 % of its own final value.
      - serious
      - The bench measures against the expected 0.80 V, and a trace that ends outside the band reports its full length.
-     - The pytest case of a trace that settles to a wrong level. Fault bias_feed_from_vbn, which leaves the bias in its zero-current state (20 us at every corner). Benches startup_lag (reference 5 us behind the supply, 6.16 us at worst) and startup_slow (100 us ramp, 66.9 us at worst) on the extracted core at every corner, `make blocks`.
+     - The pytest case of a trace that settles to a wrong level. Fault bias_feed_from_vbn, which leaves the bias in its zero-current state (20 us at every corner). Benches startup_lag (reference 5 us behind the supply, 6.16 us at worst) and startup_slow (100 us ramp, 67.3 us at worst) on the extracted core at every corner, `make blocks`.
    * - 7
      - Output-high headroom binds at ss_hot, not ss_cold.
      - minor
@@ -51,17 +51,17 @@ The plan was reviewed before any circuit existed, with only the specification an
      - The offset budget left out the divider's ratio mismatch and the finite-gain mean.
      - minor
      - Divider units 1.41 um wide, both terms in the budget.
-     - The offset row, 5.44 mV as mean and 3 sigma at ss_hot on the extracted core, and 3.77 mV at ss_cold on the schematic (`signoff sim signoff/griva.toml offset --schematic`). The Error budget, in its first table.
+     - The offset row, 3.91 mV as mean and 3 sigma at ss_cold on the extracted core, and 3.78 mV at ss_cold on the schematic (`signoff sim signoff/griva.toml offset --schematic`). The Error budget, in its first table.
    * - 9
      - Loop-gain injection gives T, which reads 6 dB low as open-loop gain.
      - minor
      - The loop bench prints A0 = T(0) / beta, with beta from the same run.
-     - The pytest case with known T and beta. Bench loop at ss_cold on the extracted core (67.25 dB).
+     - The pytest case with known T and beta. Bench loop at ss_cold on the extracted core (67.00 dB).
    * - 10
      - Stage 2 did not meet the zero-offset ratio once the mirror runs in weak inversion.
      - minor
      - Stage 2 at 250 uA, sized by the ratio and by the Vgs6 bound.
-     - Bench transfer prints the systematic offset at the nominal point (-0.28 mV at tt on the schematic).
+     - Bench transfer prints the systematic offset at the nominal point (-0.14 mV at tt on the schematic, `signoff sim signoff/griva.toml transfer --corner tt --schematic`).
 
 Second round: the second gain setting
 -------------------------------------

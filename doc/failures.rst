@@ -167,6 +167,8 @@ After note 13's attempt 6, `signoff run signoff/griva_opamp.toml` gave opamp_uni
 
 A ninth tail finger raises the tail to 135 uA and gm1 by about 6 %. With M6 left at 1800/0.5 it cost THD (note 13, attempt 9), so M6 went down to 1600/0.5 with it. That lost 0.13 dB of dynamic range at gain 4 (note 14, attempt 6), and the Cc units went from 26 to 26.5 um for 4 % more Cc (attempt 7). The schematic then gives 17.43 MHz at ss_hot, and the extracted core 16.35 MHz (`signoff sim signoff/griva_opamp.toml opamp_open_loop --corner ss_hot`). The margin is 2 %, the least of any row of the core. The layout scripts follow the new sizes, with the tail's ring 1.29 um wider and M6's halves 5 um shorter, and the planted faults tail_one_finger and cc_plates_to_vss were rewritten for them. Power at tt is now 0.80 mW, against 0.78 mW in note 6.
 
+The crossings record after the resize (``make crossings``, on the schematic) moved the fs_hot case of note 8 without mending it. The pair's margins at the 0.15 V input there are -21 and -23 mV (-55 and -49 mV before), THD is -59.5 dBc at gain 2 and -58.1 dBc at gain 4, the gain of the input sweep dips to 1.954, and the output's lowest level in the swing bench rose from 0.26 to 0.37 V. fs_hot stays outside the sign-off corners and in signoff/pending. At fs_cold, THD is -68.5 dBc at gain 2 and -68.1 dBc at gain 4 and the incremental gain still dips to 1.987 (note 10). The other six crossings hold every bound at both gains.
+
 16. Model settling at ff_hot after the resize
 ---------------------------------------------
 

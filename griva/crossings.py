@@ -103,11 +103,13 @@ def pick_line(lines, bench, corner, at=None):
 
 
 def simulate(bench, corner, samples, gain, environment):
-    at = {"g4": 1.0 if gain == 4 else 0.0}
+    # Gain 2 is each deck's own setting (g4 low), and not every deck has g4 as a parameter.
+    at = {"g4": 1.0} if gain == 4 else {}
     tag = f"{bench}.{corner}.gain{gain}" + (f".samples{samples}" if samples else "")
     out = OUT / tag
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "-j", "1", "--out", str(out),
-               "--at", f"g4={at['g4']:g}"]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "-j", "1", "--out", str(out)]
+    if at:
+        command += ["--at", "g4=1"]
     if samples:
         command += ["--samples", str(samples)]
     run = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)

@@ -126,7 +126,7 @@ def record(folder, corners=CORNERS, fault=None, fault_corners=()):
             "Tail fault",
             "----------",
             "",
-            "The planted fault tail_one_finger leaves the stage-1 tail at one finger of eight. The model "
+            "The planted fault tail_one_finger leaves the stage-1 tail at one finger of nine. The model "
             "bench was run on a copy of the project with the fault's patch applied and the layout rebuilt, "
             "by `signoff sim signoff/griva.toml model --corner CORNER` in that copy, and fits the model "
             "to the faulted extracted core. The design's lines are from the runs above.",

@@ -295,7 +295,9 @@ def levers(nominal, cases):
         changes = [(change(figure, case.figures[figure.label], nominal.figures[figure.label]), case) for case in cases]
         value, case = max(changes, key=lambda item: abs(item[0]))
         amount = f"{signed(value, figure.digits)} {change_unit(figure)}"
-        name = figure.title if figure.title.isupper() else figure.title[0].lower() + figure.title[1:]
+        # a title that starts with an abbreviation (THD, THD at gain 4) keeps its capitals
+        first = figure.title.split()[0]
+        name = figure.title if first.isupper() else figure.title[0].lower() + figure.title[1:]
         if quantise(value, *THRESHOLDS[figure.kind]) == "0":
             sentences.append(f"No size moves the {name} out of the 0 band. The largest change is {amount}, "
                              f"from {case.label}.")
