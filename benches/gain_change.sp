@@ -19,7 +19,10 @@ Rg4 g4drive g4 2k
 * source: 0.30 V through 1 kOhm, 0.6 V out at gain 2 and 1.2 V at gain 4
 Vsrc src 0 0.30
 Rsrc src vin 1k
-Xdut vin vout iref g4 vdd 0 griva
+* driver on: pd low through a standard cell's output resistance
+Vpd pddrive 0 0
+Rpd pddrive pd 2k
+Xdut vin vout iref g4 pd vdd 0 griva
 Cload vout 0 3p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7

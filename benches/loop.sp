@@ -21,7 +21,10 @@ Vsrc src 0 {vmid}
 Rsrc src vin 1k
 
 * loop broken between the core output (amp) and the output node (vout)
-Xcore vin fb amp iref vdd 0 griva_opamp
+* driver on: pd low through a standard cell's output resistance
+Vpd pddrive 0 0
+Rpd pddrive pd 2k
+Xcore vin fb amp iref pd vdd 0 griva_opamp
 Vinj vout amp dc 0 ac 1
 Iinj 0 vout dc 0 ac 0
 Xfeedback vout fb g4 vdd 0 griva_feedback

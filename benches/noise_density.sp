@@ -20,7 +20,10 @@ Rg4 g4drive g4 2k
 .param vmid = {g4 > 0.5 ? 0.2375 : 0.40}
 Vsrc src 0 dc {vmid} ac 1
 Rsrc src vin 1k
-Xdut vin vout iref g4 vdd 0 griva
+* driver on: pd low through a standard cell's output resistance
+Vpd pddrive 0 0
+Rpd pddrive pd 2k
+Xdut vin vout iref g4 pd vdd 0 griva
 Cload vout 0 3p
 
 .control

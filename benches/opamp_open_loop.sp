@@ -9,7 +9,10 @@
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vinp inp 0 dc 0.40 ac 1
-Xcore inp inn out iref vdd 0 griva_opamp
+* driver on: pd low through a standard cell's output resistance
+Vpd pddrive 0 0
+Rpd pddrive pd 2k
+Xcore inp inn out iref pd vdd 0 griva_opamp
 Cload out 0 3p
 
 * Gain of 2 at DC only, so the output sits at mid-scale; the loop is open above a millihertz.

@@ -20,7 +20,10 @@ Rg4 g4drive g4 2k
 .param vback = {g4 > 0.5 ? 0.25 : 0.5}
 Vsrc src 0 pwl(0 {2 * vback} 3u {2 * vback} 3.002u {vback})
 Rsrc src vin 1k
-Xdut vin vout iref g4 vdd 0 griva
+* driver on: pd low through a standard cell's output resistance
+Vpd pddrive 0 0
+Rpd pddrive pd 2k
+Xdut vin vout iref g4 pd vdd 0 griva
 Cload vout 0 3p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7

@@ -10,7 +10,10 @@
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vinp inp 0 dc 0.40 ac 1
-Xcore inp inn out iref vdd 0 griva_opamp
+* driver on: pd low through a standard cell's output resistance
+Vpd pddrive 0 0
+Rpd pddrive pd 2k
+Xcore inp inn out iref pd vdd 0 griva_opamp
 Cload out 0 3p
 
 * The divider stays on the output as the load it is in the driver, and closes the loop at DC only

@@ -15,7 +15,10 @@ Rsrc src vin 1k
 * gain 2: g4 low through a standard cell's output resistance
 Vg4 g4drive 0 0
 Rg4 g4drive g4 2k
-Xdut vin vout iref g4 vdd 0 griva
+* driver on: pd low through a standard cell's output resistance
+Vpd pddrive 0 0
+Rpd pddrive pd 2k
+Xdut vin vout iref g4 pd vdd 0 griva
 Cload vout 0 3p
 
 .control

@@ -24,7 +24,10 @@ Rg4 g4drive g4 2k
 Vsrc src 0 pwl(0 {vmid} 10u {vmid} 10.02u 0.15 20u 0.15 20.02u {vtop} 30u {vtop})
 Rsrc src vin 1k
 
-Xdut vin vout iref g4 vdd 0 griva
+* driver on: pd low through a standard cell's output resistance
+Vpd pddrive 0 0
+Rpd pddrive pd 2k
+Xdut vin vout iref g4 pd vdd 0 griva
 Cload vout 0 3p
 
 .control

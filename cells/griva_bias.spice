@@ -1,6 +1,6 @@
 * griva_bias: wide-swing cascoded bias from the 10 uA reference
 
-.subckt griva_bias iref vbn vbnc vbp vbpc vdd vss
+.subckt griva_bias iref vbn vbnc vbp vbpc pd vdd vss
 
 * reference input
 XMref iref iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -28,5 +28,21 @@ XMN1 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=2
 XMP5 n5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMP5c vbnc vbpc n5 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN5 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down
+* pd high pulls vbp and vbpc to vdd, which turns off every PMOS source, the tail and M7, and vbn and
+* vbnc to vss; iref goes to vss, so the host's reference source keeps its compliance and the feed
+* devices turn off. Small and at minimum length, for the least capacitance and leakage on the bias
+* lines; the driver then draws 0.45 nA at tt and 0.16 uA at ff_hot in power-down (schematic,
+* pd_current bench), and wakes to 0.1 % within 0.73 us (wake bench).
+XSvbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSvbpc vbpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSvbnc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSiref iref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pd inverter
+XMpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends griva_bias

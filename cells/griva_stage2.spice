@@ -1,6 +1,6 @@
 * griva_stage2: NMOS common source, PMOS load, Miller compensation
 
-.subckt griva_stage2 o1 out vbp vdd vss
+.subckt griva_stage2 o1 out vbp pd vdd vss
 
 * common source
 * W/L of 3200 sets Vgs6, and so o1, near the mirror's Vgs at 255 uA, so both pair drains sit
@@ -20,5 +20,10 @@ XCc1 zc out sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 XCc2 zc out sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 XCc3 zc out sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 XCc4 zc out sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+
+* power-down clamp
+* Holds o1 at vss in power-down, so M6 is off and the output falls through the divider. Minimum
+* size, since its drain sits on o1, where every femtofarad costs open-loop unity gain.
+XSo1 o1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends griva_stage2

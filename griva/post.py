@@ -116,6 +116,21 @@ def startup(options):
     return {"settle_us": result.settle * 1e6}
 
 
+def wake(options):
+    """Settling into 0.1 % of the level that the driver settles to, which must lie within the
+    start-up row's 1 % of the target: the static gain error belongs to the function row."""
+    plot = load(options.raw)
+    time = real_vector(plot, "time")
+    result = recovery_time(time, real_vector(plot, options.node), options.edge, float(time[-1]), options.target)
+    settle = result.settle
+    if abs(result.final - options.target) > options.level_band * abs(options.target):
+        print(f"wake: the output settles at {result.final:.4g} V, away from {options.target:.4g} V", file=sys.stderr)
+        settle = float(time[-1]) - options.edge
+    elif not result.settled:
+        print(f"wake: the output never settled after the edge at {options.edge:.4g} s", file=sys.stderr)
+    return {"wake_us": settle * 1e6, "final_v": result.final}
+
+
 def parser():
     top = Parser(prog="python3 -m griva.post")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -155,6 +170,14 @@ def parser():
     command.add_argument("--target", type=float, required=True)
     command.add_argument("--band", type=float, default=0.01)
     command.set_defaults(measure=startup)
+
+    command = commands.add_parser("wake")
+    command.add_argument("--raw", default="wake.raw")
+    command.add_argument("--node", default="v(vout)")
+    command.add_argument("--edge", type=float, required=True)
+    command.add_argument("--target", type=float, required=True)
+    command.add_argument("--level-band", type=float, default=0.01)
+    command.set_defaults(measure=wake)
     return top
 
 

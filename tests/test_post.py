@@ -114,6 +114,25 @@ def test_recovery_missing_file(tmp_path):
     assert "no raw file" in failure(run)
 
 
+@pytest.mark.parametrize("final", [0.8, 0.795])
+def test_wake(tmp_path, final):
+    time, output = case.recovery(held=0.0, final=final)
+    case.write_raw(tmp_path / "wake.raw", {"time": time, "v(vout)": output}, "Transient Analysis")
+    result = figures(post("wake", "--edge", "3e-6", "--target", "0.8", folder=tmp_path))
+    expected = case.RECOVERY_TAU * np.log(final / 0.8e-3)
+    assert result["wake_us"] == pytest.approx(expected * 1e6, abs=3e-4)
+    assert result["final_v"] == pytest.approx(final, abs=1e-6)
+
+
+def test_wake_settles_away_from_the_target(tmp_path):
+    time, output = case.recovery(held=0.0, final=0.78)
+    case.write_raw(tmp_path / "wake.raw", {"time": time, "v(vout)": output}, "Transient Analysis")
+    run = post("wake", "--edge", "3e-6", "--target", "0.8", folder=tmp_path)
+    result = figures(run)
+    assert result["wake_us"] == pytest.approx((time[-1] - 3e-6) * 1e6)
+    assert "away from" in run.stderr
+
+
 def test_loop(cases):
     result = figures(post("loop", folder=cases))
     crossing, margin = case.two_pole_exact(case.BETA * case.OPEN_LOOP_GAIN, case.POLES)

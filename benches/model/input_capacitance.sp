@@ -7,7 +7,10 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vsrc src 0 dc 0.40 ac 1
 Rsrc src vin 1k
-Xcore vin inn out iref vdd 0 griva_opamp
+* driver on: pd low through a standard cell's output resistance
+Vpd pddrive 0 0
+Rpd pddrive pd 2k
+Xcore vin inn out iref pd vdd 0 griva_opamp
 Vprobe fb inn 0
 * gain 2: g4 low through a standard cell's output resistance
 Vg4 g4drive 0 0

@@ -7,7 +7,10 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vsrc src 0 pwl(0 0.15 1u 0.15 1.002u 0.65 3u 0.65 3.002u 0.15)
 Rsrc src vin 1k
-Xcore vin fb out iref vdd 0 griva_opamp
+* driver on: pd low through a standard cell's output resistance
+Vpd pddrive 0 0
+Rpd pddrive pd 2k
+Xcore vin fb out iref pd vdd 0 griva_opamp
 * gain 2: g4 low through a standard cell's output resistance
 Vg4 g4drive 0 0
 Rg4 g4drive g4 2k

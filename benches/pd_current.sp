@@ -1,0 +1,37 @@
+* GRIVA power-down current: pd high, input at 0.40 V, reference on its own supply
+
+.include ../cells/griva_bias.spice
+.include ../cells/griva_stage1.spice
+.include ../cells/griva_stage2.spice
+.include ../cells/griva_decap.spice
+.include ../cells/griva_feedback.spice
+.include ../cells/griva_opamp.spice
+.include ../cells/griva.spice
+
+* The reference has its own supply, so that Vdd carries the driver's current alone.
+Vdd vdd 0 {vdd}
+Vrefsupply refsupply 0 {vdd}
+Iref refsupply iref 10u
+Vsrc src 0 0.40
+Rsrc src vin 1k
+* gain 2: g4 low through a standard cell's output resistance
+Vg4 g4drive 0 0
+Rg4 g4drive g4 2k
+* power-down: pd high through a standard cell's output resistance
+Vpd pddrive 0 {vdd}
+Rpd pddrive pd 2k
+Xdut vin vout iref g4 pd vdd 0 griva
+Cload vout 0 3p
+
+* Taken from a transient, after the decoupling on vbp has charged to vdd, since a failed
+* operating point would pass silently into the transient.
+.control
+save i(vdd) v(vout)
+tran 10n 20u
+meas tran supply avg i(vdd) from=18u to=20u
+meas tran vout_pd avg v(vout) from=18u to=20u
+let pd_current_ua = -supply * 1e6
+let vout_pd_mv = vout_pd * 1e3
+print pd_current_ua vout_pd_mv
+.endc
+.end
