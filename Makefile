@@ -11,7 +11,7 @@ BLOCK_BENCHES := icmr swing startup_slow startup_lag noise_shares stage_gain
 # benches that probe devices by name, which only the schematic keeps
 SCHEMATIC_BENCHES := icmr swing noise_shares
 
-.PHONY: all venv model layout picture linearity test pytest signoff typical blocks crossings mismatch budget sensitivity datasheet clean
+.PHONY: all venv model logic flow layout picture timing linearity test pytest signoff typical blocks crossings mismatch budget sensitivity datasheet clean
 
 all: venv
 
@@ -37,6 +37,17 @@ build/model/griva_opamp.osdi: model/griva_opamp.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
+# the controller compiled for d_cosim, which the cosim bench runs through $ROOT
+logic: build/logic/griva_ctrl.vvp
+
+build/logic/griva_ctrl.vvp: rtl/griva_ctrl.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
+
+# griva_ctrl placed and routed by the stock flow into build/flow, which the flow bench reads
+flow:
+	flow/run
+
 # the drawn core, from the Magic script into build/layout/griva_opamp.gds
 # Magic goes on after a Tcl error and exits 0, so the GDS is removed first and must be written anew.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -54,7 +65,7 @@ PYTHON_EXE ?= python3
 picture: layout
 	$(PYTHON_EXE) layout/render_png.py build/layout/griva_opamp.gds doc/griva_opamp_layout.png
 
-signoff: venv model layout
+signoff: venv model layout logic flow
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
@@ -89,6 +100,14 @@ crossings mismatch: venv
 	@mkdir -p build
 	$(BIN)/python -m griva.crossings > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
+
+# timing plot of the driver under griva_ctrl, from the cosim bench at ss_hot, where the output settles slowest
+TIMING_CORNER := ss_hot
+timing: venv model layout logic
+	@mkdir -p build/timing
+	signoff sim $(CONFIG) cosim --corner $(TIMING_CORNER) --out build/timing > build/timing/cosim.log || { cat build/timing/cosim.log; exit 1; }
+	$(BIN)/python -m griva.timing_plot build/timing/spec/cosim/$(TIMING_CORNER)/cosim.raw doc/cosim_timing.png \
+	  "signoff sim signoff/griva.toml cosim --corner $(TIMING_CORNER), extracted core, run in build/timing"
 
 # the budget's simulated figures, one run of each bench at tt, then doc/budget.rst
 # signoff sim exits 1 when a row misses, which is still a figure for the budget.

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from griva.cosim import analyse
 from griva.loop import gain_at, loop_figures
 from griva.rawfile import read_raw
 from griva.settling import recovery_time, worse_edge
@@ -131,6 +132,24 @@ def wake(options):
     return {"wake_us": settle * 1e6, "final_v": result.final}
 
 
+def cosim(options):
+    plot = load(options.raw)
+    time = real_vector(plot, "time")
+    result = analyse(
+        time, real_vector(plot, "v(vout)"), real_vector(plot, "v(clk)"), real_vector(plot, "v(ready)"),
+        [real_vector(plot, "v(pd)"), real_vector(plot, "v(g4)")], real_vector(plot, "v(vdd)"),
+    )
+    if len(result.stretches) != options.rises:
+        raise Failure(f"ready rose {len(result.stretches)} times, the sequence expects {options.rises}")
+    figures = {"ready_rises": len(result.stretches)}
+    for index, stretch in enumerate(result.stretches, 1):
+        figures[f"ready_margin_{index}_ns"] = stretch.margin * 1e9
+    figures["ready_margin_ns"] = min(stretch.margin for stretch in result.stretches) * 1e9
+    figures["ready_cycles"] = result.cycles
+    figures["cycles_out_of_band"] = result.cycles_out_of_band
+    return figures
+
+
 def parser():
     top = Parser(prog="python3 -m griva.post")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -178,6 +197,11 @@ def parser():
     command.add_argument("--target", type=float, required=True)
     command.add_argument("--level-band", type=float, default=0.01)
     command.set_defaults(measure=wake)
+
+    command = commands.add_parser("cosim")
+    command.add_argument("--raw", default="cosim.raw")
+    command.add_argument("--rises", type=int, required=True)
+    command.set_defaults(measure=cosim)
     return top
 
 

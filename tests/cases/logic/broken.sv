@@ -1,0 +1,3 @@
+// Stand-in RTL that does not compile
+module griva_ctrl (input logic clk
+endmodule
