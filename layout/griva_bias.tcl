@@ -1,4 +1,4 @@
-# griva_bias: wide-swing cascoded bias, NMOS row under one PMOS well
+# griva_bias: wide-swing cascoded bias, NMOS row under one PMOS well, power-down switches beside it
 
 proc draw_griva_bias {} {
     set saved_units [lindex [units] 0]
@@ -183,11 +183,83 @@ proc draw_griva_bias {} {
     apply $riser [expr {$p6_x - 0.16}] [expr {$p6_x + 0.16}] 12.8 $track(vbpc)
     apply $rect m1 [expr {$p6_x + 1.03}] 14.0 [expr {$p6_x + 1.26}] 43.7
 
+    # power-down switches, in the free corner right of the PMOS well
+    # Each switch sits over the track it pulls, and its drain drops straight onto it; vbnc and
+    # vbn are run on to theirs. Sources reach the tap strips on li, drains cross them on metal1.
+    set switch_diff 13.53
+    set strip_low 13.0
+    set strip_high 13.17
+    set gate_line 16.6
+    set pdb_y 12.6
+    set strip {{diff contact x0 x1} {
+        upvar rect rect strip_low strip_low strip_high strip_high
+        apply $rect $diff $x0 $strip_low $x1 $strip_high
+        apply $rect li $x0 $strip_low $x1 $strip_high
+        apply $rect $contact [expr {$x0 + 0.3}] $strip_low [expr {$x1 - 0.3}] $strip_high
+    }}
+
+    # NMOS vbnc | vbn | iref | pdb, then PMOS pdb | vbpc | vbp in a well of their own
+    set switches {
+        svbnc nfet_01v8 20.75 1 vbnc
+        svbn nfet_01v8 22.15 1 vbn
+        siref nfet_01v8 23.55 1 iref
+        mpdn nfet_01v8 24.95 1 pdb
+        mpdp pfet_01v8 26.6 2 pdb
+        svbpc pfet_01v8 28.92 1 vbpc
+        svbp pfet_01v8 30.6 2 vbp
+    }
+    foreach {name device x w drain} $switches {
+        # The generators put the diffusion 0.13 um (NMOS) or 0.31 um (PMOS, its well) above the
+        # cell's bottom, so every switch's diffusion starts at switch_diff.
+        set lift [expr {$device eq "nfet_01v8" ? 0.13 : 0.31}]
+        apply $place $name $device $x [expr {$switch_diff - $lift}] \
+            w $w l 0.15 nf 1 guard 0 topc 1 botc 0 viasrc 0
+        apply $rect li [expr {$x + 0.135}] $strip_low [expr {$x + 0.305}] [expr {$switch_diff + 0.2}]
+        apply $rect m1 [expr {$x - 0.145}] [expr {$switch_diff + $w + 0.3}] [expr {$x + 0.145}] $gate_line
+        apply $via1 $x $gate_line
+        set drain_x [expr {$x - 0.22}]
+        switch $drain {
+            pdb {
+                apply $rect m1 [expr {$drain_x - 0.16}] [expr {$pdb_y - 0.15}] \
+                    [expr {$drain_x + 0.16}] [expr {$switch_diff + 0.5}]
+            }
+            vbpc {
+                # lands on XMpcfeed's drain riser, whose via it shares
+                apply $rect m1 [expr {$drain_x - 0.15}] $track(vbpc) \
+                    [expr {$drain_x + 0.15}] [expr {$switch_diff + 0.5}]
+            }
+            default {
+                apply $riser [expr {$drain_x - 0.16}] [expr {$drain_x + 0.16}] \
+                    [expr {$switch_diff + 0.5}] $track($drain)
+            }
+        }
+    }
+
+    # switch taps, vss on li down to the mirror ring, vdd up a column to the rail
+    apply $strip psd psc 20.3 25.3
+    apply $rect li 20.3 8.4 20.6 $strip_high
+    apply $rect nwell 25.9 12.82 32.2 16.1
+    apply $strip nsd nsc 26.1 32.0
+    apply $rect mcon 31.55 $strip_low 31.95 $strip_high
+    apply $rect m1 31.5 12.9 32.0 43.6
+
+    # pdb, inverter drains joined under the strips, then up to the PMOS gates
+    apply $rect m1 24.57 [expr {$pdb_y - 0.15}] 27.86 [expr {$pdb_y + 0.15}]
+    apply $via1 27.7 $pdb_y
+    apply $rect m2 27.54 $pdb_y 27.86 $gate_line
+    apply $rect m2 27.54 [expr {$gate_line - 0.16}] 30.76 [expr {$gate_line + 0.16}]
+
+    # pd, gate line and port up to the top edge on metal3
+    set pd_x 22.85
+    apply $rect m2 20.59 [expr {$gate_line - 0.16}] 26.76 [expr {$gate_line + 0.16}]
+    apply $rect via2 [expr {$pd_x - 0.2}] [expr {$gate_line - 0.2}] [expr {$pd_x + 0.2}] [expr {$gate_line + 0.2}]
+    apply $rect m3 [expr {$pd_x - 0.2}] $gate_line [expr {$pd_x + 0.2}] $height
+
     # channel tracks
     apply $rect m2 0 [expr {$track(iref) - 0.16}] 31.85 [expr {$track(iref) + 0.16}]
     apply $rect m2 15.2 [expr {$track(pfeed_gate) - 0.16}] 33.56 [expr {$track(pfeed_gate) + 0.16}]
-    apply $rect m2 0.9 [expr {$track(vbnc) - 0.16}] 12.5 [expr {$track(vbnc) + 0.16}]
-    apply $rect m2 3.9 [expr {$track(vbn) - 0.16}] 16.09 [expr {$track(vbn) + 0.16}]
+    apply $rect m2 0.9 [expr {$track(vbnc) - 0.16}] 20.69 [expr {$track(vbnc) + 0.16}]
+    apply $rect m2 3.9 [expr {$track(vbn) - 0.16}] 22.09 [expr {$track(vbn) + 0.16}]
     apply $rect m2 1.795 [expr {$track(vbpc) - 0.16}] 28.85 [expr {$track(vbpc) + 0.16}]
     apply $rect m2 3.085 [expr {$track(vbp) - 0.16}] $width [expr {$track(vbp) + 0.16}]
 
@@ -199,6 +271,7 @@ proc draw_griva_bias {} {
         vbnc 6.0 $track(vbnc) met2 \
         vbp [expr {$width - 0.2}] $track(vbp) met2 \
         vbpc 6.0 $track(vbpc) met2 \
+        pd $pd_x [expr {$height - 0.2}] met3 \
         vdd 1.0 45.2 met1 \
         vss 1.0 1.6 met1] {
         box values ${x}um ${y}um ${x}um ${y}um
@@ -213,5 +286,6 @@ proc draw_griva_bias {} {
     return [dict create \
         bbox [list 0 0 $width $height] \
         iref [list 0 $track(iref) met2 left] \
-        vbp [list $width $track(vbp) met2 right]]
+        vbp [list $width $track(vbp) met2 right] \
+        pd [list $pd_x $height met3 top]]
 }

@@ -30,6 +30,11 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
+# metal3 to metal4, centred on x y
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 proc pin {name layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
@@ -112,6 +117,21 @@ foreach {name x} [list inn [expr {$stage1_left - 2.8}] inp [expr {$stage1_left -
     rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $top
     pin $name m3 [expr {$x - 0.2}] [expr {$top - 0.4}] [expr {$x + 0.2}] $top
 }
+
+# pd, down the second gap into stage 2, and along the top edge on metal4 to the bias
+# The metal4 run keeps clear of the inputs' metal3 and lies over the decap, away from signal nets.
+set pd_x [expr {$stage2_left - 1.0}]
+set pd_y [port_y $stage2 pd]
+set bias_pd_x [lindex [dict get $bias pd] 0]
+set bias_top [lindex [dict get $bias bbox] 3]
+set pd_bus [expr {$top - 0.7}]
+rect m3 [expr {$pd_x - 0.2}] [expr {$pd_y - 0.2}] [expr {$pd_x + 0.2}] $top
+rect m3 [expr {$pd_x - 0.2}] [expr {$pd_y - 0.2}] $stage2_left [expr {$pd_y + 0.2}]
+via3 $pd_x $pd_bus
+rect m4 [expr {$bias_pd_x - 0.2}] [expr {$pd_bus - 0.2}] [expr {$pd_x + 0.2}] [expr {$pd_bus + 0.2}]
+via3 $bias_pd_x $pd_bus
+rect m3 [expr {$bias_pd_x - 0.2}] $bias_top [expr {$bias_pd_x + 0.2}] [expr {$pd_bus + 0.2}]
+pin pd m3 [expr {$pd_x - 0.2}] [expr {$top - 0.4}] [expr {$pd_x + 0.2}] $top
 
 # ports on the outer edges
 set y [port_y $bias iref]

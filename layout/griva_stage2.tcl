@@ -156,6 +156,40 @@ proc draw_griva_stage2 {} {
     paint metal2
     label o1 w metal2
 
+    # o1 clamp XSo1, right under the o1 line
+    # Its drain stripe reaches up into the line, so o1 takes no extra wire. The tap is beside
+    # the source and runs down on li to the XM6 ring; pd comes in on metal3 under o1.
+    set clamp_x 3.2
+    set clamp_y [expr {$o1_low - 0.3}]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 xso1 w 0.42 l 0.15 nf 1 guard 0 \
+        topc 0 botc 1 viasrc 0
+    apply $place xso1 $clamp_x $clamp_y
+    set tap_x [expr {$clamp_x + 0.7}]
+    box values $tap_x [expr {$clamp_y - 1.3}] [expr {$tap_x + 0.17}] [expr {$clamp_y + 0.25}]
+    paint psd
+    box values $tap_x [expr {$m6_top + 0.7}] [expr {$tap_x + 0.3}] [expr {$clamp_y + 0.25}]
+    paint li
+    box values $tap_x [expr {$clamp_y - 1.0}] [expr {$tap_x + 0.17}] [expr {$clamp_y - 0.05}]
+    paint psc
+    box values [expr {$clamp_x + 0.135}] $clamp_y $tap_x [expr {$clamp_y + 0.25}]
+    paint li
+
+    # pd, gate pad down to a via stack, then metal3 to the left edge
+    set pd_y [expr {$clamp_y - 0.75}]
+    box values [expr {$clamp_x - 0.16}] [expr {$pd_y - 0.16}] [expr {$clamp_x + 0.16}] [expr {$clamp_y - 0.215}]
+    paint metal1
+    box values [expr {$clamp_x - 0.13}] [expr {$pd_y - 0.13}] [expr {$clamp_x + 0.13}] [expr {$pd_y + 0.13}]
+    paint via1
+    box values [expr {$clamp_x - 1.1}] [expr {$pd_y - 0.16}] [expr {$clamp_x + 0.16}] [expr {$pd_y + 0.16}]
+    paint metal2
+    box values [expr {$clamp_x - 1.1}] [expr {$pd_y - 0.2}] [expr {$clamp_x - 0.7}] [expr {$pd_y + 0.2}]
+    paint via2
+    box values 0 [expr {$pd_y - 0.2}] [expr {$clamp_x - 0.7}] [expr {$pd_y + 0.2}]
+    paint metal3
+    box values 0 [expr {$pd_y - 0.2}] 0.5 [expr {$pd_y + 0.2}]
+    label pd w metal3
+
     # vbp, gate bar, line and port
     set vbp_low 49.4
     set vbp_high 49.9
@@ -220,5 +254,6 @@ proc draw_griva_stage2 {} {
         bbox [list 0 0 $width $height] \
         o1 [list 0 [expr {($o1_low + $o1_high) / 2.0}] met2 left] \
         vbp [list 0 [expr {($vbp_low + $vbp_high) / 2.0}] met2 left] \
+        pd [list 0 $pd_y met3 left] \
         out [list $width [expr {($out_low + $out_high) / 2.0}] met2 right]]
 }

@@ -7,9 +7,10 @@
 `timescale 1ns / 1ps
 
 module griva_ctrl #(
-    // 150 is the plan's estimate until the wake-up is measured
-    parameter int WAKE_COUNT = 150,
+    // wake is 0.763 us at worst (ss_cold), and 60 cycles at 50 MHz are 1.2 us
+    parameter int WAKE_COUNT = 60,
     // gain_change is 186.8 ns at worst (ss_hot), and 15 cycles at 50 MHz are 300 ns
+    // Both worst cases are from signoff run signoff/griva.toml on the extracted core.
     parameter int SETTLE_COUNT = 15
 ) (
     input  logic clk,

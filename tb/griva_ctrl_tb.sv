@@ -10,14 +10,13 @@ module griva_ctrl_tb;
 
     // Driver model
     // Every move settles first-order and enters the 0.1 % band exactly at its settling time.
-    // A gain move settles in 186.8 ns (gain_change at ss_hot). A wake holds the output while the
-    // bias starts and enters the band 2 us after pd falls, the estimate that WAKE_COUNT = 150
-    // stands on until the wake-up is measured.
+    // A gain move settles in 186.8 ns (gain_change at ss_hot). A wake holds the output for
+    // 463 ns while the bias starts and enters the band 763 ns after pd falls (wake at ss_cold).
     localparam real INPUT = 0.30;
     localparam real BAND = 1e-3;
     localparam real GAIN_SETTLE_NS = 186.8;
-    localparam real WAKE_DELAY_NS = 600.0;
-    localparam real WAKE_SETTLE_NS = 2000.0;
+    localparam real WAKE_DELAY_NS = 463.0;
+    localparam real WAKE_SETTLE_NS = 763.0;
 
     logic clk = 1'b0;
     logic rst_n;
