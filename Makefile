@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-ROW_BENCHES := transfer thd step loop noise offset startup model
+ROW_BENCHES := transfer thd step loop noise offset startup gain_change overload pd_current wake cosim logic flow model
 BLOCK_BENCHES := icmr swing startup_slow startup_lag noise_shares stage_gain
 # benches that probe devices by name, which only the schematic keeps
 SCHEMATIC_BENCHES := icmr swing noise_shares
@@ -73,7 +73,7 @@ signoff: venv model layout logic flow
 # the driver at the typical corner, one bench at a time, then the rows' table
 # Each run's output goes to a log first, so that a failed simulation stops make instead of
 # hiding behind head's exit status.
-typical: venv model layout
+typical: venv model layout logic flow
 	@mkdir -p build/typical
 	@for bench in $(ROW_BENCHES); do \
 	  signoff sim signoff/griva.toml $$bench --corner tt --out build/typical/$$bench > build/typical/$$bench.log \
@@ -104,10 +104,10 @@ crossings mismatch: venv
 # timing plot of the driver under griva_ctrl, from the cosim bench at ss_hot, where the output settles slowest
 TIMING_CORNER := ss_hot
 timing: venv model layout logic
-	@mkdir -p build/timing
-	signoff sim $(CONFIG) cosim --corner $(TIMING_CORNER) --out build/timing > build/timing/cosim.log || { cat build/timing/cosim.log; exit 1; }
-	$(BIN)/python -m griva.timing_plot build/timing/spec/cosim/$(TIMING_CORNER)/cosim.raw doc/cosim_timing.png \
-	  "signoff sim signoff/griva.toml cosim --corner $(TIMING_CORNER), extracted core, run in build/timing"
+	@rm -rf build/timing; mkdir -p build/timing
+	signoff sim $(CONFIG) cosim --corner $(TIMING_CORNER) --out build/timing/run > build/timing/cosim.log || { cat build/timing/cosim.log; exit 1; }
+	$(BIN)/python -m griva.timing_plot build/timing/run/spec/cosim/$(TIMING_CORNER)/cosim.raw doc/cosim_timing.png \
+	  "signoff sim signoff/griva.toml cosim --corner $(TIMING_CORNER), extracted core, run in build/timing/run"
 
 # the budget's simulated figures, one run of each bench at tt, then doc/budget.rst
 # signoff sim exits 1 when a row misses, which is still a figure for the budget.

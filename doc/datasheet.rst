@@ -29,10 +29,12 @@ Block diagram
 ============  ==============  ===========================================================================
 Block         Cell            Contents
 ============  ==============  ===========================================================================
-Bias          griva_bias      wide-swing cascoded NMOS and PMOS mirrors fed from the 10 uA reference
+Bias          griva_bias      wide-swing cascoded NMOS and PMOS mirrors fed from the 10 uA reference, and
+                              the power-down switches
 Decoupling    griva_decap     PMOS gate capacitance that holds the bias line vbp to vdd
 Stage 1       griva_stage1    PMOS pair on pfet_01v8_lvt in its own n-well, NMOS mirror load, PMOS tail
-Stage 2       griva_stage2    NMOS common source with a PMOS load, Miller Cc on cap_mim_m3_1, Rz on res_high_po
+Stage 2       griva_stage2    NMOS common source with a PMOS load, Miller Cc on cap_mim_m3_1, Rz on res_high_po,
+                              and the power-down clamp on o1
 Feedback      griva_feedback  Rf from vout to fb and Rg from fb to vss, 10 kOhm each on res_high_po, with
                               NMOS tap switches to inn from fb (gain 2) and from Rg's middle (gain 4)
 ============  ==============  ===========================================================================
@@ -51,6 +53,7 @@ vin     input      driver input, after the source's 1 kOhm
 vout    output     driver output, to the converter's sampling capacitor
 iref    input      sinks the 10 uA reference current
 g4      input      gain select: low for gain 2, high for gain 4 (a logic level of the supply)
+pd      input      power-down: high turns the driver off (a logic level of the supply)
 vdd     supply     positive supply
 vss     supply     ground
 ======  =========  ===========================================================
@@ -89,12 +92,19 @@ Typical curves
 Power-up
 --------
 
-The driver has no enable and no power-down state. It starts when the supply and the reference current come up. The bias is fed from a plain mirror of the reference, so it has no zero-current state and needs no start-up circuit. The start-up row in the electrical characteristics gives the time from the start of a 1 us ramp of both until the output stays within 1 % of 0.80 V, with the input held at 0.40 V.
+The driver starts when the supply and the reference current come up with pd low. The bias is fed from a plain mirror of the reference, so it has no zero-current state and needs no start-up circuit. The start-up row in the electrical characteristics gives the time from the start of a 1 us ramp of both until the output stays within 1 % of 0.80 V, with the input held at 0.40 V.
+
+Power-down
+----------
+
+With pd high, switches in the bias pull its PMOS lines to vdd and its NMOS lines to vss, take the reference input to vss, and a clamp holds the first stage's output at vss. Every current source is then off, and the output falls to vss through the divider. The driver then draws 0.60 nA at tt and 0.16 uA at ff_hot, with the reference excluded (pd_current rows). When pd falls, the driver wakes from this known state to within 0.1 % in 0.763 us at worst (wake row).
+
+The controller griva_ctrl (rtl/griva_ctrl.sv, described in the project overview) drives pd and g4 from the host's en and gain_sel on the converter's clock, and raises ready once the output can be sampled. It is placed and routed on sky130hd, and its leakage, 0.33 nA at tt, adds to the driver's in power-down while the host holds its clock stopped.
 
 Gain setting
 ------------
 
-g4 low closes XS2 between the divider's middle tap and the inverting input, for gain 2; g4 high closes XS4 on the lower tap, for gain 4. The Miller capacitor is the same at both settings, and no switch is in the compensation. A change of g4 settles to 0.1 % of the new output within the gain_change row's figure, and the overload_g4 row gives the recovery from the output's upper wall at gain 4. Every bench drives g4 through 2 kOhm with 1 ns edges, a stand-in for a standard cell's output. No controller sequences g4 yet, so the host drives it directly.
+g4 low closes XS2 between the divider's middle tap and the inverting input, for gain 2; g4 high closes XS4 on the lower tap, for gain 4. The Miller capacitor is the same at both settings, and no switch is in the compensation. A change of g4 settles to 0.1 % of the new output within the gain_change row's figure, and the overload_g4 row gives the recovery from the output's upper wall at gain 4. Every bench drives g4 through 2 kOhm with 1 ns edges, a stand-in for a standard cell's output. griva_ctrl sequences g4 so that it never moves while ready is high.
 
 Layout
 ------
@@ -132,7 +142,5 @@ What is not covered
 The feedback divider is not drawn. Its rows use the schematic with the kit's res_high_po devices, and the layout's parasitics and gradients around it are not in any figure.
 
 The specification takes the offset on schematic transistors. The offset row and histogram here come from the extracted core. The project overview gives the schematic figure under Results.
-
-The driver has no logic, because the specification asks for none, so there is no logic bench, timing or flow result.
 
 At the fs_hot crossing (fast PMOS, slow NMOS, 1.71 V, 105 C), which lies outside the sign-off corners, the input pair leaves saturation at the 0.15 V input and THD misses the specification's limit. The figure is in Crossings and mismatch, under Figures at the crossings. The case stands in the project's pending list, because the mend needs a change of the first stage's architecture.

@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed, with only the specification an
      - The offset budget left out the divider's ratio mismatch and the finite-gain mean.
      - minor
      - Divider units 1.41 um wide, both terms in the budget.
-     - The offset row, 3.91 mV as mean and 3 sigma at ss_cold on the extracted core, and 3.78 mV at ss_cold on the schematic (`signoff sim signoff/griva.toml offset --schematic`). The Error budget, in its first table.
+     - The offset row, -4.06 mV as mean and 3 sigma at ss_hot on the extracted core, and 4.76 mV at ss_cold on the schematic (`signoff sim signoff/griva.toml offset --schematic`). The Error budget, in its first table.
    * - 9
      - Loop-gain injection gives T, which reads 6 dB low as open-loop gain.
      - minor
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit existed, with only the specification an
 Second round: the second gain setting
 -------------------------------------
 
-The plan for gain 4 was reviewed in the same way before it was built. The figures below are from `signoff run signoff/griva.toml` on the extracted core with the schematic divider, unless a row names another run. Findings 15, 17 and 18 concern the controller and power-down, which are not built yet, and stand in signoff/pending.
+The plan for gain 4 was reviewed in the same way before it was built. The figures below are from `signoff run signoff/griva.toml` on the extracted core with the schematic divider, unless a row names another run. Findings 15, 17 and 18 concern the controller and power-down, and are covered by the runs of the third round.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ The plan for gain 4 was reviewed in the same way before it was built. The figure
      - The start-up count does not cover the start-up row, so ready would rise before the output is in its band.
      - serious
      - The host holds rst_n or en low until the supply and the reference are up, and a wake count runs from the pd edge.
-     - Not built yet: the wake row and the d_cosim run with the lagging reference come with the controller and power-down (signoff/pending).
+     - Row wake at every corner, worst 0.763 us at ss_cold, and the cosim bench at 50 MHz with the reference 5 us behind the supply, whose ready rises at least 113.7 ns after the output is in its band (row ready_after_band).
    * - 16
      - The tap switch's overdrive at ss_cold and 1.71 V is about 0.28 V, not 1.06 V, so its on-resistance is near four times the first estimate.
      - minor
@@ -111,9 +111,54 @@ The plan for gain 4 was reviewed in the same way before it was built. The figure
      - The settle count equals the gain_change limit, counted from an edge before the end state began.
      - minor
      - 30 cycles, counted from the g4 edge.
-     - Not built yet: the controller's testbench count check (signoff/pending).
+     - SETTLE_COUNT is 15 clocks (300 ns at 50 MHz) against gain_change's 186.8 ns at ss_hot. The testbench's count check (row logic_failures), which catches the fault settle_count_short.
    * - 18
      - An asynchronous reset in the middle of a gain change moved two controls together through a poorly damped state.
      - minor
      - Gone with finding 11, since only g4 remains.
-     - Not built yet: the controller's reset-in-sequence case (signoff/pending).
+     - The testbench resets in the middle of each sequence (row logic_failures, 0).
+
+Third round: power-down and the controller
+------------------------------------------
+
+The power-down circuit and griva_ctrl were reviewed before they were built. The figures are from `signoff run signoff/griva.toml`, whose cosim bench runs griva_ctrl through d_cosim against the extracted core at every corner, and whose logic and flow benches run the testbenches and read the routed controller.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 19
+     - A controller that keeps its clock in power-down draws far more than the 1 uA budget, and no simulation with Icarus would show it.
+     - serious
+     - One power-down budget for the driver and the controller. The host stops clk once pd is high, and the controller's leakage is held beside pd_current.
+     - Row ctrl_leakage from the flow's power report, 0.33 nA at tt, beside pd_current, 0.60 nA at tt; the stretch row ctrl_power gives 159 uW with the clock running at 50 MHz. The routed controller has 20 flip-flops, not the 15 of the estimate.
+   * - 20
+     - With the clock stopped two edges after en falls, the synchroniser still holds the old en, so the driver stays on.
+     - serious
+     - The host keeps clk running until the controller has answered (four clocks to power down) and starts it again before raising en.
+     - The testbench stops clk once pd is high, holds it stopped and starts it again before en rises, and checks that pd, g4 and ready hold and that the wake then follows (row logic_failures, 0). The cosim bench stops the clock for 1 us in power-down at every corner.
+   * - 21
+     - ready fell on the edge at which pd rose, so a sample registered on that edge would see the o1 clamp step the output.
+     - serious
+     - pd, like g4, moves one clock after ready falls.
+     - The testbench checks on every pd and g4 edge that ready was low (row logic_failures, 0). Row cycles_out_of_band, 0 of 229 cycles at every corner in the cosim bench.
+   * - 22
+     - With rst_n high at start-up the flip-flops stay unknown in Icarus, so the reset test could never pass.
+     - serious
+     - The host holds rst_n low until the supply and the reference are up.
+     - The reset test (row logic_unknown_outputs, 0). The cosim bench releases rst_n only after the supply and a reference 5 us behind it are up.
+   * - 23
+     - The planned d_cosim check of ready could not fail, since the counts carry margin, and the wake row proved the output only to 1 %.
+     - minor
+     - The cosim bench prints the time from the output's entry into its 0.1 % band to each rise of ready, and the wake row is taken to 0.1 %. The logic fault is caught by the testbench's count check.
+     - Row ready_after_band at every corner, least 113.7 ns at ss_hot. Row wake to 0.1 %. Fault settle_count_short, caught by logic_failures (141 failures).
+   * - 24
+     - A wake count of 500 clocks lasts 50 us at 10 MHz and has no margin at 50 MHz against a 10 us row.
+     - minor
+     - Both counts are set at 50 MHz from the measured worst case with half again as margin, and the wake row is 5 us to 0.1 %.
+     - Row wake at every corner, worst 0.763 us at ss_cold, so WAKE_COUNT is 60 (1.2 us at 50 MHz). The testbench's en-to-ready check at 10 and 50 MHz.

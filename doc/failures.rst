@@ -178,6 +178,16 @@ Attempt 1 gave the fit of the slew limits 120 rounds in place of 60, and the mis
 
 Attempt 2, which we kept: the model's second pole and inverse zero move linearly with the output level, with slopes fitted from open-loop runs at 0.20, 0.40 and 0.60 V in (about -21 % per volt for the pole at ff_hot). The zero's first form, tauz times ddt, cost ngspice thirty times the time steps (116000 rows against 10064 for one slew trial), so dv2/dt now has its own node. From `signoff run signoff/griva.toml` on the extracted core, the row is now at worst 5.59 % at ff_hot and 0.62 % at tt.
 
+17. Wake measured against the ideal output
+-----------------------------------------
+
+The first wake bench timed the output into 0.1 % of exactly 0.80 V, twice the 0.40 V input. On the schematic it gave 0.66 to 0.73 us at four corners and never settled at ff_hot (`signoff sim signoff/griva.toml wake --schematic`). There the driver settles at 0.79919 V, because its closed-loop gain is 0.1 % low at that corner, and the band is only 0.8 mV wide. The gain error is the function row's, which holds it within 0.5 %. The wake row now times the output into 0.1 % of the level it settles to, and that level must lie within the start-up row's 1 % of 0.80 V, so a driver that never wakes still fails. On the extracted core the wake takes 0.689 to 0.763 us, worst at ss_cold (`signoff run signoff/griva.toml`). The plan had estimated about 1.2 us to 1 %, and its wake count of 150 clocks became 60.
+
+18. Traps met in the controller's tools
+---------------------------------------
+
+The stock flow takes ABC's delay target from the SDC's clock period and reads it in picoseconds, so our 20 ns clock asked for 20 ps. flow/config.mk gives ABC_CLOCK_PERIOD_IN_PS = 20000 instead. The flow also does not rebuild when config.mk or the Tcl after the clock tree changes, so flow/run starts each run from an empty build/flow, and the flow bench fails on results older than the RTL or the flow files. In Icarus 13, $isunknown of a concatenation returned 1 with every bit known, so the testbench takes an XOR reduction of the outputs instead. The workarounds are in flow/config.mk, flow/run and tb/griva_ctrl_tb.sv.
+
 Wiring after extraction
 -----------------------
 

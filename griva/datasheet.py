@@ -281,7 +281,13 @@ def hertz(frequency):
     return f"{frequency:g} Hz"
 
 
+# Command benches of the controller simulate no cell; their figures come from the logic itself.
+LOGIC_SOURCES = {"logic": "RTL in Icarus", "flow": "routed layout of griva_ctrl"}
+
+
 def bench_source(folder, bench):
+    if bench in LOGIC_SOURCES:
+        return LOGIC_SOURCES[bench]
     files = sorted((folder / "spec" / bench).glob("*/cells.spice"))
     # A command bench, such as the model's, writes its own decks, so the run's netlists stand in.
     if not files and bench == MODEL_BENCH:

@@ -33,14 +33,14 @@ The op-amp core (griva_opamp) is drawn and extracted; the feedback divider is st
 | Closed-loop gain (function) | 1.99 to 2.01 V/V | 1.9974 | ff_hot | transfer |
 | THD at 100 kHz, 1.0 Vpp | at most -66 dBc | -75.72 dBc | ss_cold | thd |
 | THD, fast and hot at 1.71 V (thd_fast_low_supply) | at most -66 dBc | -77.32 dBc | ff_hot at 1.71 V | thd |
-| Settling of a 0.5 V step to 0.1 % | at most 250 ns | 98.5 ns | ff_hot | step |
+| Settling of a 0.5 V step to 0.1 % | at most 250 ns | 98.6 ns | ff_hot | step |
 | Loop phase margin | at least 55 deg | 63.2 deg | ff_cold | loop |
 | Dynamic range, 1 kHz to 10 MHz | at least 66 dB | 69.88 dB | ss_hot | noise |
-| Input offset, mean and 3 sigma of 30 samples | within 15 mV | 3.91 mV | ss_cold | offset |
+| Input offset, mean and 3 sigma of 30 samples | within 15 mV | -4.06 mV | ss_hot | offset |
 | Power at 1.8 V and 27 C | at most 1.5 mW | 0.805 mW | tt | transfer |
 | Start-up to 1 % of 0.80 V | at most 10 us | 1.18 us | ss_cold | startup |
-| Model against transistors on 0.1 % settling (model_settling) | at most 15 % | 5.59 % | ff_hot | model |
-| SFDR of a 4096-point model spectrum (stretch) | at least 72 dB | 84.49 dB | ff_hot | model |
+| Model against transistors on 0.1 % settling (model_settling) | at most 15 % | 5.60 % | ff_hot | model |
+| SFDR of a 4096-point model spectrum (stretch) | at least 72 dB | 84.50 dB | ff_hot | model |
 | Open-loop DC gain (stretch) | at least 66 dB | 67.00 dB | ss_cold | loop |
 
 The gain-4 rows are the project's own, in signoff/griva.toml, from the same run. Each drives g4 high through 2 kOhm with 1 ns edges, a stand-in for a standard cell's output; the gain-2 rows hold it low the same way.
@@ -53,11 +53,11 @@ The gain-4 rows are the project's own, in signoff/griva.toml, from the same run.
 | Settling of a 0.5 V step, 0.7 to 1.2 V, to 0.1 % (settling_g4) | at most 250 ns | 200.8 ns | ss_hot | step |
 | Loop phase margin (phase_margin_g4) | at least 55 deg | 76.7 deg | ff_cold | loop |
 | Dynamic range, 1 kHz to 10 MHz (dynamic_range_g4) | at least 66 dB | 66.19 dB | ss_hot | noise |
-| Input offset at 0.24 V, 30 samples (offset_g4) | within 15 mV | 4.01 mV | tt | offset |
+| Input offset at 0.24 V, 30 samples (offset_g4) | within 15 mV | -4.57 mV | tt | offset |
 | Gain change, g4 edge to 0.1 % of the new output, worse direction (gain_change) | at most 500 ns | 186.8 ns | ss_hot | gain_change |
 | Overload recovery, 0.50 V back to 0.25 V in (overload_g4) | at most 500 ns | 221.2 ns | ss_hot | overload |
 
-The specification takes the offset on schematic transistors. signoff simulates the extracted core for every row, so the row above is the extracted figure, and `signoff sim signoff/griva.toml offset --schematic` gives 3.78 mV at ss_cold on the schematic. The THD row at 1.71 V guards the tightest crossing of the specification's ranges (doc/crossings.rst). The core alone is held to its own rows by `signoff run signoff/griva_opamp.toml`, with DRC (KLayout and Magic), LVS and extraction. Its unity-gain row has the least margin of all, 2 % at ss_hot, after the resize for gain 4 (doc/failures.rst, note 15).
+The specification takes the offset on schematic transistors. signoff simulates the extracted core for every row, so the row above is the extracted figure, and `signoff sim signoff/griva.toml offset --schematic` gives 4.76 mV at ss_cold on the schematic. Both moved by about 1 mV when the power-down devices went in, which we take to be the fixed seeds giving every device other draws, as in Design failures, note 12. The THD row at 1.71 V guards the tightest crossing of the specification's ranges (doc/crossings.rst). The core alone is held to its own rows by `signoff run signoff/griva_opamp.toml`, with DRC (KLayout and Magic), LVS and extraction. Its unity-gain row has the least margin of all, 2 % at ss_hot, after the resize for gain 4 (doc/failures.rst, note 15).
 
 | Core row (griva_opamp alone, 3 pF load) | Limit | Worst figure | Corner |
 |---|---|---|---|
@@ -73,13 +73,63 @@ The model (model/griva_opamp.va, compiled by `make model` with OpenVAF) carries 
 
 At the fs_hot crossing (fast PMOS, slow NMOS, 1.71 V, 105 C), which is outside the sign-off corners, the pair leaves saturation at the 0.15 V input and THD is -59.5 dBc at gain 2 and -58.1 dBc at gain 4 on the schematic (make crossings). Sizing cannot mend it within this first stage, as the design failures note explains, and it stands in signoff/pending.
 
-The specification asks for no logic, so the driver has no logic bench, timing or flow.
+
+## Power-down and control
+
+The driver is off, at gain 2 or at gain 4. In power-down (pd high), switches in griva_bias pull vbp and vbpc to vdd and vbn and vbnc to vss, which turns off every current source, and take the reference input to vss, so that the host's reference source keeps its compliance. A clamp in griva_stage2 holds o1 at vss, so M6 is off and the output falls to vss through the divider. Waking is then a start-up from a known state.
+
+griva_ctrl (rtl/griva_ctrl.sv) sequences pd and g4 on the converter's clock and tells the converter when the output can be sampled.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | in | converter clock, 10 to 50 MHz |
+| rst_n | in | reset, active low, asserted asynchronously and released synchronously |
+| en | in | 1 runs the driver, 0 powers it down |
+| gain_sel | in | 0 for gain 2, 1 for gain 4 |
+| pd | out | power-down, to the driver's pd |
+| g4 | out | tap select, to the driver's g4 |
+| ready | out | the output is within 0.1 % in the present setting |
+
+en and gain_sel pass through two flip-flops each. When en rises, pd falls and ready rises WAKE_COUNT clocks later. When en falls, ready falls and pd rises one clock later. A change of gain_sel while the driver runs lowers ready, moves g4 one clock later, and raises ready SETTLE_COUNT clocks after the g4 edge. A change that arrives during a count is taken when the count ends, and the count then starts again. While the driver is powered down, g4 follows gain_sel. pd and g4 never move on an edge at which ready was high, so a sample that the converter started on ready is never disturbed. Reset leaves pd high, g4 low and ready low.
+
+| Count | Clocks | At 50 MHz | Set from |
+|---|---|---|---|
+| WAKE_COUNT | 60 | 1.2 us | wake, 0.763 us at ss_cold |
+| SETTLE_COUNT | 15 | 300 ns | gain_change, 186.8 ns at ss_hot |
+
+Both worst cases are from `signoff run signoff/griva.toml` on the extracted core, and each count gives at least half again as margin at 50 MHz. At 10 MHz the same counts last five times longer.
+
+The host must keep three rules:
+
+- Hold rst_n low until the supply and the reference current are up.
+- Keep clk running from any change of en or gain_sel until the controller has answered, which takes four clocks for a power-down.
+- Stop clk only once pd is high, and start it again before raising en. The controller's clock would otherwise cost more than the whole power-down budget.
+
+| Row | Limit | Figure | Corner | Bench |
+|---|---|---|---|---|
+| Supply current in power-down, reference excluded (pd_current) | at most 1 uA | 0.60 nA | tt (0.16 uA at ff_hot) | pd_current |
+| Wake, pd edge to 0.1 % of 2 Vin at 0.40 V in (wake) | at most 5 us | 0.763 us | ss_cold | wake |
+| Testbench failures at 10 and 50 MHz (logic_failures) | at most 0 | 0 | no corner | logic |
+| Unknown outputs after reset (logic_unknown_outputs) | at most 0 | 0 | no corner | logic |
+| Routed DRC violations (ctrl_drc) | at most 0 | 0 | | flow |
+| Worst setup and hold slack, slow corner, 5 % derate | at least 0 ns | 14.48 and 0.281 ns | ss 100 C 1.60 V | flow |
+| Worst setup and hold slack, fast corner, 5 % derate | at least 0 ns | 15.55 and 0.146 ns | ff -40 C 1.95 V | flow |
+| Controller leakage at tt (ctrl_leakage) | at most 0.1 uA | 0.33 nA | tt | flow |
+| Controller power at tt, 50 MHz (ctrl_power, stretch) | none | 159 uW | tt | flow |
+| Output's entry into its 0.1 % band to each rise of ready (ready_after_band) | at least 0 ns | 113.7 ns | ss_hot | cosim |
+| Cycles begun with ready high in which the output left its band (cycles_out_of_band) | at most 0 | 0 of 229 | every corner | cosim |
+
+The logic rows run the testbench and the reset test in Icarus (griva/logic.py). The flow rows come from OpenSTA on the routed database of `make flow` (griva/flow_report.py). The cosim bench runs griva_ctrl through d_cosim against the extracted core and the schematic divider, with the controller's outputs as standard cells (supply levels, 0.3 ns edges, 2 kOhm into the pins). Its sequence is a supply ramp with the reference 5 us behind it, reset released once both are up, a wake, gain 2 to 4 and back at 0.30 V in with a second request during the settle count, a power-down, the clock stopped and started again, and a second wake. Together, the driver and the controller draw about 0.93 nA in power-down at tt with the clock stopped.
+
+![The driver under griva_ctrl at ss_hot: output, g4, pd and ready](doc/cosim_timing.png)
+
+The plot is from `make timing`, the cosim bench at ss_hot on the extracted core, where the output settles slowest.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core) ends SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF PASS as well. signoff/pending keeps the project's own open items, which gate nothing in signoff and are printed by CI: the fs_hot crossing, and findings 15, 17 and 18 of the second design-review round, which the controller and power-down (not built yet) will cover.
+The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core) ends SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF PASS as well. signoff/pending keeps the project's own open item, which gates nothing in signoff and is printed by CI: the fs_hot crossing.
 
-Planted faults, each a patch that signoff applies to a copy and rebuilds with `make layout`:
+Planted faults, each a patch that signoff applies to a copy. The circuit faults are rebuilt with `make layout`, and the logic fault patches the RTL alone:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -87,20 +137,24 @@ Planted faults, each a patch that signoff applies to a copy and rebuilds with `m
 | bias_feed_from_vbn | the PMOS reference branch fed from vbn, which leaves the bias at zero current | startup, at every corner |
 | tail_one_finger | the stage-1 tail left at one finger of nine | settling, at every corner; it also moves the model's fitted GBW and slew rates (doc/model_records.rst) |
 | pair_unit_swapped | one unit of the input pair's cross-quad wired to the other side | lvs of the core |
+| settle_count_short | griva_ctrl's settle count compared one cycle short, so ready rises a clock early | logic_failures (141 failures of the testbench) |
 
 ## Use
 
-Two commands do all the set-up on a fresh machine, with ngspice, OpenVAF, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT and `signoff` installed:
+Two commands do all the set-up on a fresh machine, with ngspice, OpenVAF, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its stock flow in $FLOW_HOME, the SKY130 PDK under $PDK_ROOT and `signoff` installed:
 
 | Command | What it does |
 |---|---|
 | `make typical` | makes the Python environment, runs every row's bench at the typical corner and prints its figures |
-| `make test` | makes the Python environment, runs pytest, builds the layout, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make test` | makes the Python environment, runs pytest, builds the model, the layout, the controller for d_cosim and its place and route, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 | Other target | What it does |
 |---|---|
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model/griva_opamp.osdi |
 | `make layout` | draws the core with Magic into build/layout/griva_opamp.gds |
+| `make logic` | compiles griva_ctrl with Icarus into build/logic/griva_ctrl.vvp, which the cosim bench runs through d_cosim |
+| `make flow` | places and routes griva_ctrl with the stock OpenROAD flow into build/flow (about 1.5 min) |
+| `make timing` | the cosim bench at ss_hot and its timing plot, doc/cosim_timing.png |
 | `make picture` | renders doc/griva_opamp_layout.png from that GDS with KLayout's Python module ($PYTHON_EXE) |
 | `make blocks` | block benches (input common-mode sweep, output swing, slow and lagging start-up, noise shares, stage gains) at every corner, tabled in doc/block_benches.txt |
 | `make linearity` | the model bench again at every corner with the finding-4 run (no input capacitance), static INL and a 65536-point model spectrum, and the model fitted to a copy with the tail fault, recorded in doc/model_records.rst |
@@ -113,11 +167,11 @@ Two commands do all the set-up on a fresh machine, with ngspice, OpenVAF, Magic,
 
 | Cell | Ports | Notes |
 |---|---|---|
-| griva | vin vout iref g4 vdd vss | vin is the driver input after the source's 1 kOhm; g4 high selects gain 4 |
-| griva_opamp | inp inn out iref vdd vss | the core: bias and both stages |
-| griva_bias | iref vbn vbnc vbp vbpc vdd vss | iref sinks the 10 uA reference |
+| griva | vin vout iref g4 pd vdd vss | vin is the driver input after the source's 1 kOhm; g4 high selects gain 4; pd high powers the driver down |
+| griva_opamp | inp inn out iref pd vdd vss | the core: bias and both stages |
+| griva_bias | iref vbn vbnc vbp vbpc pd vdd vss | iref sinks the 10 uA reference; the power-down switches and their inverter |
 | griva_stage1 | inp inn o1 vbp vdd vss | pair on pfet_01v8_lvt in its own n-well, tied to vdd |
-| griva_stage2 | o1 out vbp vdd vss | Cc on cap_mim_m3_1, Rz on res_high_po |
+| griva_stage2 | o1 out vbp pd vdd vss | Cc on cap_mim_m3_1, Rz on res_high_po; the o1 clamp for power-down |
 | griva_decap | vbp vdd | PMOS gate capacitance that holds vbp to vdd |
 | griva_feedback | out inn g4 vdd vss | Rf = Rg = 10 kOhm from 1.41 um wide units; XS2 joins the fb tap to inn at gain 2, XS4 the rgm tap at gain 4; a local inverter drives XS2 |
 
@@ -128,10 +182,13 @@ Two commands do all the set-up on a fresh machine, with ngspice, OpenVAF, Magic,
 | cells/ | one SPICE subcircuit a block |
 | layout/ | the Magic script of the core (griva_opamp.tcl) and one script a block, and the picture renderer |
 | model/ | the Verilog-A model of the op-amp core |
+| rtl/ | griva_ctrl, the controller, in SystemVerilog |
+| tb/ | griva_ctrl's self-checking testbench and reset test, for Icarus |
+| flow/ | griva_ctrl's configuration, constraints and run script for the stock OpenROAD flow on sky130hd |
 | benches/ | ngspice decks, one a bench, the model bench's decks (benches/model/), the crossing corners (crossings.toml) and the model records' configuration (model_records.toml) |
 | griva/ | measurement code used by the benches, the model's fit and bench, the error budget, the datasheet generator, the sensitivity script and the records |
 | signoff/ | the sign-off configuration of the driver, the core's analog configuration, the locked limits and the pending list |
 | doc/ | datasheet, error budget, sensitivity table, design review, failure notes, block-bench, crossings and model records, layout picture |
 | tests/ | pytest cases, tests/cases/ (inputs written here), tests/faults/ (planted faults) |
 
-The Python code needs numpy, scipy and matplotlib, and pytest for the tests. `make` installs them into .venv. The model needs OpenVAF.
+The Python code needs numpy, scipy and matplotlib, and pytest for the tests. `make` installs them into .venv. The model needs OpenVAF, the logic Icarus Verilog (iverilog, vvp), and the flow Yosys, OpenROAD and the stock flow in $FLOW_HOME.
