@@ -21,6 +21,8 @@ GRIVA is a non-inverting ADC driver on SKY130 with two gain settings. At gain 2 
                                   +------------------------
 ```
 
+pd, not drawn above, goes to griva_bias and to the o1 clamp in griva_stage2, and griva_ctrl drives both pd and g4 (Power-down and control, below).
+
 The input pair is pfet_01v8_lvt, the kit's low-threshold 1.8 V PMOS, because the standard pfet_01v8 needs so much Vsg that its source would rise above the supply at the 0.65 V input. Every other transistor is nfet_01v8 or pfet_01v8.
 
 ## Results
