@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from griva.settling import band_exit
+
 # band of the output around the level it settles to in each setting
 ACCURACY = 0.001
 
@@ -48,15 +50,9 @@ def band_entry(time, output, start, end, final, band):
     end if outside at end)."""
     inside = (time >= start) & (time <= end)
     window_time, window = time[inside], output[inside]
-    outside = np.abs(window - final) > band
-    if not outside.any():
-        return start
-    last = int(np.flatnonzero(outside)[-1])
-    if last == len(window) - 1:
-        return end
-    error = np.abs(window[last:last + 2] - final)
-    fraction = (error[0] - band) / (error[0] - error[1])
-    return float(window_time[last] + fraction * (window_time[last + 1] - window_time[last]))
+    last = window_time >= window_time[-1]
+    result = band_exit(window_time, window, last, start, end, float(window[0]), final, band)
+    return start + result.settle if result.settled else end
 
 
 def analyse(time, output, clock, ready, controls, supply):

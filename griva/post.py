@@ -10,7 +10,7 @@ import numpy as np
 from griva.cosim import analyse
 from griva.loop import gain_at, loop_figures
 from griva.rawfile import read_raw
-from griva.settling import recovery_time, worse_edge
+from griva.settling import STEP_TOLERANCE, recovery_time, worse_edge
 from griva.spectrum import distortion
 from griva.startup import startup_time
 
@@ -81,13 +81,20 @@ def step(options):
     }
 
 
-def recovery(options):
+def recovery(options, level_tolerance=STEP_TOLERANCE):
     plot = load(options.raw)
     time = real_vector(plot, "time")
     end = float(time[-1]) if options.stop is None else options.stop
-    result = recovery_time(time, real_vector(plot, options.node), options.edge, end, options.target)
+    result = recovery_time(
+        time, real_vector(plot, options.node), options.edge, end, options.target, level_tolerance=level_tolerance
+    )
     if not result.settled:
-        print(f"recovery: the output never settled after the edge at {options.edge:.4g} s", file=sys.stderr)
+        print(f"{options.command}: the output never settled after the edge at {options.edge:.4g} s", file=sys.stderr)
+    return result
+
+
+def overload(options):
+    result = recovery(options)
     return {"recover_ns": result.settle * 1e9, "held_v": result.initial, "final_v": result.final}
 
 
@@ -120,16 +127,8 @@ def startup(options):
 def wake(options):
     """Settling into 0.1 % of the level that the driver settles to, which must lie within the
     start-up row's 1 % of the target: the static gain error belongs to the function row."""
-    plot = load(options.raw)
-    time = real_vector(plot, "time")
-    result = recovery_time(time, real_vector(plot, options.node), options.edge, float(time[-1]), options.target)
-    settle = result.settle
-    if abs(result.final - options.target) > options.level_band * abs(options.target):
-        print(f"wake: the output settles at {result.final:.4g} V, away from {options.target:.4g} V", file=sys.stderr)
-        settle = float(time[-1]) - options.edge
-    elif not result.settled:
-        print(f"wake: the output never settled after the edge at {options.edge:.4g} s", file=sys.stderr)
-    return {"wake_us": settle * 1e6, "final_v": result.final}
+    result = recovery(options, level_tolerance=options.level_band)
+    return {"wake_us": result.settle * 1e6, "final_v": result.final}
 
 
 def cosim(options):
@@ -177,7 +176,7 @@ def parser():
     command.add_argument("--edge", type=float, required=True)
     command.add_argument("--target", type=float, required=True)
     command.add_argument("--stop", type=float)
-    command.set_defaults(measure=recovery)
+    command.set_defaults(measure=overload)
 
     command = commands.add_parser("loop")
     command.add_argument("--raw", default="loop.raw")
@@ -195,6 +194,7 @@ def parser():
     command.add_argument("--node", default="v(vout)")
     command.add_argument("--edge", type=float, required=True)
     command.add_argument("--target", type=float, required=True)
+    command.add_argument("--stop", type=float)
     command.add_argument("--level-band", type=float, default=0.01)
     command.set_defaults(measure=wake)
 

@@ -58,15 +58,16 @@ def settling_time(time, output, edge, end, step, accuracy=ACCURACY, of_final=Fal
     return band_exit(window_time, window, tail, edge, end, initial, final, band)
 
 
-def recovery_time(time, output, edge, end, target, accuracy=ACCURACY):
+def recovery_time(time, output, edge, end, target, accuracy=ACCURACY, level_tolerance=STEP_TOLERANCE):
     """Time from edge until the output stays within accuracy x |target| of its final value.
 
-    The final value must lie near target, and the output must start outside the band.
+    The final value must lie within level_tolerance x |target| of target, and the output must
+    start outside the band.
     """
     if target == 0:
         raise ValueError("target level is zero")
     window_time, window, tail, initial, final = edge_window(time, output, edge, end)
-    if abs(final - target) > STEP_TOLERANCE * abs(target):
+    if abs(final - target) > level_tolerance * abs(target):
         raise ValueError(f"output ends at {final:.4g} V after the edge at {edge:.4g} s, expected {target:.4g} V")
 
     band = accuracy * abs(target)

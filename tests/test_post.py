@@ -128,9 +128,7 @@ def test_wake_settles_away_from_the_target(tmp_path):
     time, output = case.recovery(held=0.0, final=0.78)
     case.write_raw(tmp_path / "wake.raw", {"time": time, "v(vout)": output}, "Transient Analysis")
     run = post("wake", "--edge", "3e-6", "--target", "0.8", folder=tmp_path)
-    result = figures(run)
-    assert result["wake_us"] == pytest.approx((time[-1] - 3e-6) * 1e6)
-    assert "away from" in run.stderr
+    assert "expected 0.8 V" in failure(run)
 
 
 def test_loop(cases):
