@@ -5,6 +5,7 @@
 .include ../cells/griva_stage2.spice
 .include ../cells/griva_decap.spice
 .include ../cells/griva_feedback.spice
+.include ../cells/griva_line.spice
 .include ../cells/griva_opamp.spice
 
 Vdd vdd 0 {vdd}
@@ -28,6 +29,7 @@ Xcore vin fb amp iref pd vdd 0 griva_opamp
 Vinj vout amp dc 0 ac 1
 Iinj 0 vout dc 0 ac 0
 Xfeedback vout fb g4 vdd 0 griva_feedback
+Xline vout fb 0 griva_line
 Cload vout 0 3p
 
 .control

@@ -5,6 +5,7 @@
 .include ../cells/griva_stage2.spice
 .include ../cells/griva_decap.spice
 .include ../cells/griva_feedback.spice
+.include ../cells/griva_line.spice
 .include ../cells/griva_opamp.spice
 .include ../cells/griva.spice
 

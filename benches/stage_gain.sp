@@ -5,6 +5,7 @@
 .include ../cells/griva_stage2.spice
 .include ../cells/griva_decap.spice
 .include ../cells/griva_feedback.spice
+.include ../cells/griva_line.spice
 .include ../cells/griva_opamp.spice
 
 Vdd vdd 0 {vdd}
@@ -22,6 +23,7 @@ Cload out 0 3p
 Vg4 g4drive 0 0
 Rg4 g4drive g4 2k
 Xfeedback out fb g4 vdd 0 griva_feedback
+Xline out fb 0 griva_line
 Rservo fb inn 1g
 Cservo inn 0 1
 

@@ -3,12 +3,25 @@
 .subckt griva_feedback out inn g4 vdd vss
 
 * divider
-* Rf = Rg = 10 kOhm, each two 5 kOhm units of the same 1.41 um width, so the ratio holds over
-* process and temperature and the ratio mismatch stays near 0.7 mV at the input
-XRf1 out rfm vss sky130_fd_pr__res_high_po_1p41 l=20.5
-XRf2 rfm fb vss sky130_fd_pr__res_high_po_1p41 l=20.5
-XRg1 fb rgm vss sky130_fd_pr__res_high_po_1p41 l=20.5
-XRg2 rgm vss vss sky130_fd_pr__res_high_po_1p41 l=20.5
+* Rf = Rg = 9 kOhm as four 4.5 kOhm units, each two 2.25 kOhm halves in series, drawn
+* A B C D D C B A in one row so that both taps share one centroid.
+* 9 kOhm and not 10: the poly's capacitance on the taps raises the noise gain near the top of the
+* band, and 10 kOhm left dynamic_range_g4 at 66.09 dB on the schematic (18 kOhm in all: 66.25 dB).
+* Half: res_high_po_5p73 at l=38.43 is 2250 Ohm at tt (58.7 Ohm of heads, 56.65 Ohm/um).
+* Mismatch of a half from the kit's two terms: body 2.06 %um / sqrt(5.73 x 38.43) = 0.139 % of
+* 2191 Ohm, heads 6.3 % / sqrt(5.73) of 58.7 Ohm, together 3.4 Ohm or 0.152 %. The gain-4
+* ratio (two halves against six) is then 0.124 %, or 0.0037 of gain 4, and gain 2 0.0011.
+* Centring: the half at out is 0.82 um longer (46 Ohm), which takes out the finite-gain error
+* (0.22 % at gain 4, 3.9911 at tt, transfer bench on the extracted core), so the mean of the
+* 30 samples sits near 4.000 at gain 4 and 2.002 at gain 2.
+XRf1a out rf1m vss sky130_fd_pr__res_high_po_5p73 l=39.25
+XRf1b rf1m rfm vss sky130_fd_pr__res_high_po_5p73 l=38.43
+XRf2a rfm rf2m vss sky130_fd_pr__res_high_po_5p73 l=38.43
+XRf2b rf2m fb vss sky130_fd_pr__res_high_po_5p73 l=38.43
+XRg1a fb rg1m vss sky130_fd_pr__res_high_po_5p73 l=38.43
+XRg1b rg1m rgm vss sky130_fd_pr__res_high_po_5p73 l=38.43
+XRg2a rgm rg2m vss sky130_fd_pr__res_high_po_5p73 l=38.43
+XRg2b rg2m vss vss sky130_fd_pr__res_high_po_5p73 l=38.43
 
 * tap switches
 * Sized at ss_cold and 1.71 V, where the NMOS overdrive at the 0.65 V tap is only about 0.28 V: at
@@ -27,15 +40,5 @@ XS4 rgm g4 inn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11
 * 1 ns edge of the g4 line.
 XMinvn g2 g4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMinvp g2 g4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire loads
-* Estimates until the divider is drawn and extracted; inn is the longest net, the line from the
-* divider's taps to the core's inverting input.
-Cwout out vss 10f
-Cwrfm rfm vss 5f
-Cwfb fb vss 8f
-Cwrgm rgm vss 8f
-Cwinn inn vss 30f
-Cwg g4 vss 5f
 
 .ends griva_feedback

@@ -21,6 +21,7 @@ from griva.spectrum import coherent_spectrum
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "griva_opamp.osdi"
+LINE = ROOT / "cells" / "griva_line.spice"
 
 # Output at mid-scale, where the open-loop run is biased
 VMID = 0.80
@@ -76,7 +77,7 @@ class Corner:
     def simulate(self, deck, outputs, parameters=None, run=None, **values):
         """Write the deck from its template, run ngspice, and return its raw files by name."""
         text = (DECKS / f"{deck}.sp").read_text()
-        substitutions = {"HEADER": self.header, "NETLIST": self.netlist, "OSDI": OSDI, **values}
+        substitutions = {"HEADER": self.header, "NETLIST": self.netlist, "LINE": LINE, "OSDI": OSDI, **values}
         if parameters is not None:
             substitutions["PARAMETERS"] = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
         for key, value in substitutions.items():

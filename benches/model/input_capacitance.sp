@@ -2,6 +2,7 @@
 
 .include @HEADER@
 .include @NETLIST@
+.include @LINE@
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
@@ -16,6 +17,7 @@ Vprobe fb inn 0
 Vg4 g4drive 0 0
 Rg4 g4drive g4 2k
 Xfeedback out fb g4 vdd 0 griva_feedback
+Xline out fb 0 griva_line
 Cload out 0 3p
 
 .control

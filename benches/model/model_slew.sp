@@ -2,6 +2,7 @@
 
 .include @HEADER@
 .include @NETLIST@
+.include @LINE@
 
 .model griva_model griva_opamp_model @PARAMETERS@
 Vsrc src 0 pwl(0 0.15 1u 0.15 1.002u 0.65 3u 0.65 3.002u 0.15)
@@ -12,6 +13,7 @@ Vdd vdd 0 {vdd}
 Vg4 g4drive 0 0
 Rg4 g4drive g4 2k
 Xfeedback out fb g4 vdd 0 griva_feedback
+Xline out fb 0 griva_line
 Cload out 0 3p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7

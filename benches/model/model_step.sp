@@ -2,6 +2,7 @@
 
 .include @HEADER@
 .include @NETLIST@
+.include @LINE@
 
 .model griva_model griva_opamp_model @PARAMETERS@
 Vsrc src 0 pwl(0 0.275 1u 0.275 1.002u 0.525 3u 0.525 3.002u 0.275)
@@ -12,6 +13,7 @@ Vdd vdd 0 {vdd}
 Vg4 g4drive 0 0
 Rg4 g4drive g4 2k
 Xfeedback vout fb g4 vdd 0 griva_feedback
+Xline vout fb 0 griva_line
 Cload vout 0 3p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7

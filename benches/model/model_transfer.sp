@@ -2,6 +2,7 @@
 
 .include @HEADER@
 .include @NETLIST@
+.include @LINE@
 
 .model griva_model griva_opamp_model @PARAMETERS@
 Vsrc src 0 dc 0.40
@@ -12,6 +13,7 @@ Vdd vdd 0 {vdd}
 Vg4 g4drive 0 0
 Rg4 g4drive g4 2k
 Xfeedback vout fb g4 vdd 0 griva_feedback
+Xline vout fb 0 griva_line
 Cload vout 0 3p
 
 .options reltol=1e-9 vntol=1e-12 abstol=1e-15

@@ -2,6 +2,7 @@
 
 .include @HEADER@
 .include @NETLIST@
+.include @LINE@
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
@@ -15,6 +16,7 @@ Xcore vin fb out iref pd vdd 0 griva_opamp
 Vg4 g4drive 0 0
 Rg4 g4drive g4 2k
 Xfeedback out fb g4 vdd 0 griva_feedback
+Xline out fb 0 griva_line
 Cload out 0 3p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7

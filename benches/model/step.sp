@@ -2,6 +2,7 @@
 
 .include @HEADER@
 .include @NETLIST@
+.include @LINE@
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
@@ -15,6 +16,7 @@ Xcore vin fb vout iref pd vdd 0 griva_opamp
 Vg4 g4drive 0 0
 Rg4 g4drive g4 2k
 Xfeedback vout fb g4 vdd 0 griva_feedback
+Xline vout fb 0 griva_line
 Cload vout 0 3p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7
