@@ -48,7 +48,8 @@ build/logic/griva_ctrl.vvp: rtl/griva_ctrl.sv
 flow:
 	flow/run
 
-# the drawn core, from the Magic script into build/layout/griva_opamp.gds
+# the drawn core and the feedback divider, from their Magic scripts into build/layout/griva_opamp.gds
+# and build/layout/griva_feedback.gds
 # Magic goes on after a Tcl error and exits 0, so the GDS is removed first and must be written anew.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
@@ -59,11 +60,18 @@ layout:
 	@if grep -q '^Error' build/layout/magic.log || [ ! -s build/layout/griva_opamp.gds ]; then \
 	  cat build/layout/magic.log; echo "make layout: no GDS written"; exit 1; fi
 	@grep '^griva_opamp:' build/layout/magic.log
+	@rm -f build/layout/griva_feedback.gds
+	@magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/griva_feedback.tcl < /dev/null > build/layout/magic_feedback.log 2>&1 \
+	  || { cat build/layout/magic_feedback.log; exit 1; }
+	@if grep -q '^Error' build/layout/magic_feedback.log || [ ! -s build/layout/griva_feedback.gds ]; then \
+	  cat build/layout/magic_feedback.log; echo "make layout: no GDS written for griva_feedback"; exit 1; fi
+	@grep '^griva_feedback:' build/layout/magic_feedback.log
 
-# picture of the drawn core for the README, from the built GDS with KLayout's Python module
+# pictures of the drawn blocks for the README, from the built GDS with KLayout's Python module
 PYTHON_EXE ?= python3
 picture: layout
 	$(PYTHON_EXE) layout/render_png.py build/layout/griva_opamp.gds doc/griva_opamp_layout.png
+	$(PYTHON_EXE) layout/render_png.py build/layout/griva_feedback.gds doc/griva_feedback_layout.png 800 720
 
 signoff: venv model layout logic flow
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

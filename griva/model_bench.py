@@ -12,7 +12,7 @@ import numpy as np
 from scipy.optimize import minimize
 
 from griva.model_fit import (
-    FitError, fit_open_loop, fit_transfer, input_capacitance, level_slopes, slew_rates,
+    FitError, bias_tail, fit_open_loop, fit_transfer, input_capacitance, level_slopes, slew_rates,
 )
 from griva.rawfile import read_raw
 from griva.settling import worse_edge
@@ -40,8 +40,16 @@ STEP = 0.5
 # slope is no fit target: at ss_cold the falling edge is steepest in its first 3 ns, before it slews.
 SLEW_WINDOW = 200e-9
 SLEW_ROUNDS = 60
+
+# Starts of the slew fit, as factors on the transistors' steepest slopes for the input stage's
+# and the output stage's limits. The misfit has more than one valley: from the first start the
+# output stage's fall limit can run off to where it never acts, and the second starts with it acting.
+SLEW_STARTS = ((1.2, 1.2), (1.2, 0.9))
 SLEW_TOLERANCE = 0.02
 
+
+# Rounds that scale the bias line's kick and time constant to the transistors' tail
+TAIL_ROUNDS = 2
 
 # Model spectrum: coherent, 100 kHz, 1.0 Vpp at the output
 SINE_FREQUENCY = 1e5
@@ -140,6 +148,7 @@ def fit(corner):
 
     plot = runs["slew.raw"]
     slew = slew_rates(plot["time"], plot["v(out)"], *EDGES)
+    tail = bias_tail(plot["time"], plot["v(out)"], *EDGES)
 
     plot = runs["input_capacitance.raw"]
     capacitance = input_capacitance(
@@ -154,6 +163,7 @@ def fit(corner):
         "vos": transfer.offset, "vmid": transfer.vmid, "square": transfer.square, "cubic": transfer.cubic,
         "vhigh": transfer.vhigh, "whigh": transfer.whigh, "vlow": transfer.vlow, "wlow": transfer.wlow,
         "cin": capacitance[0], "cdiff": capacitance[1],
+        "bias_kick": -tail[0] / GAIN, "tau_bias": tail[1],
     }
     if not np.isfinite(parameters["fz"]):
         raise FitError("the open-loop fit found no zero")
@@ -164,6 +174,8 @@ def fit(corner):
         "open_loop_misfit_db": open_loop.misfit_db,
         "open_loop_misfit_deg": open_loop.misfit_deg,
         "transfer_misfit_pct": 100 * transfer.misfit,
+        "transistor_tail_per_v": tail[0],
+        "transistor_tail_ns": tail[1] * 1e9,
     }
     return parameters, figures, runs
 
@@ -184,7 +196,6 @@ def fit_slewing(corner, parameters, transistor):
     dominant node run ahead while the output slews, which is what overshoots at the end."""
     target = slew_rates(transistor["time"], transistor["v(out)"], *EDGES)
     names = ("slew_rise", "out_slew_rise", "slew_fall", "out_slew_fall")
-    start = np.log([target[0] * 1.2, target[0] * 1.2, target[1] * 1.2, target[1] * 1.2])
     trials = []
 
     def misfit(logs):
@@ -193,12 +204,30 @@ def fit_slewing(corner, parameters, transistor):
         trials.append((step_misfit(plot, transistor), trial, plot))
         return trials[-1][0]
 
-    minimize(misfit, start, method="Nelder-Mead",
-             options={"maxfev": SLEW_ROUNDS, "xatol": 0.01, "fatol": 1e-6, "initial_simplex": simplex(start)})
+    for factor, out_factor in SLEW_STARTS:
+        start = np.log([target[0] * factor, target[0] * out_factor, target[1] * factor, target[1] * out_factor])
+        minimize(misfit, start, method="Nelder-Mead",
+                 options={"maxfev": SLEW_ROUNDS, "xatol": 0.01, "fatol": 1e-6, "initial_simplex": simplex(start)})
     best, parameters, plot = min(trials, key=lambda trial: trial[0])
     if best > SLEW_TOLERANCE:
         raise FitError(f"the model's 1 V steps miss the transistors' by {1e3 * best:.1f} mV rms")
     return parameters, slew_rates(plot["time"], plot["v(out)"], *EDGES), best
+
+
+def fit_bias_tail(corner, parameters, transistor):
+    """The bias line's kick and time constant, scaled in a fixed number of rounds until the
+    model's tail after its 1 V steps has the transistors'. The first guess takes the loop's
+    gain to the offset as 1 / beta, which the loop's finite gain at 1 / tau_bias makes too small."""
+    target = bias_tail(transistor["time"], transistor["v(out)"], *EDGES)
+    for index in range(TAIL_ROUNDS + 1):
+        plot = corner.simulate("model_slew", ["model_slew.raw"], parameters, run=f"tail{index}")["model_slew.raw"]
+        tail = bias_tail(plot["time"], plot["v(out)"], *EDGES)
+        if index == TAIL_ROUNDS:
+            return parameters, tail
+        if tail[0] == 0 or np.sign(tail[0]) != np.sign(target[0]):
+            raise FitError(f"the model's tail ({tail[0]:.3g} per volt) does not follow the transistors' ({target[0]:.3g})")
+        parameters = dict(parameters, bias_kick=parameters["bias_kick"] * target[0] / tail[0],
+                          tau_bias=parameters["tau_bias"] * target[1] / tail[1])
 
 
 def simplex(start):
@@ -253,6 +282,9 @@ def main(arguments=None):
         figures["model_slew_rise_v_per_us"] = slopes[0] * 1e-6
         figures["model_slew_fall_v_per_us"] = slopes[1] * 1e-6
         figures["slew_step_misfit_mv"] = misfit * 1e3
+        parameters, tail = fit_bias_tail(corner, parameters, runs["slew.raw"])
+        figures["model_tail_per_v"] = tail[0]
+        figures["model_tail_ns"] = tail[1] * 1e9
 
         transistor = settling(corner.simulate("step", ["transistor_step.raw"])["transistor_step.raw"])
         model = settling(corner.simulate("model_step", ["model_step.raw"], parameters)["model_step.raw"])
@@ -287,6 +319,8 @@ def main(arguments=None):
             "wlow_mv": parameters["wlow"] * 1e3,
             "cin_ff": parameters["cin"] * 1e15,
             "cdiff_ff": parameters["cdiff"] * 1e15,
+            "bias_kick_mv_per_v": parameters["bias_kick"] * 1e3,
+            "tau_bias_ns": parameters["tau_bias"] * 1e9,
         })
 
         if options.without_cin:

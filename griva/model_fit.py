@@ -290,6 +290,68 @@ def slew_rates(time, output, rise, fall):
     return rate_up, rate_down
 
 
+# Bias-line tail: after each step the output creeps back by A exp(-(t - t_mid) / tau) per volt
+# of the step, from t_mid (the output's half-way crossing) on. The window starts late enough that
+# the loop's own ringing has died, and each edge's final level is the output's mean just before
+# the next edge.
+TAIL_WINDOW = (200e-9, 800e-9)
+TAIL_FINAL = 200e-9
+TAIL_TAU = (5e-9, 2e-6)
+
+
+def bias_tail(time, output, rise, fall):
+    """Amplitude per volt of step and time constant of the slow tail after both edges."""
+    time, output = _vectors(np.real(time).astype(float), np.real(output).astype(float))
+    if np.any(np.diff(time) <= 0):
+        raise FitError("time must rise strictly")
+    if not (time[0] <= rise - TAIL_FINAL and rise + TAIL_WINDOW[1] <= fall - TAIL_FINAL
+            and fall + TAIL_WINDOW[1] <= time[-1]):
+        raise FitError(f"edges at {rise:.3g} and {fall:.3g} s leave no room for the tail's window")
+
+    def mean(start, stop):
+        inside = (time >= start) & (time <= stop)
+        return float(np.mean(output[inside]))
+
+    ages, residuals = [], []
+    for edge, end in ((rise, fall), (fall, time[-1])):
+        before, final = mean(edge - TAIL_FINAL, edge), mean(end - TAIL_FINAL, end)
+        step = final - before
+        if abs(step) < 1e-3:
+            raise FitError(f"the edge at {edge:.3g} s does not move the output")
+        after = time >= edge
+        crossed = np.nonzero(after & ((output - before - step / 2) * np.sign(step) >= 0))[0]
+        if len(crossed) == 0:
+            raise FitError(f"the output never crosses half-way after the edge at {edge:.3g} s")
+        middle = time[crossed[0]]
+        window = (time >= middle + TAIL_WINDOW[0]) & (time <= middle + TAIL_WINDOW[1])
+        ages.append(time[window] - middle)
+        residuals.append((output[window] - final) / step)
+    ages, residuals = np.concatenate(ages), np.concatenate(residuals)
+    if len(ages) < 8:
+        raise FitError("too few samples in the tail's window")
+    scale = float(np.max(np.abs(residuals)))
+    if scale == 0:
+        raise FitError("the output shows no tail after its steps")
+    residuals = residuals / scale
+
+    def misfit(values):
+        amplitude, log_tau = values
+        return amplitude * np.exp(-ages / np.exp(log_tau)) - residuals
+
+    # start from a straight line through the logarithm of the points of the first one's sign
+    same = residuals * np.sign(residuals[0]) > 0
+    if np.count_nonzero(same) < 4:
+        raise FitError("the output shows no tail after its steps")
+    slope, intercept = np.polyfit(ages[same], np.log(np.abs(residuals[same])), 1)
+    guess = float(np.clip(-1 / slope if slope < 0 else TAIL_TAU[1], *TAIL_TAU))
+    start = [np.sign(residuals[0]) * np.exp(intercept), np.log(guess)]
+    solution = least_squares(misfit, start, bounds=([-np.inf, np.log(TAIL_TAU[0])], [np.inf, np.log(TAIL_TAU[1])]))
+    if not solution.success:
+        raise FitError("the tail fit did not converge")
+    amplitude, tau = scale * float(solution.x[0]), float(np.exp(solution.x[1]))
+    return amplitude, tau
+
+
 def input_capacitance(frequency, current, inverting, noninverting, highest=np.inf):
     """Capacitances of the inverting input to ground and to the non-inverting input (F).
 

@@ -1,4 +1,4 @@
-"""Picture of the drawn core for the README: $PYTHON_EXE layout/render_png.py GDS PNG."""
+"""Picture of a drawn block for the README: $PYTHON_EXE layout/render_png.py GDS PNG [WIDTH HEIGHT]."""
 
 import os
 import sys
@@ -27,6 +27,6 @@ def render(gds, png, width=1600, height=560):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: layout/render_png.py GDS PNG")
-    render(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 5):
+        sys.exit("usage: layout/render_png.py GDS PNG [WIDTH HEIGHT]")
+    render(sys.argv[1], sys.argv[2], *(int(size) for size in sys.argv[3:]))

@@ -6,7 +6,7 @@
 module griva_opamp_model(inp, inn, out, vss);
     inout inp, inn, out, vss;
     electrical inp, inn, out, vss;
-    electrical dominant, second, slope, lead;
+    electrical dominant, second, slope, lead, bias;
 
     // gain, poles and zero; fz < 0 puts the zero in the right half-plane
     parameter real a0 = 2000 from (1:inf);
@@ -35,6 +35,10 @@ module griva_opamp_model(inp, inn, out, vss);
     parameter real vlow = 0.25;
     parameter real wlow = 0.1 from (0:inf);
 
+    // bias line: an output step kicks the current sources' gate line, which recovers with
+    // tau_bias and meanwhile shifts the input offset by bias_kick per volt of the step
+    parameter real bias_kick = 0;
+    parameter real tau_bias = 100e-9 from (0:inf);
     // inverting input: to ground, and to the non-inverting input through the pair
     parameter real cin = 0 from [0:inf);
     parameter real cdiff = 0 from [0:inf);
@@ -71,7 +75,7 @@ module griva_opamp_model(inp, inn, out, vss);
         tauz = (1 + fz_slope * level) / (`M_TWO_PI * fz);
 
         // input transconductance, tanh-limited at the slew rate of each edge
-        vid = V(inp, vss) - V(inn, vss) - vos;
+        vid = V(inp, vss) - V(inn, vss) - vos - bias_kick * V(bias, vss);
         limit = vid > 0 ? slew_rise : slew_fall;
         drive = limit * tanh(wu * vid / limit);
 
@@ -95,6 +99,8 @@ module griva_opamp_model(inp, inn, out, vss);
         I(lead, vss) <+ unit_g * (V(lead, vss) - tauz / unit_t * V(slope, vss));
         V(out, vss) <+ V(second, vss) + V(lead, vss);
 
+        // bias line: the output high-passed with tau_bias
+        I(bias, vss) <+ unit_g * (V(bias, vss) + ddt(tau_bias * (V(bias, vss) - V(second, vss))));
         // inverting input capacitance
         I(inn, vss) <+ ddt(cin * V(inn, vss));
         I(inp, inn) <+ ddt(cdiff * V(inp, inn));

@@ -6,8 +6,8 @@ import pytest
 
 from griva import model_bench
 from griva.model_fit import (
-    FitError, fit_open_loop, fit_transfer, input_capacitance, level_slopes, open_loop_response, shape,
-    slew_rates,
+    FitError, bias_tail, fit_open_loop, fit_transfer, input_capacitance, level_slopes, open_loop_response,
+    shape, slew_rates,
 )
 from griva.rawfile import RawFileError, read_raw
 from conftest import CASES, ROOT
@@ -131,6 +131,48 @@ def test_slew_rates_refuse_a_stuck_output():
     time = np.linspace(0, 5e-6, 1000)
     with pytest.raises(FitError, match="does not move"):
         slew_rates(time, np.full_like(time, 0.8), 1e-6, 3e-6)
+
+
+# Bias-line tail
+
+def tailed_steps(amplitude, tau, slope=20e6, stop=5e-6, step=0.5e-9):
+    """1 V steps at 1 and 3 us that slew at slope and then creep back by amplitude per volt,
+    decaying with tau from the half-way crossing."""
+    time = np.arange(0, stop, step)
+    output = np.full_like(time, 0.3)
+    for edge, before, after in ((1e-6, 0.3, 1.3), (3e-6, 1.3, 0.3)):
+        age = time - edge
+        ramp = before + np.clip(age * slope, 0, 1) * (after - before)
+        middle = edge + 0.5 / slope
+        creep = np.where(time >= middle, amplitude * (after - before) * np.exp(-(time - middle) / tau), 0)
+        inside = time >= edge
+        output[inside] = (ramp + creep)[inside]
+    return time, output
+
+
+def test_bias_tail_recovers_amplitude_and_time_constant():
+    time, output = tailed_steps(8e-4, 80e-9)
+    amplitude, tau = bias_tail(time, output, 1e-6, 3e-6)
+    assert amplitude == pytest.approx(8e-4, rel=0.02)
+    assert tau == pytest.approx(80e-9, rel=0.02)
+
+
+def test_bias_tail_keeps_the_sign_and_a_short_time_constant():
+    time, output = tailed_steps(-3e-4, 30e-9)
+    amplitude, tau = bias_tail(time, output, 1e-6, 3e-6)
+    assert amplitude == pytest.approx(-3e-4, rel=0.02)
+    assert tau == pytest.approx(30e-9, rel=0.02)
+
+
+def test_bias_tail_refuses_a_stuck_output_and_a_short_trace():
+    time, output = tailed_steps(8e-4, 80e-9)
+    with pytest.raises(FitError, match="does not move"):
+        bias_tail(time, np.full_like(time, 0.8), 1e-6, 3e-6)
+    short = time < 3.5e-6
+    with pytest.raises(FitError, match="no room"):
+        bias_tail(time[short], output[short], 1e-6, 3e-6)
+    with pytest.raises(FitError, match="not finite"):
+        bias_tail(time, np.where(time > 2e-6, np.nan, output), 1e-6, 3e-6)
 
 
 # Input capacitance
