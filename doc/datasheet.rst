@@ -3,7 +3,7 @@ GRIVA datasheet
 
 GRIVA is a non-inverting ADC driver on SKY130 with two gain settings. At gain 2 it takes a telemetry sense voltage of 0.15 to 0.65 V from a 1 kOhm source and drives it as 0.3 to 1.3 V onto the 3 pF sampling capacitor of a 10-bit SAR converter; at gain 4, selected by the g4 pin, it takes 0.15 to 0.325 V to 0.6 to 1.3 V. The amplifier is a two-stage Miller op-amp with a PMOS input pair, and a res_high_po divider with Rf = Rg sets the gain, with its middle tap (gain 2) or its lower tap (gain 4) switched to the inverting input.
 
-The op-amp core (griva_opamp) is drawn and extracted. The divider (griva_feedback) is still a schematic, so every simulated figure below comes from the extracted core with the schematic divider, unless it says otherwise.
+Both leaf blocks, the op-amp core (griva_opamp) and the divider (griva_feedback), are drawn and extracted, so every simulated figure below comes from the extracted layout, unless it says otherwise.
 
 Block diagram
 -------------
@@ -35,7 +35,7 @@ Decoupling    griva_decap     PMOS gate capacitance that holds the bias line vbp
 Stage 1       griva_stage1    PMOS pair on pfet_01v8_lvt in its own n-well, NMOS mirror load, PMOS tail
 Stage 2       griva_stage2    NMOS common source with a PMOS load, Miller Cc on cap_mim_m3_1, Rz on res_high_po,
                               and the power-down clamp on o1
-Feedback      griva_feedback  Rf from vout to fb and Rg from fb to vss, 10 kOhm each on res_high_po, with
+Feedback      griva_feedback  Rf from vout to fb and Rg from fb to vss, 9 kOhm each on res_high_po, with
                               NMOS tap switches to inn from fb (gain 2) and from Rg's middle (gain 4)
 ============  ==============  ===========================================================================
 
@@ -97,7 +97,7 @@ The driver starts when the supply and the reference current come up with pd low.
 Power-down
 ----------
 
-With pd high, switches in the bias pull its PMOS lines to vdd and its NMOS lines to vss, take the reference input to vss, and a clamp holds the first stage's output at vss. Every current source is then off, and the output falls to vss through the divider. The driver then draws 0.60 nA at tt and 0.16 uA at ff_hot, with the reference excluded (pd_current rows). When pd falls, the driver wakes from this known state to within 0.1 % in 0.763 us at worst (wake row).
+With pd high, switches in the bias pull its PMOS lines to vdd and its NMOS lines to vss, take the reference input to vss, and a clamp holds the first stage's output at vss. Every current source is then off, and the output falls to vss through the divider. The driver then draws 0.60 nA at tt and 0.16 uA at ff_hot, with the reference excluded (pd_current rows). When pd falls, the driver wakes from this known state to within 0.1 % in 0.766 us at worst (wake row).
 
 The controller griva_ctrl (rtl/griva_ctrl.sv, described in the project overview) drives pd and g4 from the host's en and gain_sel on the converter's clock, and raises ready once the output can be sampled. It is placed and routed on sky130hd, and its leakage, 0.33 nA at tt, adds to the driver's in power-down while the host holds its clock stopped.
 
@@ -120,18 +120,20 @@ The op-amp core is drawn by a Magic script from the kit's device generators and 
 Behavioural model
 -----------------
 
-model/griva_opamp.va is a Verilog-A model of the op-amp core for ngspice (``make model`` compiles it with OpenVAF), with the pins inp, inn, out and vss. It carries the open-loop gain, two poles and a zero (the second pole and the zero moving with the output level), a square and a cubic term of the static transfer with soft walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, and the inverting input's capacitance to ground and to the non-inverting input. Its parameters are fitted at each corner by the model bench from block simulations of the extracted core, so the figures below belong to one corner each, and the bench prints them in its run. Its 0.1 % settling time on the 0.5 V step agrees with the extracted core's within 5.6 % at every sign-off corner (the row above), and the Model records give its static linearity and long spectra.
+model/griva_opamp.va is a Verilog-A model of the op-amp core for ngspice (``make model`` compiles it with OpenVAF), with the pins inp, inn, out and vss. It carries the open-loop gain, two poles and a zero (the second pole and the zero moving with the output level), a square and a cubic term of the static transfer with soft walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, the inverting input's capacitance to ground and to the non-inverting input, and the bias line's recovery after an output step, an input offset that decays with tau_bias. Its parameters are fitted at each corner by the model bench from block simulations of the extracted blocks, so the figures below belong to one corner each, and the bench prints them in its run. Its 0.1 % settling time on the 0.5 V step agrees with the extracted layout's within 4.6 % at every sign-off corner (the row above), and the Model records give its static linearity and long spectra.
 
 ==============  ==============  ==============  ============================================
 Parameter       tt              ff_hot          Fitted from
 ==============  ==============  ==============  ============================================
-Open-loop gain  65.9 dB         65.1 dB         closed-loop DC sweep, slope at 0.80 V out
-GBW             21.8 MHz        21.0 MHz        open-loop AC with the divider and 3 pF
-Second pole     49 MHz          38 MHz          open-loop AC at 0.80 V out
-Pole slope      -20 % per V     -21 % per V     open-loop AC at 0.40, 0.80 and 1.20 V out
-Zero            -227 MHz        -144 MHz        open-loop AC at 0.80 V out (negative: right half-plane)
-Zero slope      55 % per V      47 % per V      of the inverse zero, from the same three runs
-Cin and Cdiff   250 and 124 fF  238 and 146 fF  closed-loop current into the inverting input
+Open-loop gain  65.4 dB         64.4 dB         closed-loop DC sweep, slope at 0.80 V out
+GBW             21.7 MHz        20.9 MHz        open-loop AC with the divider and 3 pF
+Second pole     48 MHz          37 MHz          open-loop AC at 0.80 V out
+Pole slope      -23 % per V     -24 % per V     open-loop AC at 0.40, 0.80 and 1.20 V out
+Zero            -217 MHz        -138 MHz        open-loop AC at 0.80 V out (negative: right half-plane)
+Zero slope      61 % per V      53 % per V      of the inverse zero, from the same three runs
+Cin and Cdiff   250 and 124 fF  238 and 145 fF  closed-loop current into the inverting input
+Bias kick       -0.33 mV per V  -0.36 mV per V  tail of the 1 V steps, scaled in two model runs
+tau_bias        75 ns           82 ns           tail of the 1 V steps
 ==============  ==============  ==============  ============================================
 
 These figures are from the model bench of `signoff run signoff/griva.toml` (build/signoff/griva/spec/model/CORNER/command.log).
@@ -139,7 +141,7 @@ These figures are from the model bench of `signoff run signoff/griva.toml` (buil
 What is not covered
 -------------------
 
-The feedback divider is not drawn. Its rows use the schematic with the kit's res_high_po devices, and the layout's parasitics and gradients around it are not in any figure.
+The line between the core and the divider is an estimate (10 fF on vout, 30 fF on inn), since the top cell is not drawn. The divider's halves are placed in a common centroid, but a gradient across the die is not in any figure, since the kit's mismatch model draws each half on its own.
 
 The specification takes the offset on schematic transistors. The offset row and histogram here come from the extracted core. The project overview gives the schematic figure under Results.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, with only the specification and the plan to go on. Each finding below has the fix that the plan took, and the test or run that now covers it. Each figure names its run. Rows of `signoff run signoff/griva.toml` simulate the extracted core with the schematic divider, and the block benches that probe devices by name (icmr, swing, noise_shares) run on the schematic. Where the circuit later departed from the plan's fix, the row says so and the note in Design failures gives the cause.
+The plan was reviewed before any circuit existed, with only the specification and the plan to go on. Each finding below has the fix that the plan took, and the test or run that now covers it. Each figure names its run. In the first three rounds, rows of `signoff run signoff/griva.toml` simulated the extracted core with the schematic divider, and those tables keep the figures of that time. In the fourth round both blocks are extracted, and the block benches that probe devices by name (icmr, swing, noise_shares) run on the schematic. Where the circuit later departed from the plan's fix, the row says so and the note in Design failures gives the cause.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,40 @@ The power-down circuit and griva_ctrl were reviewed before they were built. The 
      - minor
      - Both counts are set at 50 MHz from the measured worst case with half again as margin, and the wake row is 5 us to 0.1 %.
      - Row wake at every corner, worst 0.763 us at ss_cold, so WAKE_COUNT is 60 (1.2 us at 50 MHz). The testbench's en-to-ready check at 10 and 50 MHz.
+
+Fourth round: gain accuracy and the drawn divider
+-------------------------------------------------
+
+Before the divider was drawn, the gain was measured under mismatch, and the plan for matched units, the drawn divider, acquisition into the converter's switched capacitor, supply rejection and the model at gain 4 was reviewed by one more reviewer who had the specification, the plan, the present design's cells, decks and records, and the kit's resistor model. The table keeps the findings that the divider answers. The figures are from `signoff run signoff/griva.toml`, which now simulates both blocks extracted, and `signoff run signoff/griva_feedback.toml`. Findings 27 and 28 (the converter's switch and the controller's track count) are not built yet, and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 25
+     - The function rows are taken without mismatch. Over 30 samples at tt the gain ran from 1.986 to 2.010 and from 3.952 to 4.030 as mean and 3 sigma, from 1.41 um wide units with a sigma near 0.43 % each.
+     - serious
+     - Eight halves of res_high_po_5p73, 220 um2 of body each, drawn A B C D D C B A, and rows for the gain's spread at both gains (Design failures, note 19).
+     - Rows function_spread, 1.9986 to 2.0073 as mean and 3 sigma, and function_g4_spread, 3.9909 to 4.0111, both over 30 samples at tt on both extracted blocks.
+   * - 26
+     - Area alone leaves gain 4 at 3.9911 less 3 sigma, about 0.001 inside the limit, since identical units fix the ratio and the finite-gain error of 0.22 % stays.
+     - serious
+     - The half at out is 0.82 um longer (46 Ohm), which centres gain 4 near 4.000 and puts gain 2 near +0.1 %.
+     - Row function_g4, 4.0006 to 4.0025 over the corners, and function, 2.0024 to 2.0032. The spread rows above, whose 30-sample means are 4.0010 and 2.0030. Fault centring_half_short, caught by tap_ratio.
+   * - 29
+     - LVS merges series resistors, so a gain-4 tap drawn between the two halves of Rg1 might pass it, and a spread row would not see a systematic shift.
+     - minor
+     - The divider's own row, tap_ratio, holds the ratio at each tap to its designed value at every corner.
+     - Fault tap_on_wrong_unit: netgen compares the merged lengths, so LVS catches the slip (XRg1a 38.43 against 76.86 um). Fault centring_half_short moves a merged length by 0.5 %, inside the 1 % that LVS allows, and tap_ratio catches it (0.258 % against 0.1 %). Row tap_ratio, at worst 0.00012 % at ss_hot.
+   * - 30
+     - The loop and model decks instantiate the core and the divider themselves, so wire loads moved into the top cell would drop out of them.
+     - minor
+     - The line between the core and the divider is one subcircuit, griva_line (10 fF on out, 30 fF on inn), in griva and in every deck that joins the two blocks.
+     - Row phase_margin, 62.2 deg at ff_cold, and row model_settling, 4.51 % at worst, both on decks that instantiate griva_line.
+
+The reviewer found no fault in the units' resistance and sigma or in the feedback pole with the larger poly. The reviewer took dynamic_range_g4 to keep its 0.19 dB, since the resistance was unchanged, but a trial showed the poly's capacitance costing 0.1 dB. The divider went to 9 kOhm for Rf and Rg to mend it (Design failures, note 20), and the row is 66.23 dB at ss_hot. The larger poly also made the model's agreement hinge on a slow tail that the model lacked (note 21).

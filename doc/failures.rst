@@ -188,6 +188,40 @@ The first wake bench timed the output into 0.1 % of exactly 0.80 V, twice the 0.
 
 The stock flow takes ABC's delay target from the SDC's clock period and reads it in picoseconds, so our 20 ns clock asked for 20 ps. flow/config.mk gives ABC_CLOCK_PERIOD_IN_PS = 20000 instead. The flow also does not rebuild when config.mk or the Tcl after the clock tree changes, so flow/run starts each run from an empty build/flow, and the flow bench fails on results older than the RTL or the flow files. In Icarus 13, $isunknown of a concatenation returned 1 with every bit known, so the testbench takes an XOR reduction of the outputs instead. The workarounds are in flow/config.mk, flow/run and tb/griva_ctrl_tb.sv.
 
+19. Gain spread under mismatch
+-----------------------------
+
+The function rows were met on the nominal sample only. Over 30 fixed-seed samples at tt (`signoff sim signoff/griva.toml transfer --schematic --samples 30`, and with `--at g4=1`) the gain was 1.9977 with a sigma of 0.0040 at gain 2 and 3.9911 with a sigma of 0.0131 at gain 4, so mean and 3 sigma ran from 1.986 to 2.010 and from 3.952 to 4.030 against 1.99 to 2.01 and 3.98 to 4.02. The cause was the divider's 1.41 by 20.5 um units. By the kit's res_high_po model each had a sigma near 0.43 %, almost all of it from the body's 29 um2, and the gain-4 ratio of one unit against three carries 0.87 times a unit's sigma. The op-amp's own mismatch moves the offset and not the gain.
+
+The fix is area, and the gain centred. The divider is now eight halves of res_high_po_5p73 at l = 38.43 um, 220 um2 of body each, drawn A B C D D C B A (note 20 gives why 9 and not 10 kOhm). A half's sigma is 0.15 % by the kit's two terms, which gives 0.0037 at gain 4 and 0.0011 at gain 2. The finite-gain error of 0.22 % at gain 4 would still have left mean minus 3 sigma about 0.001 inside the limit, so the half at out is 0.82 um longer (46 Ohm). The rows function_spread and function_g4_spread hold the 30-sample spread at tt. Their figures after extraction are in the README's results, from `signoff run signoff/griva.toml`.
+
+20. Dynamic range at gain 4 with the matched divider
+----------------------------------------------------
+
+The matched units carry about 50 fF of poly capacitance each to the substrate, in the kit's model, spread along the divider's nodes. It lowers the feedback near the top of the band and raises the noise gain there, so dynamic_range_g4 fell from 66.19 dB to 66.09 dB with 10 kOhm for Rf and Rg, before any wiring was extracted. Lowering the divider's resistance cuts its thermal noise (28 % of the band's noise power at gain 4) and raises the feedback pole, at the cost of the open-loop gain into the heavier load and of a smaller body for the same sigma. Each attempt is from `signoff sim signoff/griva.toml BENCH --corner CORNER` with the core extracted and the divider on the schematic, before the divider was drawn.
+
+=======  ===========  =========================  ========================  =================  ====================
+Attempt  Rf and Rg    dynamic_range_g4, ss_hot   open_loop_gain, ss_cold   PM, ff_cold        gain 4, 30 samples
+=======  ===========  =========================  ========================  =================  ====================
+1        10 kOhm      66.09 dB                   67.04 dB                  61.8 deg           3.987 to 4.012
+2        8 kOhm       66.41 dB                   65.95 dB                  63.5 deg           3.984 to 4.012
+3        7 kOhm       66.57 dB                   not run                   64.2 deg           3.982 to 4.012
+4 (kept) 9 kOhm       66.25 dB                   66.55 dB                  not run            3.986 to 4.012
+=======  ===========  =========================  ========================  =================  ====================
+
+8 kOhm and less cost the open-loop gain stretch row, which had been met, and narrowed the gain-4 spread's lower margin, so 9 kOhm was kept. Supply power does not move, since stage 2's load M7 is a fixed current source. In attempt 2 the THD rows held with at least 5.9 dB to spare, the worst being thd_g4_fast_low_supply at -71.9 dBc against -74.3 dBc before (`signoff sim signoff/griva.toml thd --corner ff_hot`). After extraction of both blocks, the row reads 66.23 dB (`signoff run signoff/griva.toml`).
+
+21. Model settling after the divider was resized
+------------------------------------------------
+
+With both blocks extracted, model_settling missed at ff_hot (25.1 %) and ff_cold (16.9 %), and read 6.8 % at tt (`signoff run signoff/griva.toml --only spec`). The transistors' rising step at ff_hot rings after its overshoot, and its first undershoot (-1.7 mV at 100 ns) ends near the 0.5 mV band, so a small difference in the ring moves the settling time by half a ring period. The transistors also creep back after every step by about 0.08 % of the step, with a time constant of 65 to 84 ns, which the model did not carry. A run of the transistor step at ff_hot that saved vbp showed the cause: the output step kicks vbp by 2.7 mV through the load and tail devices, vbp recovers through the bias with the decoupling of note 12, and the output's creep follows it at 0.13 of its size. The larger poly of the new divider added phase lag, so the ring grew and its band crossing fell where the creep decides it.
+
+Attempt 1 put an ideal lead capacitor from out to fb in the schematic divider. With 100 fF the row read 0.42 % at tt and 7.2 % at ff_hot, and with 200 fF 30.8 % at ff_hot, where the transistors' undershoot had moved just inside the band and the model's had not. It moved the band crossing rather than the model's error, and was not kept.
+
+Attempt 2 gave the model a bias line. An internal node follows the output through a high pass of time constant tau_bias, and shifts the input offset by bias_kick times its voltage. The bench fits both from the tail of the transistors' 1 V steps after their loop has settled (griva.model_fit.bias_tail), and scales them in two more model runs until the model's tail is the transistors'. The row then read 2.9 % at tt, 3.4 % at ff_hot and 2.2 to 3.3 % at the slow corners, but 16.0 % at ff_cold, now on the falling edge. There the slew fit had left the output stage's fall limit at 47.5 V/us, where it never acts, and the model's 1 V fall undershot by 8.8 mV against the transistors' 24.2 mV. A fit of 120 rounds in place of 60 gave 16.0 % again.
+
+Attempt 3, which we kept, runs the slew fit from a second start, with both output-stage limits at 0.9 of the transistors' steepest slope so that they act from the beginning, and keeps the trial with the lower rms misfit over both starts. At ff_cold the second start wins (5.55 mV rms against 6.15 mV), and the row reads 4.5 %. From `signoff sim signoff/griva.toml model` at each corner on both extracted blocks, the row is at worst 4.51 % at ff_cold (tt 2.51 %, ff_hot 3.40 %, ss_cold 1.32 %, ss_hot 1.87 %).
+
 Wiring after extraction
 -----------------------
 

@@ -101,27 +101,19 @@ foreach position {0 9} edge [list $ring_left $ring_right] {
     }
 }
 
-# top tracks and drops
-dict for {net track} $top_tracks {
-    lassign $track low first last
-    set high [expr {$low + 0.8}]
-    rect m1 [expr {[column $first] - 1.0}] $low [expr {[column $last] + 1.0}] $high
-    label $net c m1
-    foreach position [list $first $last] {
-        set x [column $position]
-        rect m1 [expr {$x - 1.0}] [lindex [dict get $top_pad $position] 2] [expr {$x + 1.0}] $high
-    }
-}
-
-# bottom tracks and drops
-dict for {net track} $bottom_tracks {
-    lassign $track low first last
-    set high [expr {$low + 0.8}]
-    rect m1 [expr {[column $first] - 1.0}] $low [expr {[column $last] + 1.0}] $high
-    label $net c m1
-    foreach position [list $first $last] {
-        set x [column $position]
-        rect m1 [expr {$x - 1.0}] $low [expr {$x + 1.0}] [lindex [dict get $bottom_pad $position] 1]
+# tracks and drops
+# A drop runs from the pad's outer edge to the far edge of its track.
+foreach {tracks pads edge} [list $top_tracks $top_pad 2 $bottom_tracks $bottom_pad 1] {
+    dict for {net track} $tracks {
+        lassign $track low first last
+        set high [expr {$low + 0.8}]
+        rect m1 [expr {[column $first] - 1.0}] $low [expr {[column $last] + 1.0}] $high
+        label $net c m1
+        foreach position [list $first $last] {
+            set x [column $position]
+            set pad [lindex [dict get $pads $position] $edge]
+            rect m1 [expr {$x - 1.0}] [expr {min($pad, $low)}] [expr {$x + 1.0}] [expr {max($pad, $high)}]
+        }
     }
 }
 

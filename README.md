@@ -27,39 +27,46 @@ The input pair is pfet_01v8_lvt, the kit's low-threshold 1.8 V PMOS, because the
 
 ## Results
 
-The op-amp core (griva_opamp) is drawn and extracted; the feedback divider is still a schematic. Every row below comes from `signoff run signoff/griva.toml`, which simulates the core's extracted netlist (Magic, parasitics "c") with the schematic divider, at the corner where the row is worst. The model rows compare the Verilog-A model, fitted at each corner from block benches of that same netlist, with the extracted transistors. The full table with the spread over corners is written by each run to build/signoff/griva/spec/table.md, and the datasheet (doc/datasheet.rst) gives minimum, typical and maximum.
+Both leaf blocks, the op-amp core (griva_opamp) and the feedback divider (griva_feedback), are drawn and extracted. Every row below comes from `signoff run signoff/griva.toml`, which simulates their extracted netlists (Magic, parasitics "c"), at the corner where the row is worst, and every row of its table reads "met" on the extracted layout. The model rows compare the Verilog-A model, fitted at each corner from block benches of those same netlists, with the extracted transistors. The full table with the spread over corners is written by each run to build/signoff/griva/spec/table.md, and the datasheet (doc/datasheet.rst) gives minimum, typical and maximum.
 
 | Row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
-| Closed-loop gain, typical (function_typ) | 1.99 to 2.01 V/V | 1.9977 | tt | transfer |
-| Closed-loop gain (function) | 1.99 to 2.01 V/V | 1.9974 | ff_hot | transfer |
-| THD at 100 kHz, 1.0 Vpp | at most -66 dBc | -75.72 dBc | ss_cold | thd |
-| THD, fast and hot at 1.71 V (thd_fast_low_supply) | at most -66 dBc | -77.32 dBc | ff_hot at 1.71 V | thd |
-| Settling of a 0.5 V step to 0.1 % | at most 250 ns | 98.6 ns | ff_hot | step |
-| Loop phase margin | at least 55 deg | 63.2 deg | ff_cold | loop |
-| Dynamic range, 1 kHz to 10 MHz | at least 66 dB | 69.88 dB | ss_hot | noise |
-| Input offset, mean and 3 sigma of 30 samples | within 15 mV | -4.06 mV | ss_hot | offset |
+| Closed-loop gain, typical (function_typ) | 1.99 to 2.01 V/V | 2.0028 | tt | transfer |
+| Closed-loop gain (function) | 1.99 to 2.01 V/V | 2.0032 | ss_cold | transfer |
+| THD at 100 kHz, 1.0 Vpp | at most -66 dBc | -75.51 dBc | ss_cold | thd |
+| THD, fast and hot at 1.71 V (thd_fast_low_supply) | at most -66 dBc | -77.76 dBc | ff_hot at 1.71 V | thd |
+| Settling of a 0.5 V step to 0.1 % | at most 250 ns | 101.6 ns | ff_hot | step |
+| Loop phase margin | at least 55 deg | 62.2 deg | ff_cold | loop |
+| Dynamic range, 1 kHz to 10 MHz | at least 66 dB | 69.93 dB | ss_hot | noise |
+| Input offset, mean and 3 sigma of 30 samples | within 15 mV | 4.00 mV | ss_cold | offset |
 | Power at 1.8 V and 27 C | at most 1.5 mW | 0.805 mW | tt | transfer |
-| Start-up to 1 % of 0.80 V | at most 10 us | 1.18 us | ss_cold | startup |
-| Model against transistors on 0.1 % settling (model_settling) | at most 15 % | 5.60 % | ff_hot | model |
-| SFDR of a 4096-point model spectrum (stretch) | at least 72 dB | 84.50 dB | ff_hot | model |
-| Open-loop DC gain (stretch) | at least 66 dB | 67.00 dB | ss_cold | loop |
+| Start-up to 1 % of 0.80 V | at most 10 us | 1.19 us | ss_cold | startup |
+| Model against transistors on 0.1 % settling (model_settling) | at most 15 % | 4.51 % | ff_cold | model |
+| SFDR of a 4096-point model spectrum (stretch) | at least 72 dB | 84.81 dB | ff_hot | model |
+| Open-loop DC gain (stretch) | at least 66 dB | 66.55 dB | ss_cold | loop |
 
 The gain-4 rows are the project's own, in signoff/griva.toml, from the same run. Each drives g4 high through 2 kOhm with 1 ns edges, a stand-in for a standard cell's output; the gain-2 rows hold it low the same way.
 
 | Gain-4 row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
-| Closed-loop gain over 0.15 to 0.325 V (function_g4) | 3.98 to 4.02 V/V | 3.991 | ff_cold | transfer |
-| THD at 100 kHz, 0.7 Vpp on 0.95 V (thd_g4) | at most -66 dBc | -78.44 dBc | ss_cold | thd |
-| THD at gain 4, fast and hot at 1.71 V (thd_g4_fast_low_supply) | at most -66 dBc | -74.28 dBc | ff_hot at 1.71 V | thd |
-| Settling of a 0.5 V step, 0.7 to 1.2 V, to 0.1 % (settling_g4) | at most 250 ns | 200.8 ns | ss_hot | step |
-| Loop phase margin (phase_margin_g4) | at least 55 deg | 76.7 deg | ff_cold | loop |
-| Dynamic range, 1 kHz to 10 MHz (dynamic_range_g4) | at least 66 dB | 66.19 dB | ss_hot | noise |
-| Input offset at 0.24 V, 30 samples (offset_g4) | within 15 mV | -4.57 mV | tt | offset |
-| Gain change, g4 edge to 0.1 % of the new output, worse direction (gain_change) | at most 500 ns | 186.8 ns | ss_hot | gain_change |
-| Overload recovery, 0.50 V back to 0.25 V in (overload_g4) | at most 500 ns | 221.2 ns | ss_hot | overload |
+| Closed-loop gain over 0.15 to 0.325 V (function_g4) | 3.98 to 4.02 V/V | 4.0025 | ss_cold | transfer |
+| THD at 100 kHz, 0.7 Vpp on 0.95 V (thd_g4) | at most -66 dBc | -78.16 dBc | ss_cold | thd |
+| THD at gain 4, fast and hot at 1.71 V (thd_g4_fast_low_supply) | at most -66 dBc | -73.25 dBc | ff_hot at 1.71 V | thd |
+| Settling of a 0.5 V step, 0.7 to 1.2 V, to 0.1 % (settling_g4) | at most 250 ns | 195.2 ns | ss_hot | step |
+| Loop phase margin (phase_margin_g4) | at least 55 deg | 75.9 deg | ff_cold | loop |
+| Dynamic range, 1 kHz to 10 MHz (dynamic_range_g4) | at least 66 dB | 66.23 dB | ss_hot | noise |
+| Input offset at 0.24 V, 30 samples (offset_g4) | within 15 mV | 3.33 mV | tt | offset |
+| Gain change, g4 edge to 0.1 % of the new output, worse direction (gain_change) | at most 500 ns | 181.4 ns | ss_hot | gain_change |
+| Overload recovery, 0.50 V back to 0.25 V in (overload_g4) | at most 500 ns | 215.8 ns | ss_hot | overload |
 
-The specification takes the offset on schematic transistors. signoff simulates the extracted core for every row, so the row above is the extracted figure, and `signoff sim signoff/griva.toml offset --schematic` gives 4.76 mV at ss_cold on the schematic. Both moved by about 1 mV when the power-down devices went in, which we take to be the fixed seeds giving every device other draws, as in Design failures, note 12. The THD row at 1.71 V guards the tightest crossing of the specification's ranges (doc/crossings.rst). The core alone is held to its own rows by `signoff run signoff/griva_opamp.toml`, with DRC (KLayout and Magic), LVS and extraction. Its unity-gain row has the least margin of all, 2 % at ss_hot, after the resize for gain 4 (doc/failures.rst, note 15).
+The function rows take the nominal sample. Two more rows of the project's own hold the gain under mismatch, over 30 fixed-seed samples at tt, where the divider's ratio mismatch counts beside the finite gain. The gain is centred against the finite-gain error by a longer top half in the divider, so gain 2 sits about 0.1 % high by design.
+
+| Gain under mismatch | Limit | Mean and 3 sigma | Mean | Bench |
+|---|---|---|---|---|
+| Gain 2, 30 samples at tt (function_spread) | 1.99 to 2.01 V/V | 1.9986 to 2.0073 | 2.0030 | transfer |
+| Gain 4, 30 samples at tt (function_g4_spread) | 3.98 to 4.02 V/V | 3.9909 to 4.0111 | 4.0010 | transfer |
+
+The specification takes the offset on schematic transistors. signoff simulates the extracted blocks for every row, so the row above is the extracted figure, and `signoff sim signoff/griva.toml offset --schematic` gives 4.52 mV at ss_cold (and 3.58 mV for offset_g4 at tt) on the schematic. The figures move by up to 1 mV whenever devices are added or resized, which we take to be the fixed seeds giving every device other draws, as in Design failures, note 12. The THD row at 1.71 V guards the tightest crossing of the specification's ranges (doc/crossings.rst). The core alone is held to its own rows by `signoff run signoff/griva_opamp.toml`, with DRC (KLayout and Magic), LVS and extraction. Its unity-gain row has the least margin of all, 2 % at ss_hot, after the resize for gain 4 (doc/failures.rst, note 15).
 
 | Core row (griva_opamp alone, 3 pF load) | Limit | Worst figure | Corner |
 |---|---|---|---|
@@ -71,7 +78,18 @@ The specification takes the offset on schematic transistors. signoff simulates t
 
 The core is drawn by layout/griva_opamp.tcl from the kit's device generators, with one script for each block. The bias (left) has its iref mirrors interdigitated with dummies. Stage 1 (middle) has the input pair as a cross-quad of four units with dummies in its own n-well, the NMOS mirror interdigitated ABBA with dummies, and the tail in its own ring. Stage 2 (right) has M6 and M7 beside the four Miller units and Rz. The PMOS current sources on vbp (bias unit, tail and M7) all use 30 um fingers in one orientation. The row over the bias and stage 1 is griva_decap, 1800 um2 of PMOS gate from vbp to vdd, which keeps the output step from kicking the bias line (doc/failures.rst, note 12).
 
-The model (model/griva_opamp.va, compiled by `make model` with OpenVAF) carries finite gain, two poles and a zero, the second pole and the zero moving with the output level, a square and a cubic term with soft swing walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, and the inverting input's capacitance to ground and to the other input. The model bench (griva/model_bench.py) fits every parameter at each corner from four block benches of the extracted core (open-loop AC at three output levels, closed-loop DC sweep, 1 V steps, input current) and prints them with the comparison. It is the project's behavioural view for records too long for CI, such as `make linearity`.
+The divider is drawn by layout/griva_feedback.tcl. Rf and Rg are 9 kOhm each, as four 4.5 kOhm units, and each unit is two 2.25 kOhm halves of res_high_po_5p73 at l = 38.43 um, so that each half has 220 um2 of body and a sigma near 0.15 % by the kit's model. The eight halves stand in one row in one orientation, A B C D D C B A for Rf1, Rf2, Rg1 and Rg2, so that both taps share the row's centroid, with a dummy at each end and one p-tap ring round the row. Nested metal1 tracks above and below join the halves, and the two tap switches and their inverter sit above the ring, between the taps' risers. The half at out is 0.82 um longer, which centres the gain against the op-amp's finite gain (doc/failures.rst, note 19). The line between the core and the divider (10 fF on out, 30 fF on inn) is the top cell's estimate, in cells/griva_line.spice, which griva and every deck that joins the two blocks itself instantiate.
+
+![Drawn divider: eight res_high_po halves between two dummies in one p-tap ring, the tap switches and inverter above](doc/griva_feedback_layout.png)
+
+`signoff run signoff/griva_feedback.toml` holds the divider alone, with DRC (KLayout and Magic), LVS and extraction, and it ends SIGNOFF PASS. Extraction gives back every half as its own res_high_po instance with its own length, so each keeps its own mismatch draw. Magic adds 67 fF of metal over all the divider's nets and no capacitance of the poly bodies, which the kit's resistor model already carries.
+
+| Divider row (griva_feedback alone) | Limit | Worst figure | Corner |
+|---|---|---|---|
+| Ratio at each tap, out held at 1.0 V, against the designed ratio, worse tap (tap_ratio) | within 0.1 % | 0.00012 % | ss_hot |
+| Area of the drawn divider | none | 4656 um2 (72.5 x 64.0 um) | |
+
+The model (model/griva_opamp.va, compiled by `make model` with OpenVAF) carries finite gain, two poles and a zero, the second pole and the zero moving with the output level, a square and a cubic term with soft swing walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, the inverting input's capacitance to ground and to the other input, and the bias line's slow recovery after an output step (an offset that decays with tau_bias, doc/failures.rst, note 21). The model bench (griva/model_bench.py) fits every parameter at each corner from four block benches of the extracted blocks (open-loop AC at three output levels, closed-loop DC sweep, 1 V steps and their tail, input current) and prints them with the comparison. It is the project's behavioural view for records too long for CI, such as `make linearity`.
 
 At the fs_hot crossing (fast PMOS, slow NMOS, 1.71 V, 105 C), which is outside the sign-off corners, the pair leaves saturation at the 0.15 V input and THD is -59.5 dBc at gain 2 and -58.1 dBc at gain 4 on the schematic (make crossings). Sizing cannot mend it within this first stage, as the design failures note explains, and it stands in signoff/pending.
 
@@ -96,10 +114,10 @@ en and gain_sel pass through two flip-flops each. When en rises, pd falls and re
 
 | Count | Clocks | At 50 MHz | Set from |
 |---|---|---|---|
-| WAKE_COUNT | 60 | 1.2 us | wake, 0.763 us at ss_cold |
-| SETTLE_COUNT | 15 | 300 ns | gain_change, 186.8 ns at ss_hot |
+| WAKE_COUNT | 60 | 1.2 us | wake, 0.763 us at ss_cold (now 0.766 us) |
+| SETTLE_COUNT | 15 | 300 ns | gain_change, 186.8 ns at ss_hot (now 181.4 ns) |
 
-Both worst cases are from `signoff run signoff/griva.toml` on the extracted core, and each count gives at least half again as margin at 50 MHz. At 10 MHz the same counts last five times longer.
+Both worst cases were taken from `signoff run signoff/griva.toml` on the extracted core with the schematic divider. With both blocks extracted the same run gives the figures in brackets, and each count still gives at least half again as margin at 50 MHz. At 10 MHz the same counts last five times longer.
 
 The host must keep three rules:
 
@@ -110,7 +128,7 @@ The host must keep three rules:
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
 | Supply current in power-down, reference excluded (pd_current) | at most 1 uA | 0.60 nA | tt (0.16 uA at ff_hot) | pd_current |
-| Wake, pd edge to 0.1 % of 2 Vin at 0.40 V in (wake) | at most 5 us | 0.763 us | ss_cold | wake |
+| Wake, pd edge to 0.1 % of 2 Vin at 0.40 V in (wake) | at most 5 us | 0.766 us | ss_cold | wake |
 | Testbench failures at 10 and 50 MHz (logic_failures) | at most 0 | 0 | no corner | logic |
 | Unknown outputs after reset (logic_unknown_outputs) | at most 0 | 0 | no corner | logic |
 | Routed DRC violations (ctrl_drc) | at most 0 | 0 | | flow |
@@ -118,10 +136,10 @@ The host must keep three rules:
 | Worst setup and hold slack, fast corner, 5 % derate | at least 0 ns | 15.55 and 0.146 ns | ff -40 C 1.95 V | flow |
 | Controller leakage at tt (ctrl_leakage) | at most 0.1 uA | 0.33 nA | tt | flow |
 | Controller power at tt, 50 MHz (ctrl_power, stretch) | none | 159 uW | tt | flow |
-| Output's entry into its 0.1 % band to each rise of ready (ready_after_band) | at least 0 ns | 113.7 ns | ss_hot | cosim |
+| Output's entry into its 0.1 % band to each rise of ready (ready_after_band) | at least 0 ns | 119.1 ns | ss_hot | cosim |
 | Cycles begun with ready high in which the output left its band (cycles_out_of_band) | at most 0 | 0 of 229 | every corner | cosim |
 
-The logic rows run the testbench and the reset test in Icarus (griva/logic.py). The flow rows come from OpenSTA on the routed database of `make flow` (griva/flow_report.py). The cosim bench runs griva_ctrl through d_cosim against the extracted core and the schematic divider, with the controller's outputs as standard cells (supply levels, 0.3 ns edges, 2 kOhm into the pins). Its sequence is a supply ramp with the reference 5 us behind it, reset released once both are up, a wake, gain 2 to 4 and back at 0.30 V in with a second request during the settle count, a power-down, the clock stopped and started again, and a second wake. Together, the driver and the controller draw about 0.93 nA in power-down at tt with the clock stopped.
+The logic rows run the testbench and the reset test in Icarus (griva/logic.py). The flow rows come from OpenSTA on the routed database of `make flow` (griva/flow_report.py). The cosim bench runs griva_ctrl through d_cosim against the extracted core and divider, with the controller's outputs as standard cells (supply levels, 0.3 ns edges, 2 kOhm into the pins). Its sequence is a supply ramp with the reference 5 us behind it, reset released once both are up, a wake, gain 2 to 4 and back at 0.30 V in with a second request during the settle count, a power-down, the clock stopped and started again, and a second wake. Together, the driver and the controller draw about 0.93 nA in power-down at tt with the clock stopped.
 
 ![The driver under griva_ctrl at ss_hot: output, g4, pd and ready](doc/cosim_timing.png)
 
@@ -129,9 +147,9 @@ The plot is from `make timing`, the cosim bench at ss_hot on the extracted core,
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core) ends SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF PASS as well. signoff/pending keeps the project's own open item, which gates nothing in signoff and is printed by CI: the fs_hot crossing.
+The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core) and `signoff run signoff/griva_feedback.toml` (the drawn divider) end SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF PASS as well. signoff/pending keeps the project's own open items, which gate nothing in signoff and are printed by CI: the fs_hot crossing, and the rows and review findings of the acquisition work, the model at gain 4 and supply rejection, which are not built yet.
 
-Planted faults, each a patch that signoff applies to a copy. The circuit faults are rebuilt with `make layout`, and the logic fault patches the RTL alone:
+Planted faults, each a patch that signoff applies to a copy. The circuit and layout faults are rebuilt with `make layout`, and the logic fault patches the RTL alone:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -140,6 +158,10 @@ Planted faults, each a patch that signoff applies to a copy. The circuit faults 
 | tail_one_finger | the stage-1 tail left at one finger of nine | settling, at every corner; it also moves the model's fitted GBW and slew rates (doc/model_records.rst) |
 | pair_unit_swapped | one unit of the input pair's cross-quad wired to the other side | lvs of the core |
 | settle_count_short | griva_ctrl's settle count compared one cycle short, so ready rises a clock early | logic_failures (141 failures of the testbench) |
+| tap_on_wrong_unit | the gain-4 tap switch wired between the two halves of Rg1, so gain 4 becomes 2.67 | lvs of the divider, which compares the lengths of the halves merged in series |
+| centring_half_short | the half at out drawn at the plain length, so the gain's centring is lost | tap_ratio (0.258 % against 0.1 %, every corner); LVS passes it, since the merged length is only 0.5 % short |
+
+The tap drawn onto the wrong unit was the slip that the plan expected LVS to miss. netgen merges the halves in series and then compares their summed lengths within 1 %, so it catches that slip, and the divider's own row guards the smaller slips that stay inside LVS's tolerance.
 
 ## Use
 
@@ -153,11 +175,11 @@ Two commands do all the set-up on a fresh machine, with ngspice, OpenVAF, Magic,
 | Other target | What it does |
 |---|---|
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model/griva_opamp.osdi |
-| `make layout` | draws the core with Magic into build/layout/griva_opamp.gds |
+| `make layout` | draws the core and the divider with Magic into build/layout/griva_opamp.gds and build/layout/griva_feedback.gds |
 | `make logic` | compiles griva_ctrl with Icarus into build/logic/griva_ctrl.vvp, which the cosim bench runs through d_cosim |
 | `make flow` | places and routes griva_ctrl with the stock OpenROAD flow into build/flow (about 1.5 min) |
 | `make timing` | the cosim bench at ss_hot and its timing plot, doc/cosim_timing.png |
-| `make picture` | renders doc/griva_opamp_layout.png from that GDS with KLayout's Python module ($PYTHON_EXE) |
+| `make picture` | renders doc/griva_opamp_layout.png and doc/griva_feedback_layout.png from those GDS files with KLayout's Python module ($PYTHON_EXE) |
 | `make blocks` | block benches (input common-mode sweep, output swing, slow and lagging start-up, noise shares, stage gains) at every corner, tabled in doc/block_benches.txt |
 | `make linearity` | the model bench again at every corner with the finding-4 run (no input capacitance), static INL and a 65536-point model spectrum, and the model fitted to a copy with the tail fault, recorded in doc/model_records.rst |
 | `make datasheet` | the datasheet's tables and curves (doc/datasheet_*.rst and .png) from the last `signoff run signoff/griva.toml` and simulations of their own |
@@ -175,21 +197,22 @@ Two commands do all the set-up on a fresh machine, with ngspice, OpenVAF, Magic,
 | griva_stage1 | inp inn o1 vbp vdd vss | pair on pfet_01v8_lvt in its own n-well, tied to vdd |
 | griva_stage2 | o1 out vbp pd vdd vss | Cc on cap_mim_m3_1, Rz on res_high_po; the o1 clamp for power-down |
 | griva_decap | vbp vdd | PMOS gate capacitance that holds vbp to vdd |
-| griva_feedback | out inn g4 vdd vss | Rf = Rg = 10 kOhm from 1.41 um wide units; XS2 joins the fb tap to inn at gain 2, XS4 the rgm tap at gain 4; a local inverter drives XS2 |
+| griva_feedback | out inn g4 vdd vss | Rf = Rg = 9 kOhm from eight 2.25 kOhm halves of res_high_po_5p73; XS2 joins the fb tap to inn at gain 2, XS4 the rgm tap at gain 4; a local inverter drives XS2 |
+| griva_line | out inn vss | estimated wire loads of the line between the core and the divider, used by griva and by decks that join the two blocks |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
-| layout/ | the Magic script of the core (griva_opamp.tcl) and one script a block, and the picture renderer |
+| layout/ | the Magic scripts of the core (griva_opamp.tcl, with one script for each of its blocks) and of the divider (griva_feedback.tcl), and the picture renderer |
 | model/ | the Verilog-A model of the op-amp core |
 | rtl/ | griva_ctrl, the controller, in SystemVerilog |
 | tb/ | griva_ctrl's self-checking testbench and reset test, for Icarus |
 | flow/ | griva_ctrl's configuration, constraints and run script for the stock OpenROAD flow on sky130hd |
 | benches/ | ngspice decks, one a bench, the model bench's decks (benches/model/), the crossing corners (crossings.toml) and the model records' configuration (model_records.toml) |
 | griva/ | measurement code used by the benches, the model's fit and bench, the error budget, the datasheet generator, the sensitivity script and the records |
-| signoff/ | the sign-off configuration of the driver, the core's analog configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configuration of the driver, the analog configurations of the core and the divider, the locked limits and the pending list |
 | doc/ | datasheet, error budget, sensitivity table, design review, failure notes, block-bench, crossings and model records, layout picture |
 | tests/ | pytest cases, tests/cases/ (inputs written here), tests/faults/ (planted faults) |
 
