@@ -91,7 +91,7 @@ The divider is drawn by layout/griva_feedback.tcl. Rf and Rg are 9 kOhm each, as
 
 The model (model/griva_opamp.va, compiled by `make model` with OpenVAF) carries finite gain, two poles and a zero, the second pole and the zero moving with the output level, a square and a cubic term with soft swing walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, the inverting input's capacitance to ground and to the other input, and the bias line's slow recovery after an output step (an offset that decays with tau_bias, doc/failures.rst, note 21). The model bench (griva/model_bench.py) fits every parameter at each corner from four block benches of the extracted blocks (open-loop AC at three output levels, closed-loop DC sweep, 1 V steps and their tail, input current) and prints them with the comparison. It is the project's behavioural view for records too long for CI, such as `make linearity`.
 
-At the fs_hot crossing (fast PMOS, slow NMOS, 1.71 V, 105 C), which is outside the sign-off corners, the pair leaves saturation at the 0.15 V input and THD is -59.5 dBc at gain 2 and -58.1 dBc at gain 4 on the schematic (make crossings). Sizing cannot mend it within this first stage, as the design failures note explains, and it stands in signoff/pending.
+At the fs_hot crossing (fast PMOS, slow NMOS, 1.71 V, 105 C), which is outside the sign-off corners, the pair leaves saturation at the 0.15 V input and THD is -60.1 dBc at gain 2 and -58.2 dBc at gain 4 on the schematic with the resized divider (make crossings). Sizing cannot mend it within this first stage, as the design failures note explains, and it stands in signoff/pending.
 
 
 ## Power-down and control
