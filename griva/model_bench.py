@@ -216,8 +216,9 @@ def fit_slewing(corner, parameters, transistor):
 
 def fit_bias_tail(corner, parameters, transistor):
     """The bias line's kick and time constant, scaled in a fixed number of rounds until the
-    model's tail after its 1 V steps has the transistors'. The first guess takes the loop's
-    gain to the offset as 1 / beta, which the loop's finite gain at 1 / tau_bias makes too small."""
+    model's tail after its 1 V steps has the transistors'. The first guess takes the offset's
+    gain to the output as 1 / beta and the kick as starting at the half-way crossing; at the
+    sign-off corners the rounds bring the kick down to 0.83 to 0.88 of it."""
     target = bias_tail(transistor["time"], transistor["v(out)"], *EDGES)
     for index in range(TAIL_ROUNDS + 1):
         plot = corner.simulate("model_slew", ["model_slew.raw"], parameters, run=f"tail{index}")["model_slew.raw"]
