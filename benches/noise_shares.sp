@@ -49,7 +49,9 @@ let tail = onoise.m.xdut.xcore.xstage1.xmtail.msky130_fd_pr__pfet_01v8^2
 let m6 = onoise.m.xdut.xcore.xstage2.xm6.msky130_fd_pr__nfet_01v8^2
 let m7 = onoise.m.xdut.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8^2
 let rz = onoise_r.xdut.xcore.xstage2.xrz.x0.rbody^2 + onoise_r.xdut.xcore.xstage2.xrz.x0.rhead^2
-let feedback = onoise_r.xdut.xfeedback.xrf1.x0.rbody^2 + onoise_r.xdut.xfeedback.xrf1.x0.rhead^2 + onoise_r.xdut.xfeedback.xrf2.x0.rbody^2 + onoise_r.xdut.xfeedback.xrf2.x0.rhead^2 + onoise_r.xdut.xfeedback.xrg1.x0.rbody^2 + onoise_r.xdut.xfeedback.xrg1.x0.rhead^2 + onoise_r.xdut.xfeedback.xrg2.x0.rbody^2 + onoise_r.xdut.xfeedback.xrg2.x0.rhead^2
+let feedback_rf = onoise_r.xdut.xfeedback.xrf1a.x0.rbody^2 + onoise_r.xdut.xfeedback.xrf1a.x0.rhead^2 + onoise_r.xdut.xfeedback.xrf1b.x0.rbody^2 + onoise_r.xdut.xfeedback.xrf1b.x0.rhead^2 + onoise_r.xdut.xfeedback.xrf2a.x0.rbody^2 + onoise_r.xdut.xfeedback.xrf2a.x0.rhead^2 + onoise_r.xdut.xfeedback.xrf2b.x0.rbody^2 + onoise_r.xdut.xfeedback.xrf2b.x0.rhead^2
+let feedback_rg = onoise_r.xdut.xfeedback.xrg1a.x0.rbody^2 + onoise_r.xdut.xfeedback.xrg1a.x0.rhead^2 + onoise_r.xdut.xfeedback.xrg1b.x0.rbody^2 + onoise_r.xdut.xfeedback.xrg1b.x0.rhead^2 + onoise_r.xdut.xfeedback.xrg2a.x0.rbody^2 + onoise_r.xdut.xfeedback.xrg2a.x0.rhead^2 + onoise_r.xdut.xfeedback.xrg2b.x0.rbody^2 + onoise_r.xdut.xfeedback.xrg2b.x0.rhead^2
+let feedback = feedback_rf + feedback_rg
 let switches = onoise.m.xdut.xfeedback.xs2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xfeedback.xs4.msky130_fd_pr__nfet_01v8^2
 let source = onoise_rsrc^2
 let bias = total - m1 - m2 - m3 - m4 - tail - m6 - m7 - rz - feedback - switches - source

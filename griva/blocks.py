@@ -53,6 +53,8 @@ class Run:
 
     def label(self):
         parts = [self.bench, self.corner, f"{self.core} core"]
+        if "griva_feedback" in self.netlists:
+            parts.append(f"{self.netlists['griva_feedback']} divider")
         if self.samples:
             parts.append(f"{self.samples} samples")
         return ", ".join(parts)

@@ -114,8 +114,8 @@ def simulated(folder):
     """{key: (value, run)} from the signoff sim out folders RUNS/BENCH."""
     runs = {bench: read_run(Path(folder) / bench, bench, SIMULATION_CORNER) for bench in SIMULATION_BENCHES}
     dividers = {run.netlists.get("griva_feedback") for run in runs.values()}
-    if dividers != {"schematic"}:
-        raise RunError("the budget's runs do not all simulate the divider's schematic")
+    if len(dividers) != 1 or None in dividers:
+        raise RunError("the budget's runs do not all simulate one netlist of the divider")
 
     def figure(bench, name):
         if name not in runs[bench].figures:
@@ -135,7 +135,8 @@ def simulated(folder):
         run = read_run(Path(folder) / bench, bench, GAIN_4_SETTING)
         if name not in run.figures:
             raise RunError(f"{bench} printed no {name} at gain 4 in {Path(folder) / bench}")
-        return float(f"{run.figures[name]:.6g}"), f"{bench}, {SIMULATION_CORNER}, gain 4, {run.core} core"
+        views = run.label().split(", ")[2:]
+        return float(f"{run.figures[name]:.6g}"), ", ".join([bench, SIMULATION_CORNER, "gain 4", *views])
 
     return {
         "gain_error_pct": entry("transfer", abs(figure("transfer", "gain") / 2 - 1) * 100),
@@ -296,7 +297,7 @@ def document(values):
         "",
         "The Simulated column comes from make budget, which runs each bench named in the Run column once "
         f"through signoff sim at the {SIMULATION_CORNER} corner. The run names the op-amp's netlist, extracted "
-        "from the drawn layout or the schematic, and every run simulates the divider's schematic.",
+        "from the drawn layout or the schematic, and the divider's, which is the same in every run.",
         "",
         table(("Figure", "Required", "Designed", "Simulated", "Run", "From"), figures(values)),
         "",

@@ -77,7 +77,8 @@ PARAMETERS = (
     Parameter("M7 L", "griva_stage2", ("XM7",), "length"),
     Parameter("Cc area", "griva_stage2", ("XCc1", "XCc2", "XCc3", "XCc4"), "area"),
     Parameter("Rz L", "griva_stage2", ("XRz",), "length"),
-    Parameter("Divider unit L", "griva_feedback", ("XRf1", "XRf2", "XRg1", "XRg2"), "length"),
+    Parameter("Divider half L", "griva_feedback",
+              ("XRf1a", "XRf1b", "XRf2a", "XRf2b", "XRg1a", "XRg1b", "XRg2a", "XRg2b"), "length"),
     Parameter("Tap switch W", "griva_feedback", ("XS2", "XS4"), "width"),
 )
 

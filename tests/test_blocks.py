@@ -85,7 +85,7 @@ def test_read_run(tmp_path):
     assert run.figures["unity_gain_mhz"] == 20.4849
     assert run.rows == {"phase_margin": [72.3678]}
     assert run.netlists == {"griva_opamp": "extracted", "griva_feedback": "schematic"}
-    assert run.label() == "loop, tt, extracted core"
+    assert run.label() == "loop, tt, extracted core, schematic divider"
 
 
 def test_read_sampled_run(tmp_path):
@@ -95,7 +95,7 @@ def test_read_sampled_run(tmp_path):
     run = blocks.read_run(folder, "offset", "tt")
     assert run.samples == 2
     assert run.rows == {"offset": [-5.2, 4.4]}
-    assert run.label() == "offset, tt, extracted core, 2 samples"
+    assert run.label() == "offset, tt, extracted core, schematic divider, 2 samples"
 
 
 def test_missing_run_fails(tmp_path):
