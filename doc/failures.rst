@@ -222,6 +222,8 @@ Attempt 2 gave the model a bias line. An internal node follows the output throug
 
 Attempt 3, which we kept, runs the slew fit from a second start, with both output-stage limits at 0.9 of the transistors' steepest slope so that they act from the beginning, and keeps the trial with the lower rms misfit over both starts. At ff_cold the second start wins (5.55 mV rms against 6.15 mV), and the row reads 4.5 %. From `signoff sim signoff/griva.toml model` at each corner on both extracted blocks, the row is at worst 4.51 % at ff_cold (tt 2.51 %, ff_hot 3.40 %, ss_cold 1.32 %, ss_hot 1.87 %).
 
+The tail fit has a limit that we left in place. Its window, 200 to 800 ns after the output's half-way crossing, assumes that the loop has settled by then. With the planted tail fault the loop settles in about 640 ns, so the fit takes that settling for a bias tail, and the model's error on the faulted step grows from 12.8 % to 169 % at tt (Model records, Tail fault, from `make linearity`). No row runs the model on a faulted circuit.
+
 Wiring after extraction
 -----------------------
 

@@ -65,6 +65,9 @@ def rst_table(header, rows):
     return [border, line(header), border, *(line(row) for row in rows), border]
 
 
+# the model_settling row's limit (%), above which the faulted model is said not to follow
+FAULT_MODEL_LIMIT = 15
+
 FAULT = [
     ("gbw_mhz", "GBW (MHz)", "{:.2f}"),
     ("slew_rise_v_per_us", "Input slew, rise (V/us)", "{:.2f}"),
@@ -97,8 +100,8 @@ def record(folder, corners=CORNERS, fault=None, fault_corners=()):
         "",
         "These records come from the model bench run once more at each corner with two extra parts, "
         f"by `{COMMAND}`. Each run fits the model again from its own block simulations of the extracted "
-        "core with the schematic divider, then simulates the fitted model. The transistor figures are "
-        "from the extracted core.",
+        "core and divider, then simulates the fitted model. The transistor figures are from the same "
+        "extracted blocks.",
         "",
         "Input capacitance",
         "-----------------",
@@ -133,6 +136,17 @@ def record(folder, corners=CORNERS, fault=None, fault_corners=()):
             "",
             *fault_table(runs, faulted),
         ]
+        lost = [corner for corner, (figures, failure) in faulted.items()
+                if not failure and figures["settling_error_pct"] > FAULT_MODEL_LIMIT]
+        if lost:
+            lines += [
+                "",
+                f"The model does not follow the faulted step at {', '.join(lost)}. Its bias-line fit takes "
+                "the tail 200 to 800 ns after the output's half-way crossing, which in the faulted circuit "
+                "still holds the loop's own slow settling, so the fitted tail stands for that settling rather "
+                "than for the bias line, and the model error in the table follows from it. The fitted GBW "
+                "and slew rates still show the fault.",
+            ]
     failed = [f"{corner}: {failure}" for corner, (_, failure) in runs.items() if failure]
     failed += [f"{corner}, tail fault: {failure}" for corner, (_, failure) in faulted.items() if failure]
     if failed:
