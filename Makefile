@@ -48,24 +48,18 @@ build/logic/griva_ctrl.vvp: rtl/griva_ctrl.sv
 flow:
 	flow/run
 
-# the drawn core and the feedback divider, from their Magic scripts into build/layout/griva_opamp.gds
-# and build/layout/griva_feedback.gds
+# the drawn blocks, each from its Magic script into build/layout/BLOCK.gds
 # Magic goes on after a Tcl error and exits 0, so the GDS is removed first and must be written anew.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BLOCKS := griva_opamp griva_feedback
 layout:
-	@rm -f build/layout/griva_opamp.gds
 	@mkdir -p build/layout
-	@magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/griva_opamp.tcl < /dev/null > build/layout/magic.log 2>&1 \
-	  || { cat build/layout/magic.log; exit 1; }
-	@if grep -q '^Error' build/layout/magic.log || [ ! -s build/layout/griva_opamp.gds ]; then \
-	  cat build/layout/magic.log; echo "make layout: no GDS written"; exit 1; fi
-	@grep '^griva_opamp:' build/layout/magic.log
-	@rm -f build/layout/griva_feedback.gds
-	@magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/griva_feedback.tcl < /dev/null > build/layout/magic_feedback.log 2>&1 \
-	  || { cat build/layout/magic_feedback.log; exit 1; }
-	@if grep -q '^Error' build/layout/magic_feedback.log || [ ! -s build/layout/griva_feedback.gds ]; then \
-	  cat build/layout/magic_feedback.log; echo "make layout: no GDS written for griva_feedback"; exit 1; fi
-	@grep '^griva_feedback:' build/layout/magic_feedback.log
+	@for block in $(LAYOUT_BLOCKS); do \
+	  gds=build/layout/$$block.gds; log=build/layout/$$block.log; rm -f $$gds; \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$block.tcl < /dev/null > $$log 2>&1 \
+	    || { cat $$log; exit 1; }; \
+	  if grep -q '^Error' $$log || [ ! -s $$gds ]; then cat $$log; echo "make layout: no GDS written for $$block"; exit 1; fi; \
+	  grep "^$$block:" $$log; done
 
 # pictures of the drawn blocks for the README, from the built GDS with KLayout's Python module
 PYTHON_EXE ?= python3
