@@ -1,8 +1,9 @@
 // griva_ctrl sequences the driver's power-down (pd) and gain tap (g4) for the host, which
 // sets en and gain_sel, both synchronised through two flip-flops. A wake or a move of g4
 // starts a count of clock cycles (WAKE_COUNT from pd falling, SETTLE_COUNT from the g4 edge),
-// and ready rises at its end. When pd or g4 must move while ready is high, ready falls on one
-// edge and the control moves on the next, so no analog control moves on an edge at which ready was high.
+// and ready rises at its end. When pd or g4 must move while ready is high, ready falls first,
+// and the control moves TRACK_COUNT edges after the last edge at which ready was high, so a
+// converter's track that started on that edge finishes before anything moves.
 
 `timescale 1ns / 1ps
 
@@ -11,7 +12,9 @@ module griva_ctrl #(
     parameter int WAKE_COUNT = 60,
     // gain_change is 186.8 ns at worst (ss_hot), and 15 cycles at 50 MHz are 300 ns
     // Both worst cases are from signoff run signoff/griva.toml on the extracted core.
-    parameter int SETTLE_COUNT = 15
+    parameter int SETTLE_COUNT = 15,
+    // the converter tracks for 250 ns, and 13 cycles at 50 MHz are 260 ns
+    parameter int TRACK_COUNT = 13
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -23,6 +26,7 @@ module griva_ctrl #(
 );
 
     localparam int COUNT_WIDTH = $clog2((WAKE_COUNT > SETTLE_COUNT ? WAKE_COUNT : SETTLE_COUNT) + 1);
+    localparam int TRACK_WIDTH = $clog2(TRACK_COUNT + 1);
 
     typedef enum logic [2:0] {
         OFF,
@@ -63,6 +67,22 @@ module griva_ctrl #(
         end
     end
 
+    // Track hold
+    // Edges since the last edge at which ready was high, held at TRACK_COUNT - 1. A track that
+    // started on that edge has finished once the next edge is TRACK_COUNT edges after it.
+    logic [TRACK_WIDTH-1:0] since_ready;
+    logic track_done;
+    assign track_done = since_ready == TRACK_WIDTH'(TRACK_COUNT - 1);
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            since_ready <= TRACK_WIDTH'(TRACK_COUNT - 1);
+        else if (ready)
+            since_ready <= '0;
+        else if (!track_done)
+            since_ready <= since_ready + 1'b1;
+    end
+
     // sequencer
     state_t state;
     logic [COUNT_WIDTH-1:0] count;
@@ -88,8 +108,10 @@ module griva_ctrl #(
             if (!en_sync && state != OFF) begin
                 ready <= 1'b0;
                 if (state == POWER_DROP) begin
-                    pd <= 1'b1;
-                    state <= OFF;
+                    if (track_done) begin
+                        pd <= 1'b1;
+                        state <= OFF;
+                    end
                 end else begin
                     state <= POWER_DROP;
                 end
@@ -126,17 +148,21 @@ module griva_ctrl #(
                     end
 
                     GAIN_DROP: begin
-                        // Move to the setting requested on the previous edge, even if the
-                        // request has since gone back; the settle count then moves it again.
-                        g4 <= !g4;
-                        count <= '0;
-                        state <= SETTLE;
+                        // Move to the setting requested when ready fell, even if the request
+                        // has since gone back; the settle count then moves it again.
+                        if (track_done) begin
+                            g4 <= !g4;
+                            count <= '0;
+                            state <= SETTLE;
+                        end
                     end
 
                     POWER_DROP: begin
-                        // en came back within one cycle: finish the power-down, then wake
-                        pd <= 1'b1;
-                        state <= OFF;
+                        // en came back during the hold: finish the power-down, then wake
+                        if (track_done) begin
+                            pd <= 1'b1;
+                            state <= OFF;
+                        end
                     end
 
                     default: begin

@@ -18,6 +18,9 @@ module griva_ctrl_tb;
     localparam real WAKE_DELAY_NS = 463.0;
     localparam real WAKE_SETTLE_NS = 763.0;
 
+    // The converter's track: 250 ns from an edge at which ready was high.
+    localparam real TRACK_NS = 250.0;
+
     logic clk = 1'b0;
     logic rst_n;
     logic en;
@@ -28,6 +31,7 @@ module griva_ctrl_tb;
 
     int wake_count;
     int settle_count;
+    int track_count;
     int seed = SEED;
     int failures = 0;
     int wakes_checked = 0;
@@ -128,15 +132,20 @@ module griva_ctrl_tb;
             fail($sformatf("outputs moved without a clock edge: pd %b g4 %b ready %b", pd, g4, ready));
 
     // Edge checks
+    // ready_edge and ready_time: the last edge at which ready was high, where a track may start.
+    // power_drop: the sequencer has seen en low while running and pd has not risen yet.
     int edge_number = 0;
     int count_start = 0;
     int count_length = 0;
+    int ready_edge = -1000;
+    real ready_time = -1e9;
     logic en_seen_before = 1'b0;
     logic gain_drop = 1'b0;
+    logic power_drop = 1'b0;
 
     always @(posedge clk) begin : edge_checks
         logic pd_was, g4_was, ready_was, in_reset, en_now, gain_now;
-        logic pd_moved, g4_moved, count_ends, pd_expected;
+        logic pd_moved, g4_moved, count_ends, pd_expected, track_over;
         real at;
 
         at = $realtime;
@@ -173,22 +182,42 @@ module griva_ctrl_tb;
                 fail($sformatf("in reset, outputs pd %b g4 %b ready %b", pd, g4, ready));
             en_seen_before = 1'b0;
             gain_drop = 1'b0;
+            power_drop = 1'b0;
+            ready_edge = -1000;
         end else if ((^{pd, g4, ready, pd_was, g4_was, ready_was}) === 1'bx) begin
             fail($sformatf("unknown output: pd %b g4 %b ready %b", pd, g4, ready));
         end else begin
             pd_moved = pd != pd_was;
             g4_moved = g4 != g4_was;
             count_ends = !pd_was && !ready_was && edge_number == count_start + count_length;
+            if (ready_was) begin
+                ready_edge = edge_number;
+                ready_time = at;
+            end
+            track_over = edge_number >= ready_edge + track_count;
 
-            if ((pd_moved || g4_moved) && ready_was)
-                fail($sformatf("%s moved on an edge at which ready was high", pd_moved ? "pd" : "g4"));
+            // A converter's track that started at an edge with ready high finishes before pd or g4
+            // moves while the driver runs: by count, and in time.
+            if ((pd_moved || g4_moved) && !pd_was) begin
+                if (!track_over)
+                    fail($sformatf("%s moved %0d edges after an edge at which ready was high, expected %0d",
+                                   pd_moved ? "pd" : "g4", edge_number - ready_edge, track_count));
+                if (at - ready_time < TRACK_NS)
+                    fail($sformatf("%s moved %0.1f ns after an edge at which ready was high, inside a track",
+                                   pd_moved ? "pd" : "g4", at - ready_time));
+            end
             if (ready && pd)
                 fail("ready high with pd high");
 
-            // pd rises one edge after the sequencer sees en low, and falls on the edge that sees it high
-            pd_expected = pd_was ? !en_now : !en_seen_before;
+            // pd rises once the sequencer has seen en low and the track hold is over, and falls on
+            // the edge that sees en high
+            pd_expected = pd_was ? !en_now : power_drop && track_over;
             if (pd != pd_expected)
                 fail($sformatf("pd %b, expected %b", pd, pd_expected));
+            if (pd)
+                power_drop = 1'b0;
+            else if (!en_now)
+                power_drop = 1'b1;
 
             if (pd_was && g4 != gain_now)
                 fail("g4 does not follow gain_sel in power-down");
@@ -196,12 +225,16 @@ module griva_ctrl_tb;
             if (ready_was && ready != (en_now && gain_now == g4_was))
                 fail(ready ? "ready held after a change of en or gain_sel" : "ready fell without a change");
 
-            // g4 moves while running only one edge after ready fell, or at the end of a count
-            if (!pd_was && g4_moved && !(en_now && (gain_drop || (count_ends && gain_now != g4_was))))
+            // g4 moves while running only when the hold after ready fell is over, or at the end of
+            // a count; en low turns a pending gain change into a power-down
+            if (!pd_was && g4_moved && !(en_now && ((gain_drop && track_over) || (count_ends && gain_now != g4_was))))
                 fail("g4 moved while running outside a gain change");
-            if (gain_drop && en_now && !g4_moved)
-                fail("g4 did not move one edge after ready fell");
-            gain_drop = ready_was && !ready && en_now;
+            if (gain_drop && en_now && track_over && !g4_moved)
+                fail($sformatf("g4 did not move %0d edges after ready fell", track_count));
+            if (ready_was && !ready && en_now)
+                gain_drop = 1'b1;
+            else if (g4_moved || !en_now)
+                gain_drop = 1'b0;
 
             if (count_ends && en_now) begin
                 if (gain_now != g4_was && (!g4_moved || ready))
@@ -333,13 +366,13 @@ module griva_ctrl_tb;
         cycles(10);
         set_gain(!gain_sel);
         expect_edges("gain change", "ready", 1'b0, 3);
-        expect_edges("gain change", "g4", gain_sel, 1);
+        expect_edges("gain change", "g4", gain_sel, track_count);
         expect_edges("gain change", "ready", 1'b1, settle_count);
         cycles(10);
 
         // a request during the settle count is taken when it ends
         set_gain(!gain_sel);
-        expect_edges("gain change", "g4", gain_sel, 4);
+        expect_edges("gain change", "g4", gain_sel, track_count + 3);
         cycles(settle_count / 2);
         set_gain(!gain_sel);
         edges_until("ready", 1'b1, 2 * settle_count + 10, count);
@@ -350,7 +383,7 @@ module griva_ctrl_tb;
         // power-down with the clock stopped, and a wake after it starts again
         set_en(1'b0);
         expect_edges("power-down", "ready", 1'b0, 3);
-        expect_edges("power-down", "pd", 1'b1, 1);
+        expect_edges("power-down", "pd", 1'b1, track_count);
         clock_on = 1'b0;
         #(period);
         {pd_held, g4_held, ready_held} = {pd, g4, ready};
@@ -365,7 +398,7 @@ module griva_ctrl_tb;
 
         // a request during the wake count
         set_en(1'b0);
-        expect_edges("power-down", "pd", 1'b1, 4);
+        expect_edges("power-down", "pd", 1'b1, track_count + 3);
         cycles(5);
         set_en(1'b1);
         cycles(20);
@@ -374,9 +407,16 @@ module griva_ctrl_tb;
         if (g4 !== gain_sel)
             fail("gain request during the wake lost");
 
-        // power-down during each count
+        // power-down during the track hold, and during each count
         set_gain(!gain_sel);
         cycles(8);
+        set_en(1'b0);
+        expect_edges("power-down during the track hold", "pd", 1'b1, track_count - 6);
+        cycles(5);
+        set_en(1'b1);
+        edges_until("ready", 1'b1, wake_count + 10, count);
+        set_gain(!gain_sel);
+        cycles(track_count + 8);
         set_en(1'b0);
         expect_edges("power-down during the settle count", "pd", 1'b1, 4);
         cycles(5);
@@ -392,7 +432,7 @@ module griva_ctrl_tb;
         en = 1'b0;
         #(period);
         en = 1'b1;
-        expect_edges("en low for one cycle", "pd", 1'b1, 3);
+        expect_edges("en low for one cycle", "pd", 1'b1, track_count + 2);
         edges_until("ready", 1'b1, wake_count + 10, count);
 
         // reset in the middle, during a count and while running
@@ -428,7 +468,7 @@ module griva_ctrl_tb;
         cycles(wake_count + 2 * settle_count + 10);
         expect_outputs("running at the end", 1'b0, gain_sel, 1'b1);
         set_en(1'b0);
-        cycles(10);
+        cycles(track_count + 10);
         expect_outputs("powered down at the end", 1'b1, gain_sel, 1'b0);
 
         $display("%0.0f MHz: ready rose %0d times after a wake and %0d times after a gain move",
@@ -440,6 +480,7 @@ module griva_ctrl_tb;
     initial begin
         wake_count = dut.WAKE_COUNT;
         settle_count = dut.SETTLE_COUNT;
+        track_count = dut.TRACK_COUNT;
         rst_n = 1'b0;
         en = 1'b0;
         gain_sel = 1'b0;
