@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from griva.acquisition import BAND, held_samples, tracks
 from griva.cosim import analyse
 from griva.loop import gain_at, loop_figures
 from griva.rawfile import read_raw
@@ -149,6 +150,53 @@ def cosim(options):
     return figures
 
 
+def acquisition(options):
+    plot = load(options.raw)
+    found = tracks(
+        real_vector(plot, "time"), real_vector(plot, "v(vout)"), real_vector(plot, "v(sample)"),
+        real_vector(plot, "v(track)"),
+    )
+    if len(found) != len(options.labels):
+        raise Failure(f"{len(found)} tracks, the bench has {len(options.labels)} ({','.join(options.labels)})")
+    for label, track in zip(options.labels, found):
+        if not track.settled:
+            raise Failure(
+                f"the track from {label} at {track.close:.4g} s is {track.error_at_open * 1e3:+.3f} mV "
+                f"off the level when the switch opens"
+            )
+    figures = {"acquisition_ns": max(track.settle for track in found) * 1e9}
+    for label, track in zip(options.labels, found):
+        figures[f"acquisition_{label}_ns"] = track.settle * 1e9
+    figures["level_v"] = found[0].level
+    figures["peak_v"] = max(track.peak for track in found)
+    figures["overshoot_mv"] = max(track.overshoot for track in found) * 1e3
+    return figures
+
+
+def cosim_sampled(options):
+    plot = load(options.raw)
+    found = held_samples(
+        real_vector(plot, "time"), real_vector(plot, "v(vout)"), real_vector(plot, "v(sample)"),
+        real_vector(plot, "v(track)"), real_vector(plot, "v(clk)"), real_vector(plot, "v(ready)"),
+        [real_vector(plot, "v(pd)"), real_vector(plot, "v(g4)")], real_vector(plot, "v(g4)"),
+    )
+    at_fall = sum(sample.at_ready_fall for sample in found)
+    if len(found) != options.tracks or at_fall != options.at_ready_fall:
+        raise Failure(
+            f"{len(found)} tracks, {at_fall} of them on an edge where ready fell; "
+            f"the sequence expects {options.tracks} and {options.at_ready_fall}"
+        )
+    for sample in found:
+        if not sample.track.settled:
+            print(f"cosim_sampled: the track at {sample.edge:.4g} s never settled", file=sys.stderr)
+    return {
+        "samples": len(found),
+        "samples_at_ready_fall": at_fall,
+        "samples_in_error": sum(abs(sample.error) > BAND for sample in found),
+        "worst_sample_error_mv": max(abs(sample.error) for sample in found) * 1e3,
+    }
+
+
 def parser():
     top = Parser(prog="python3 -m griva.post")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -197,6 +245,19 @@ def parser():
     command.add_argument("--stop", type=float)
     command.add_argument("--level-band", type=float, default=0.01)
     command.set_defaults(measure=wake)
+
+    command = commands.add_parser("acquisition")
+    command.add_argument("--raw", default="acquisition.raw")
+    command.add_argument("--labels", type=lambda text: text.split(","), required=True,
+                         help="the reset level of each track, in order")
+    command.set_defaults(measure=acquisition)
+
+    command = commands.add_parser("cosim_sampled")
+    command.add_argument("--raw", default="cosim_sampled.raw")
+    command.add_argument("--tracks", type=int, required=True)
+    command.add_argument("--at-ready-fall", type=int, required=True,
+                         help="tracks that the sequence starts on an edge at which ready falls")
+    command.set_defaults(measure=cosim_sampled)
 
     command = commands.add_parser("cosim")
     command.add_argument("--raw", default="cosim.raw")

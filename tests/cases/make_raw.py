@@ -148,6 +148,95 @@ def startup(final=TARGET, seed=3):
     return time, final * (1 - np.exp(-after / STARTUP_TAU))
 
 
+# Acquisition: tracks of 250 ns from 1 and 2 us with 0.3 ns clock edges; the output takes the
+# kick and settles back exponentially while the capacitor follows it
+SUPPLY = 1.8
+TRACK_STARTS = (1e-6, 2e-6)
+TRACK = 250e-9
+CLOCK_EDGE = 0.3e-9
+KICK_LEVEL = 0.8
+KICK_STOP = 2.4e-6
+
+
+def trapezoid(time, starts, width, edge=CLOCK_EDGE, high=SUPPLY):
+    """Pulses from each start, width long from the start of the rise to the start of the fall."""
+    wave = np.zeros_like(time)
+    for start in starts:
+        rise = np.clip((time - start) / edge, 0, 1)
+        fall = np.clip((time - start - width) / edge, 0, 1)
+        wave += high * (rise - fall)
+    return wave
+
+
+def kicks(taus, sizes, level=KICK_LEVEL, starts=TRACK_STARTS, reset=0.0, stop=KICK_STOP, seed=6):
+    """time, output, capacitor and track clock; the switch closes at each rise's midpoint, and the
+    kick of each size decays with its tau, so the band entry is tau x ln(|size| / band)."""
+    time = uneven_time(stop, 0.2e-9, seed)
+    closes = [start + CLOCK_EDGE / 2 for start in starts]
+    time = np.unique(np.concatenate((time, closes)))
+    clock = trapezoid(time, starts, TRACK)
+    output = np.full_like(time, level)
+    capacitor = np.full_like(time, reset)
+    for close, start, tau, size in zip(closes, starts, taus, sizes):
+        after = time - close
+        tracking = (after >= 0) & (time <= start + TRACK + CLOCK_EDGE)
+        decay = level + size * np.exp(-np.clip(after, 0, None) / tau)
+        output = np.where(tracking, decay, output)
+        capacitor = np.where(tracking, decay, capacitor)
+    return time, output, capacitor, clock
+
+
+def kicks_entry_ns(tau, size, band=0.5 / 1024):
+    """The band entry of one synthetic kick in ns, at half an LSB of a 1.0 V span."""
+    return tau * np.log(abs(size) / band) * 1e9
+
+
+def write_kicks(path, taus, sizes, binary=True, **options):
+    time, output, capacitor, clock = kicks(taus, sizes, **options)
+    vectors = {"time": time, "v(vout)": output, "v(sample)": capacitor, "v(track)": clock}
+    write_raw(path, vectors, "Transient Analysis", binary)
+
+
+# Sampled cosim: a 50 MHz clock, ready high from 0.5 us until just after the edge at 2.9 us, and
+# tracks 0.5 ns after the edges at 1.0, 2.0 and 2.9 us, the last on ready's last edge
+CLOCK_PERIOD = 20e-9
+SAMPLED_STOP = 3.4e-6
+SAMPLED_TRACKS = (1.0005e-6, 2.0005e-6, 2.9005e-6)
+READY_SPAN = (0.5e-6, 2.9e-6 + 1e-9)
+WAKE_EDGE = 0.1e-6
+
+
+def sampled(held_errors, level=KICK_LEVEL, tau=20e-9, size=-0.8, ready_span=READY_SPAN, seed=7):
+    """time and the vectors of the sampled cosim bench; held_errors adds to each track's
+    capacitor from the middle of its track on, so that the held value is off by it."""
+    time = uneven_time(SAMPLED_STOP, 0.2e-9, seed)
+    starts = SAMPLED_TRACKS
+    closes = [start + CLOCK_EDGE / 2 for start in starts]
+    time = np.unique(np.concatenate((time, closes)))
+    output = np.full_like(time, level)
+    capacitor = np.zeros_like(time)
+    for close, start, error in zip(closes, starts, held_errors):
+        after = time - close
+        tracking = (after >= 0) & (time <= start + TRACK + CLOCK_EDGE)
+        decay = level + size * np.exp(-np.clip(after, 0, None) / tau)
+        output = np.where(tracking, decay, output)
+        late = np.where(after > TRACK / 2, error, 0.0)
+        capacitor = np.where(tracking, decay + late, capacitor)
+    edges = np.arange(0, SAMPLED_STOP, CLOCK_PERIOD)
+    vectors = {
+        "time": time,
+        "v(vout)": output,
+        "v(sample)": capacitor,
+        "v(track)": trapezoid(time, starts, TRACK),
+        "v(clk)": trapezoid(time, edges, CLOCK_PERIOD / 2 - CLOCK_EDGE),
+        "v(ready)": trapezoid(time, [ready_span[0]], ready_span[1] - ready_span[0]),
+        "v(pd)": SUPPLY - trapezoid(time, [WAKE_EDGE], SAMPLED_STOP),
+        "v(g4)": np.zeros_like(time),
+        "v(vdd)": np.full_like(time, SUPPLY),
+    }
+    return vectors
+
+
 def write_cases(folder, binary=True):
     folder = Path(folder)
     time, signal = sine()
