@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-ROW_BENCHES := transfer thd step loop noise offset startup gain_change overload pd_current wake cosim logic flow model
+ROW_BENCHES := transfer thd step loop noise offset startup gain_change overload pd_current wake acquisition cosim cosim_sampled logic flow model
 BLOCK_BENCHES := icmr swing startup_slow startup_lag noise_shares stage_gain
 # benches that probe devices by name, which only the schematic keeps
 SCHEMATIC_BENCHES := icmr swing noise_shares
@@ -37,12 +37,17 @@ build/model/griva_opamp.osdi: model/griva_opamp.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# the controller compiled for d_cosim, which the cosim bench runs through $ROOT
-logic: build/logic/griva_ctrl.vvp
+# the controller compiled for d_cosim, which the cosim benches run through $ROOT; the sampled
+# bench runs it with the converter's sequencer, its fixture, in one design
+logic: build/logic/griva_ctrl.vvp build/logic/cosim_sampled.vvp
 
 build/logic/griva_ctrl.vvp: rtl/griva_ctrl.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
+
+build/logic/cosim_sampled.vvp: benches/cosim_sampled_top.sv rtl/griva_ctrl.sv benches/sar_timing.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -s cosim_sampled_top -o $@ $^
 
 # griva_ctrl placed and routed by the stock flow into build/flow, which the flow bench reads
 flow:
