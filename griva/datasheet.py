@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from griva import post
+from griva.acquisition import BAND, tracks
 from griva.loop import phase_degrees, unity_gain
 from griva.rawfile import RawFileError, read_raw
 from griva.settling import ACCURACY, worse_edge
@@ -42,6 +43,9 @@ CURVES = {
     "noise": ("noise.dynamic_range_db", min),
     "offset": ("offset.offset_mv", None),
 }
+# The acquisition curve is drawn at the worst case of these rows, corner and input together.
+ACQUISITION_ROWS = ("acquisition", "acquisition_g4")
+ACQUISITION_BENCH = "acquisition"
 
 
 class DatasheetError(Exception):
@@ -303,6 +307,13 @@ def is_pending(keys, run, row):
     return any(fnmatch.fnmatchcase(candidate, key) for key in keys for candidate in candidates)
 
 
+def setting_words(value):
+    """A parameter of a row: one value, or the values that the row steps through."""
+    if isinstance(value, list):
+        return "/".join(f"{item:g}" for item in value)
+    return f"{value:g}"
+
+
 def table_lines(config, run, pending):
     entries = {}
     for entry in run.table:
@@ -340,7 +351,7 @@ def table_lines(config, run, pending):
         expected = config.corners_of(row)
         corners = "every corner" if expected == config.corners else ", ".join(expected)
         if row.get("at"):
-            corners += " at " + ", ".join(f"{key} {value:g}" for key, value in row["at"].items())
+            corners += " at " + ", ".join(f"{key} {setting_words(value)}" for key, value in row["at"].items())
         if row.get("samples"):
             corners += f" ({row['samples']} samples)"
 
@@ -375,8 +386,11 @@ def table_lines(config, run, pending):
             odd = [value.where for value in values if value.corner not in expected]
             raise DatasheetError(f"row {name}: values.csv has values at {', '.join(odd)}, outside its corners")
         samples = row.get("samples", 0)
-        if not samples and len(found) != len(set(found)):
-            raise DatasheetError(f"row {name}: values.csv gives a corner twice")
+        steps = math.prod(len(value) for value in row.get("at", {}).values() if isinstance(value, list))
+        odd = [corner for corner in sorted(set(found)) if found.count(corner) != steps]
+        if not samples and odd:
+            raise DatasheetError(f"row {name}: values.csv gives {odd[0]} {found.count(odd[0])} times, expected "
+                                 f"{steps}, one for each step of the row's parameters")
         if missing := [corner for corner in expected if corner not in found]:
             raise DatasheetError(f"row {name}: values.csv has no value at {', '.join(missing)}")
         if samples:
@@ -388,7 +402,7 @@ def table_lines(config, run, pending):
         typical = [value.value for value in values if value.corner == TYPICAL]
         if not typical:
             typical_text = f"not at {TYPICAL}"
-        elif len(typical) == 2:
+        elif len(typical) > 1:
             typical_text = f"{number(min(typical))} to {number(max(typical))}"
         else:
             typical_text = number(typical[0])
@@ -483,16 +497,36 @@ def worst_corner(config, run, key):
     return chosen.corner, row
 
 
+def acquisition_worst(run):
+    """(row name, Value) of the longest acquisition in the run, over both gains."""
+    found = []
+    for name in ACQUISITION_ROWS:
+        if not run.values.get(name):
+            raise DatasheetError(f"values.csv has no row {name}, which picks the case of the acquisition curve")
+        found += [(name, value) for value in run.values[name]]
+    return max(found, key=lambda item: item[1].value)
+
+
+def at_settings(where):
+    """The parameters of a values.csv place, as name=value words."""
+    match = WHERE.fullmatch(where)
+    if not match:
+        raise DatasheetError(f"cannot read the place {where!r} of values.csv")
+    return match["at"].split()
+
+
 def simulations(config, run, step_bench):
-    """The signoff sim runs that the curves need: (bench, corner, samples)."""
+    """The signoff sim runs that the curves need: (bench, corner, samples, parameters)."""
     runs = []
     for key, bench in (("step", step_bench), ("thd", "thd"), ("loop", "loop"), ("noise", NOISE_BENCH)):
         corner, _ = worst_corner(config, run, key)
-        runs.append((bench, corner, 0))
+        runs.append((bench, corner, 0, []))
     _, row = worst_corner(config, run, "offset")
     if not row.get("samples"):
         raise DatasheetError(f"row {row['name']} has no samples to draw")
-    runs.append((row["figure"].split(".")[0], TYPICAL, row["samples"]))
+    runs.append((row["figure"].split(".")[0], TYPICAL, row["samples"], []))
+    _, value = acquisition_worst(run)
+    runs.append((ACQUISITION_BENCH, value.corner, 0, at_settings(value.where)))
     return runs
 
 
@@ -790,6 +824,57 @@ def offset_curve(config, run, sims):
     return Curve("offset", render(figure), caption)
 
 
+def acquisition_curve(config, run, sims):
+    name, worst = acquisition_worst(run)
+    settings = at_settings(worst.where)
+    folders = sorted(path for path in (sim_folder(sims, ACQUISITION_BENCH) / "spec" / ACQUISITION_BENCH).glob("*")
+                     if path.is_dir())
+    if len(folders) != 1:
+        raise DatasheetError(f"{sim_folder(sims, ACQUISITION_BENCH)} holds {len(folders)} acquisition runs, expected one")
+    path = folders[0] / "acquisition.raw"
+    time, output, capacitor, clock = load_vectors(path, ("time", "v(vout)", "v(sample)", "v(track)"))
+    try:
+        found = tracks(time, output, capacitor, clock)
+    except ValueError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    labels = dict(zip(("vss", "top"), found))
+    if len(found) != 2 or not all(track.settled for track in found):
+        raise DatasheetError(f"{path}: expected two settled tracks, from vss and from the top of the span")
+    label, track = max(labels.items(), key=lambda item: item[1].settle)
+    source = bench_source(sim_folder(sims, ACQUISITION_BENCH), ACQUISITION_BENCH)
+    command = f"signoff sim {ACQUISITION_BENCH} --corner {worst.corner} " + " ".join(f"--at {item}" for item in settings)
+
+    figure, (top, bottom) = new_figure(2, f"{command}, run in {sim_folder(sims, ACQUISITION_BENCH).as_posix()}")
+    shown = (time >= track.close - 20e-9) & (time <= track.open + 20e-9)
+    since = (time[shown] - track.close) * 1e9
+    top.plot(since, output[shown], color="C0", label="output, v(vout)")
+    top.plot(since, capacitor[shown], color="C1", label="sampling capacitor")
+    bottom.plot(since, (capacitor[shown] - track.level) * 1e3, color="C1")
+    for level in (-BAND * 1e3, BAND * 1e3):
+        bottom.axhline(level, color="0.5", linestyle="--", linewidth=0.8)
+    for axes in (top, bottom):
+        axes.axvline(track.settle * 1e9, color="0.5", linestyle=":", linewidth=0.8)
+        axes.axvline((track.open - track.close) * 1e9, color="0.3", linewidth=0.8)
+        axes.grid(True, linewidth=0.3)
+    bottom.set_ylim(-8 * BAND * 1e3, 8 * BAND * 1e3)
+    top.set_ylabel("V")
+    bottom.set_ylabel("capacitor from level (mV)")
+    bottom.set_xlabel("time from the switch closing (ns)")
+    words = {"vss": "coming back at vss", "top": "coming back at the top of the span"}[label]
+    top.set_title(f"Kick of the 3 pF {words}, {worst.corner} {' '.join(settings)}, {source}", fontsize=10)
+    top.legend(fontsize=8)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+
+    caption = (f"The kick of the converter's 3 pF {words} and its recovery, at {worst.corner} with "
+               f"{', '.join(settings)}, the longest acquisition of rows {' and '.join(ACQUISITION_ROWS)} in the sign-off "
+               f"run ({name}), from ``{command}`` (run in {sim_folder(sims, ACQUISITION_BENCH).as_posix()}). "
+               f"{simulated_on(source)} The output held {track.level:.4f} V before the kick and peaks at "
+               f"{track.peak:.4f} V; the capacitor stays within 0.5 LSB (dashed, {BAND * 1e3:.3f} mV) from "
+               f"{track.settle * 1e9:.1f} ns (dotted), and the switch opens at {(track.open - track.close) * 1e9:.1f} ns "
+               f"(solid).{agreement(worst.value, track.settle * 1e9, 'ns')}")
+    return Curve("acquisition", render(figure), caption)
+
+
 def netlist_sentence(run, sims, benches):
     """Whether the curves' simulations ran the netlists that the sign-off run ran."""
     netlists = sorted((run.folder / "netlists").glob("*.spice"))
@@ -844,8 +929,9 @@ def main(arguments=None):
         config = load_config(options.config)
         run = load_run(options.run)
         if options.command == "corners":
-            for bench, corner, samples in simulations(config, run, options.step_bench):
-                print(f"{bench} --corner {corner}" + f" --samples {samples}" * bool(samples))
+            for bench, corner, samples, settings in simulations(config, run, options.step_bench):
+                print(f"{bench} --corner {corner}" + f" --samples {samples}" * bool(samples)
+                      + "".join(f" --at {item}" for item in settings))
             return 0
 
         lines = table_lines(config, run, load_pending(options.pending))
@@ -860,8 +946,9 @@ def main(arguments=None):
                 loop_curve(config, run, options.sims),
                 noise_curve(config, run, options.sims),
                 offset_curve(config, run, options.sims),
+                acquisition_curve(config, run, options.sims),
             ]
-            benches = [bench for bench, _, _ in simulations(config, run, options.step_bench)]
+            benches = [bench for bench, _, _, _ in simulations(config, run, options.step_bench)]
             files["datasheet_curves.rst"] = curves_text(run, config, options.sims, benches, curves).encode()
             files.update({f"datasheet_{curve.name}.png": curve.png for curve in curves})
     except (DatasheetError, OSError) as error:

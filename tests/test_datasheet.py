@@ -12,7 +12,7 @@ import make_raw as case
 from conftest import CASES, ROOT
 from griva.datasheet import main
 
-BENCHES = ("transfer", "thd", "step", "loop", "noise", "offset")
+BENCHES = ("transfer", "thd", "step", "loop", "noise", "offset", "acquisition")
 OFFSETS = np.linspace(-3.0, 2.0, 30)
 
 
@@ -146,7 +146,11 @@ GARBLED = {
     "values_cut": ("spec/values.csv", lambda text: text[:text.index("settling,ss_hot") + 15], "garbled line"),
     "corner_missing": ("spec/values.csv", remove_line("settling,tt,"), "no value at tt"),
     "corner_unknown": ("spec/values.csv", replace("settling,tt,", "settling,sf_hot,"), "outside its corners"),
-    "corner_twice": ("spec/values.csv", replace("settling,ff_cold,70.25", "settling,tt,70.25"), "twice"),
+    "corner_twice": ("spec/values.csv", replace("settling,ff_cold,70.25", "settling,tt,70.25"), "gives tt 2 times, expected 1"),
+    "step_extra": ("spec/values.csv", replace("acquisition,ss_hot vin=0.65,119.25,ns,schematic",
+                                              "acquisition,ss_hot vin=0.65,119.25,ns,schematic\n"
+                                              "acquisition,ss_hot vin=0.4,119.25,ns,schematic"),
+                   "gives ss_hot 3 times, expected 2"),
     "offset_half": ("spec/values.csv", remove_line('offset,"tt, 3sigma of 30 samples",-4.5'), "3 sigma"),
     "unit": ("spec/values.csv", replace("power,tt,0.75,mW", "power,tt,0.75,W"), "unit"),
     "row_unknown": ("spec/values.csv", lambda text: text + "gain_extra,tt,2.0,V/V,schematic\n", "lacks: gain_extra"),
@@ -196,6 +200,7 @@ EXPECTED_CORNERS = [
     "loop --corner tt",
     "noise_density --corner ss_hot",
     "offset --corner tt --samples 30",
+    "acquisition --corner ss_hot --at g4=1 --at vin=0.325",
 ]
 
 
@@ -260,6 +265,7 @@ def sims(run):
     (folder / "offset" / "spec" / "values.csv").write_text(
         f"row,where,value,unit,netlist\noffset,{where},{float(mean - 3 * sigma)!r},mV,schematic\n"
         f"offset,{where},{float(mean + 3 * sigma)!r},mV,schematic\n")
+    case.write_kicks(sim(folder, "acquisition", "ss_hot_g4_1.0_vin_0.325") / "acquisition.raw", (30e-9, 10e-9), (-0.8, 0.3))
     return folder
 
 
@@ -267,7 +273,7 @@ def test_curves(run, sims):
     result = datasheet(*arguments(run, "write", "--step-bench", "step"))
     assert result.returncode == 0, result.stderr
     doc = run.parent / "doc"
-    for name in ("step", "spectrum", "loop", "noise", "offset"):
+    for name in ("step", "spectrum", "loop", "noise", "offset", "acquisition"):
         assert (doc / f"datasheet_{name}.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
     text = " ".join((doc / "datasheet_curves.rst").read_text().split())
@@ -280,7 +286,10 @@ def test_curves(run, sims):
     assert "integrates to 63.2 uVrms from 1 kHz to 10 MHz" in text
     assert "The mean is -0.50 mV" in text
     assert "The model's step is not drawn" in text
-    assert text.count("simulated on the extracted core with the schematic divider") == 5
+    assert "at ss_hot with g4=1, vin=0.325, the longest acquisition of rows acquisition and acquisition_g4" in text
+    assert f"from {case.kicks_entry_ns(30e-9, -0.8):.1f} ns (dotted)" in text
+    assert "The sign-off run gave 193.5 ns at this corner" in text
+    assert text.count("simulated on the extracted core with the schematic divider") == 6
     assert "Every simulation below ran on the same netlists as the sign-off run" in text
 
 

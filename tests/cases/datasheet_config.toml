@@ -48,6 +48,11 @@ deck = "benches/noise.sp"
 name = "offset"
 deck = "benches/offset.sp"
 
+[[bench]]
+name = "acquisition"
+deck = "benches/acquisition.sp"
+post = "python3 -m griva.post acquisition --labels vss,top"
+
 [[spec]]
 name = "gain"
 figure = "transfer.gain"
@@ -116,6 +121,26 @@ unit = "mW"
 about = "Supply power"
 corners = ["tt"]
 reason = "typical only"
+
+[[spec]]
+name = "acquisition"
+figure = "acquisition.acquisition_ns"
+max = 250
+unit = "ns"
+about = "Acquisition of the switched 3 pF, gain 2"
+corners = ["ss_hot"]
+at = {vin = [0.15, 0.65]}
+reason = "the slow hot corner only"
+
+[[spec]]
+name = "acquisition_g4"
+figure = "acquisition.acquisition_ns"
+max = 250
+unit = "ns"
+about = "Acquisition of the switched 3 pF, gain 4"
+corners = ["ss_hot"]
+at = {g4 = 1, vin = [0.15, 0.325]}
+reason = "the slow hot corner only"
 
 [[spec]]
 name = "model_settling"
