@@ -168,6 +168,13 @@ def trapezoid(time, starts, width, edge=CLOCK_EDGE, high=SUPPLY):
     return wave
 
 
+def kick(time, close, start, tau, size, level):
+    """Where a track is closed, and the output's exponential return from a kick of size."""
+    after = time - close
+    tracking = (after >= 0) & (time <= start + TRACK + CLOCK_EDGE)
+    return tracking, level + size * np.exp(-np.clip(after, 0, None) / tau)
+
+
 def kicks(taus, sizes, level=KICK_LEVEL, starts=TRACK_STARTS, reset=0.0, stop=KICK_STOP, seed=6):
     """time, output, capacitor and track clock; the switch closes at each rise's midpoint, and the
     kick of each size decays with its tau, so the band entry is tau x ln(|size| / band)."""
@@ -178,9 +185,7 @@ def kicks(taus, sizes, level=KICK_LEVEL, starts=TRACK_STARTS, reset=0.0, stop=KI
     output = np.full_like(time, level)
     capacitor = np.full_like(time, reset)
     for close, start, tau, size in zip(closes, starts, taus, sizes):
-        after = time - close
-        tracking = (after >= 0) & (time <= start + TRACK + CLOCK_EDGE)
-        decay = level + size * np.exp(-np.clip(after, 0, None) / tau)
+        tracking, decay = kick(time, close, start, tau, size, level)
         output = np.where(tracking, decay, output)
         capacitor = np.where(tracking, decay, capacitor)
     return time, output, capacitor, clock
@@ -216,11 +221,9 @@ def sampled(held_errors, level=KICK_LEVEL, tau=20e-9, size=-0.8, ready_span=READ
     output = np.full_like(time, level)
     capacitor = np.zeros_like(time)
     for close, start, error in zip(closes, starts, held_errors):
-        after = time - close
-        tracking = (after >= 0) & (time <= start + TRACK + CLOCK_EDGE)
-        decay = level + size * np.exp(-np.clip(after, 0, None) / tau)
+        tracking, decay = kick(time, close, start, tau, size, level)
         output = np.where(tracking, decay, output)
-        late = np.where(after > TRACK / 2, error, 0.0)
+        late = np.where(time - close > TRACK / 2, error, 0.0)
         capacitor = np.where(tracking, decay + late, capacitor)
     edges = np.arange(0, SAMPLED_STOP, CLOCK_PERIOD)
     vectors = {
