@@ -99,12 +99,17 @@ Power-down
 
 With pd high, switches in the bias pull its PMOS lines to vdd and its NMOS lines to vss, take the reference input to vss, and a clamp holds the first stage's output at vss. Every current source is then off, and the output falls to vss through the divider. The driver then draws 0.60 nA at tt and 0.16 uA at ff_hot, with the reference excluded (pd_current rows). When pd falls, the driver wakes from this known state to within 0.1 % in 0.766 us at worst (wake row).
 
-The controller griva_ctrl (rtl/griva_ctrl.sv, described in the project overview) drives pd and g4 from the host's en and gain_sel on the converter's clock, and raises ready once the output can be sampled. It is placed and routed on sky130hd, and its leakage, 0.33 nA at tt, adds to the driver's in power-down while the host holds its clock stopped.
+The controller griva_ctrl (rtl/griva_ctrl.sv, described in the project overview) drives pd and g4 from the host's en and gain_sel on the converter's clock, and raises ready once the output can be sampled. After ready falls it holds pd and g4 until TRACK_COUNT (13) clocks after the last edge at which ready was high, so a converter's 250 ns track that started on that edge finishes first; a power-down therefore answers in 16 clocks. It is placed and routed on sky130hd, and its leakage, 0.39 nA at tt, adds to the driver's in power-down while the host holds its clock stopped.
 
 Gain setting
 ------------
 
-g4 low closes XS2 between the divider's middle tap and the inverting input, for gain 2; g4 high closes XS4 on the lower tap, for gain 4. The Miller capacitor is the same at both settings, and no switch is in the compensation. A change of g4 settles to 0.1 % of the new output within the gain_change row's figure, and the overload_g4 row gives the recovery from the output's upper wall at gain 4. Every bench drives g4 through 2 kOhm with 1 ns edges, a stand-in for a standard cell's output. griva_ctrl sequences g4 so that it never moves while ready is high.
+g4 low closes XS2 between the divider's middle tap and the inverting input, for gain 2; g4 high closes XS4 on the lower tap, for gain 4. The Miller capacitor is the same at both settings, and no switch is in the compensation. A change of g4 settles to 0.1 % of the new output within the gain_change row's figure, and the overload_g4 row gives the recovery from the output's upper wall at gain 4. Every bench drives g4 through 2 kOhm with 1 ns edges, a stand-in for a standard cell's output. griva_ctrl sequences g4 so that it never moves within 13 clocks of an edge at which ready was high.
+
+Acquisition
+-----------
+
+The converter's switched sampling capacitor kicks the output at the start of every sample. The acquisition rows put the converter's front end behind the output (a bootstrapped NMOS switch into 3 pF, 250 ns track at 1 MS/s, the capacitor reset to vss or to 1.3 V between samples) and give the time from the switch closing until the capacitor stays within 0.5 LSB (0.488 mV) of the level that the output held before the kick, at the bottom, middle and top of each gain's span. The acquisition_peak rows give the highest output while tracking, which stays below the lowest supply. The last of the typical curves draws the worst case. Under griva_ctrl, with the same front end and a sequencer that samples on every free edge with ready high, no held sample lies more than 0.5 LSB from the settled output (samples_in_error row).
 
 Layout
 ------

@@ -136,11 +136,11 @@ The power-down circuit and griva_ctrl were reviewed before they were built. The 
      - A controller that keeps its clock in power-down draws far more than the 1 uA budget, and no simulation with Icarus would show it.
      - serious
      - One power-down budget for the driver and the controller. The host stops clk once pd is high, and the controller's leakage is held beside pd_current.
-     - Row ctrl_leakage from the flow's power report, 0.33 nA at tt, beside pd_current, 0.60 nA at tt; the stretch row ctrl_power gives 159 uW with the clock running at 50 MHz. The routed controller has 20 flip-flops, not the 15 of the estimate.
+     - Row ctrl_leakage from the flow's power report, 0.33 nA at tt, beside pd_current, 0.60 nA at tt; the stretch row ctrl_power gives 159 uW with the clock running at 50 MHz. The routed controller has 20 flip-flops, not the 15 of the estimate. With the track count of finding 28 the same rows read 0.39 nA and 203 uW.
    * - 20
      - With the clock stopped two edges after en falls, the synchroniser still holds the old en, so the driver stays on.
      - serious
-     - The host keeps clk running until the controller has answered (four clocks to power down) and starts it again before raising en.
+     - The host keeps clk running until the controller has answered (four clocks to power down, and 16 since the track count of finding 28) and starts it again before raising en.
      - The testbench stops clk once pd is high, holds it stopped and starts it again before en rises, and checks that pd, g4 and ready hold and that the wake then follows (row logic_failures, 0). The cosim bench stops the clock for 1 us in power-down at every corner.
    * - 21
      - ready fell on the edge at which pd rose, so a sample registered on that edge would see the o1 clamp step the output.
@@ -163,10 +163,10 @@ The power-down circuit and griva_ctrl were reviewed before they were built. The 
      - Both counts are set at 50 MHz from the measured worst case with half again as margin, and the wake row is 5 us to 0.1 %.
      - Row wake at every corner, worst 0.763 us at ss_cold, so WAKE_COUNT is 60 (1.2 us at 50 MHz). The testbench's en-to-ready check at 10 and 50 MHz.
 
-Fourth round: gain accuracy and the drawn divider
--------------------------------------------------
+Fourth round: gain accuracy, the drawn divider and acquisition
+--------------------------------------------------------------
 
-Before the divider was drawn, the gain was measured under mismatch, and the plan for matched units, the drawn divider, acquisition into the converter's switched capacitor, supply rejection and the model at gain 4 was reviewed by one more reviewer who had the specification, the plan, the present design's cells, decks and records, and the kit's resistor model. The table keeps the findings that the divider answers. The figures are from `signoff run signoff/griva.toml`, which now simulates both blocks extracted, and `signoff run signoff/griva_feedback.toml`. Findings 27 and 28 (the converter's switch and the controller's track count) are not built yet, and stand in signoff/pending.
+Before the divider was drawn, the gain was measured under mismatch, and the plan for matched units, the drawn divider, acquisition into the converter's switched capacitor, supply rejection and the model at gain 4 was reviewed by one more reviewer who had the specification, the plan, the present design's cells, decks and records, and the kit's resistor model. The table keeps the findings that the divider, the acquisition benches and the controller's track count answer. The figures are from `signoff run signoff/griva.toml`, which simulates both blocks extracted, and `signoff run signoff/griva_feedback.toml`. The findings of the model at gain 4 and of supply rejection are not built yet, and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +187,16 @@ Before the divider was drawn, the gain was measured under mismatch, and the plan
      - serious
      - The half at out is 0.82 um longer (46 Ohm), which centres gain 4 near 4.000 and puts gain 2 near +0.1 %.
      - Row function_g4, 4.0006 to 4.0025 over the corners, and function, 2.0024 to 2.0032. The spread rows above, whose 30-sample means are 4.0010 and 2.0030. Fault centring_half_short, caught by tap_ratio.
+   * - 27
+     - A transmission gate as the converter's switch has a dead band near 0.95 V at ss_cold and 1.71 V, where neither device conducts, and the planned cases would have hidden it.
+     - serious
+     - The converter's front end in the benches (benches/sar_frontend.spice, the converter's fixture and not part of griva) is a bootstrapped NMOS switch from kit devices, its boost capacitor 14 x 14 um of cap_mim_m3_1, into 3 pF, with a reset switch to vss or to 1.3 V. Each gain runs the bottom, the middle and the top of its span, and each run takes one sample from each reset level.
+     - Rows acquisition, at worst 130.1 ns at ff_hot with 0.65 V in, and acquisition_g4, at worst 193.0 ns at ss_hot with 0.325 V in, the capacitor coming back at vss; both at most 250 ns at every corner. At ss_cold and 1.71 V the mid-scale cases, 0.80 and 0.95 V out, settle in 76.0 and 36.5 ns at gain 2 and in 132.4 and 66.2 ns at gain 4, from vss and from 1.3 V. Rows acquisition_peak and acquisition_g4_peak keep the output while tracking below 1.71 V (at worst 1.659 V at ff_cold, gain 2).
+   * - 28
+     - ready fell at one edge and g4 or pd moved at the next, inside a 250 ns track that the converter had started on the edge at which ready fell, and cycles_out_of_band could not see it.
+     - serious
+     - After ready falls, griva_ctrl holds pd and g4 until TRACK_COUNT (13) edges after the last edge with ready high, 260 ns at 50 MHz. A second d_cosim bench (cosim_sampled) runs griva_ctrl with the converter's sequencer and front end, and judges each held sample.
+     - The testbench's checks that pd and g4 move no sooner than TRACK_COUNT edges and 250 ns after an edge with ready high, at 10 and 50 MHz (row logic_failures, 0). Row samples_in_error, 0 of 12 samples at every corner, with 3 of the 12 started on an edge at which ready fell. Fault track_count_one, the hold cut to one cycle, which puts 3 samples in error.
    * - 29
      - LVS merges series resistors, so a gain-4 tap drawn between the two halves of Rg1 might pass it, and a spread row would not see a systematic shift.
      - minor

@@ -224,6 +224,16 @@ Attempt 3, which we kept, runs the slew fit from a second start, with both outpu
 
 The tail fit has a limit that we left in place. Its window, 200 to 800 ns after the output's half-way crossing, assumes that the loop has settled by then. With the planted tail fault the loop settles in about 640 ns, so the fit takes that settling for a bias tail, and the model's error on the faulted step grows from 12.8 % to 169 % at tt (Model records, Tail fault, from `make linearity`). No row runs the model on a faulted circuit.
 
+22. The sampled cosim bench missed its own case
+-----------------------------------------------
+
+The first run of the sampled cosim bench (`signoff sim signoff/griva.toml cosim_sampled --corner tt`) held 12 samples and none in error, but not one of its tracks started on an edge at which ready fell, which is the case that the bench exists for. The deck raised en at 8.0002 us, inside the clock's rise at 8.0001 us, and the controller took it one edge early. Every later count then ran one edge early, and each change of gain_sel, timed for an edge on which the converter starts a track, reached the controller one edge after that start. A track that started one edge before ready fell is a lesser case than one that starts on ready's last high edge. The fix: every change of the host now comes half a cycle from an edge (en at 8.01 us), and the post script fails unless the number of tracks that start on an edge at which ready falls is the number that the sequence plans (three). The run then gave 3 such tracks of 12, none in error.
+
+23. Two Icarus designs in one simulation
+----------------------------------------
+
+The sampled cosim bench first ran the converter's sequencer as a second d_cosim instance beside griva_ctrl. ngspice warned of mismatched XSPICE/co-simulator input counts (2/0) for the second instance and ran nothing (`signoff sim signoff/griva.toml cosim_sampled --corner tt`). The Icarus library that d_cosim loads runs one design in each simulation. The fix: one top, benches/cosim_sampled_top.sv, holds griva_ctrl and the sequencer, and `make logic` compiles it into build/logic/cosim_sampled.vvp. In one design the sequencer's flip-flops also read ready as it was before the edge, as a converter's flip-flops do.
+
 Wiring after extraction
 -----------------------
 

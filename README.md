@@ -94,6 +94,21 @@ The model (model/griva_opamp.va, compiled by `make model` with OpenVAF) carries 
 At the fs_hot crossing (fast PMOS, slow NMOS, 1.71 V, 105 C), which is outside the sign-off corners, the pair leaves saturation at the 0.15 V input and THD is -60.1 dBc at gain 2 and -58.2 dBc at gain 4 on the schematic with the resized divider (make crossings). Sizing cannot mend it within this first stage, as the design failures note explains, and it stands in signoff/pending.
 
 
+## Acquisition
+
+The converter's sampling capacitor is switched. It tracks the output for 250 ns of each microsecond and comes back from its conversion holding another level, so every sample begins with a charge kick. The acquisition bench (benches/acquisition.sp) puts the converter's front end behind the output. That front end, benches/sar_frontend.spice, is a fixture of the converter's and not part of griva: a bootstrapped NMOS switch (w = 10 um, its gate carried near vdd above the input by 14 x 14 um of the kit's MIM capacitor) into 3 pF, and a reset switch that sets the capacitor between samples, driven by 0.3 ns clock edges. A plain transmission gate would have a dead band near 0.95 V at ss_cold and 1.71 V (design review, finding 27). Each run takes one sample with the capacitor coming back at vss and one with it at 1.3 V, the top of the span, and each gain runs the bottom, the middle and the top of its span. The figure is the time from the switch closing (its clock at half the supply) until the capacitor stays within 0.5 LSB of the level that the output held before the kick, up to the switch opening. Half an LSB of 10 bits over the 1.0 V span is 0.488 mV. These rows are the project's own, from the same run on both extracted blocks.
+
+| Acquisition row | Limit | Worst figure | Where | Bench |
+|---|---|---|---|---|
+| Kick settled to 0.5 LSB at gain 2, 0.15, 0.40 and 0.65 V in (acquisition) | at most 250 ns | 130.1 ns | ff_hot, 0.65 V in, capacitor back at vss | acquisition |
+| The same at gain 4, 0.15, 0.2375 and 0.325 V in (acquisition_g4) | at most 250 ns | 193.0 ns | ss_hot, 0.325 V in, capacitor back at vss | acquisition |
+| Highest output while tracking at gain 2 (acquisition_peak) | at most 1.71 V | 1.659 V | ff_cold, 0.65 V in | acquisition |
+| Highest output while tracking at gain 4 (acquisition_g4_peak) | at most 1.71 V | 1.536 V | ff_cold, 0.325 V in | acquisition |
+
+The worst case is an empty capacitor at the top of the span. At ss_hot and gain 4 the kick takes the output from 1.301 V down to 0.638 V, the driver slews back and overshoots to 1.427 V, and the capacitor is inside 0.5 LSB 193.0 ns after the switch closed. At gain 2 the overshoot is larger, and at ff_cold it reaches 1.659 V, 51 mV below the lowest supply; the peak rows keep it below 1.71 V at every corner. A capacitor that comes back at 1.3 V settles in 103.7 ns at worst (ss_hot, gain 4, 0.15 V in). The datasheet's curve (doc/datasheet_acquisition.png, `make datasheet`) draws the worst case.
+
+![The kick of the 3 pF coming back at vss, gain 4, 0.325 V in, ss_hot: output, capacitor, and the capacitor's error against the 0.5 LSB band](doc/datasheet_acquisition.png)
+
 ## Power-down and control
 
 The driver is off, at gain 2 or at gain 4. In power-down (pd high), switches in griva_bias pull vbp and vbpc to vdd and vbn and vbnc to vss, which turns off every current source, and take the reference input to vss, so that the host's reference source keeps its compliance. A clamp in griva_stage2 holds o1 at vss, so M6 is off and the output falls to vss through the divider. Waking is then a start-up from a known state.
@@ -110,19 +125,20 @@ griva_ctrl (rtl/griva_ctrl.sv) sequences pd and g4 on the converter's clock and 
 | g4 | out | tap select, to the driver's g4 |
 | ready | out | the output is within 0.1 % in the present setting |
 
-en and gain_sel pass through two flip-flops each. When en rises, pd falls and ready rises WAKE_COUNT clocks later. When en falls, ready falls and pd rises one clock later. A change of gain_sel while the driver runs lowers ready, moves g4 one clock later, and raises ready SETTLE_COUNT clocks after the g4 edge. A change that arrives during a count is taken when the count ends, and the count then starts again. While the driver is powered down, g4 follows gain_sel. pd and g4 never move on an edge at which ready was high, so a sample that the converter started on ready is never disturbed. Reset leaves pd high, g4 low and ready low.
+en and gain_sel pass through two flip-flops each. When en rises, pd falls and ready rises WAKE_COUNT clocks later. When en falls, or gain_sel changes while the driver runs, ready falls first, and pd or g4 moves TRACK_COUNT clocks after the last edge at which ready was high. A converter that starts its 250 ns track on an edge at which ready is high therefore finishes it before anything moves, even when ready falls just after that edge (design review, finding 28). ready rises again SETTLE_COUNT clocks after the g4 edge. A change that arrives during a count is taken when the count ends, and the count then starts again. While the driver is powered down, g4 follows gain_sel. Reset leaves pd high, g4 low and ready low.
 
 | Count | Clocks | At 50 MHz | Set from |
 |---|---|---|---|
 | WAKE_COUNT | 60 | 1.2 us | wake, 0.763 us at ss_cold (now 0.766 us) |
 | SETTLE_COUNT | 15 | 300 ns | gain_change, 186.8 ns at ss_hot (now 181.4 ns) |
+| TRACK_COUNT | 13 | 260 ns | the converter's track, 250 ns |
 
-Both worst cases were taken from `signoff run signoff/griva.toml` on the extracted core with the schematic divider. With both blocks extracted the same run gives the figures in brackets, and each count still gives at least half again as margin at 50 MHz. At 10 MHz the same counts last five times longer.
+The worst cases of the first two were taken from `signoff run signoff/griva.toml` on the extracted core with the schematic divider. With both blocks extracted the same run gives the figures in brackets, and each count still gives at least half again as margin at 50 MHz. At 10 MHz the same counts last five times longer. TRACK_COUNT is set by the converter's track alone, at 50 MHz, the fastest clock.
 
 The host must keep three rules:
 
 - Hold rst_n low until the supply and the reference current are up.
-- Keep clk running from any change of en or gain_sel until the controller has answered, which takes four clocks for a power-down.
+- Keep clk running from any change of en or gain_sel until the controller has answered, which takes TRACK_COUNT and three more clocks (16) for a power-down while the driver runs.
 - Stop clk only once pd is high, and start it again before raising en. The controller's clock would otherwise cost more than the whole power-down budget.
 
 | Row | Limit | Figure | Corner | Bench |
@@ -132,14 +148,19 @@ The host must keep three rules:
 | Testbench failures at 10 and 50 MHz (logic_failures) | at most 0 | 0 | no corner | logic |
 | Unknown outputs after reset (logic_unknown_outputs) | at most 0 | 0 | no corner | logic |
 | Routed DRC violations (ctrl_drc) | at most 0 | 0 | | flow |
-| Worst setup and hold slack, slow corner, 5 % derate | at least 0 ns | 14.48 and 0.281 ns | ss 100 C 1.60 V | flow |
-| Worst setup and hold slack, fast corner, 5 % derate | at least 0 ns | 15.55 and 0.146 ns | ff -40 C 1.95 V | flow |
-| Controller leakage at tt (ctrl_leakage) | at most 0.1 uA | 0.33 nA | tt | flow |
-| Controller power at tt, 50 MHz (ctrl_power, stretch) | none | 159 uW | tt | flow |
+| Worst setup and hold slack, slow corner, 5 % derate | at least 0 ns | 14.48 and 0.145 ns | ss 100 C 1.60 V | flow |
+| Worst setup and hold slack, fast corner, 5 % derate | at least 0 ns | 15.55 and 0.0996 ns | ff -40 C 1.95 V | flow |
+| Controller leakage at tt (ctrl_leakage) | at most 0.1 uA | 0.39 nA | tt | flow |
+| Controller power at tt, 50 MHz (ctrl_power, stretch) | none | 203 uW | tt | flow |
 | Output's entry into its 0.1 % band to each rise of ready (ready_after_band) | at least 0 ns | 119.1 ns | ss_hot | cosim |
-| Cycles begun with ready high in which the output left its band (cycles_out_of_band) | at most 0 | 0 of 229 | every corner | cosim |
+| Cycles begun with ready high in which the output left its band (cycles_out_of_band) | at most 0 | 0 of 205 | every corner | cosim |
+| Held samples more than 0.5 LSB from the settled level of the setting that ready announced (samples_in_error) | at most 0 | 0 of 12 | every corner | cosim_sampled |
 
-The logic rows run the testbench and the reset test in Icarus (griva/logic.py). The flow rows come from OpenSTA on the routed database of `make flow` (griva/flow_report.py). The cosim bench runs griva_ctrl through d_cosim against the extracted core and divider, with the controller's outputs as standard cells (supply levels, 0.3 ns edges, 2 kOhm into the pins). Its sequence is a supply ramp with the reference 5 us behind it, reset released once both are up, a wake, gain 2 to 4 and back at 0.30 V in with a second request during the settle count, a power-down, the clock stopped and started again, and a second wake. Together, the driver and the controller draw about 0.93 nA in power-down at tt with the clock stopped.
+The logic rows run the testbench and the reset test in Icarus (griva/logic.py). The flow rows come from OpenSTA on the routed database of `make flow` (griva/flow_report.py). The cosim bench runs griva_ctrl through d_cosim against the extracted core and divider, with the controller's outputs as standard cells (supply levels, 0.3 ns edges, 2 kOhm into the pins). Its sequence is a supply ramp with the reference 5 us behind it, reset released once both are up, a wake, gain 2 to 4 and back at 0.30 V in with a second request during the settle count, a power-down, the clock stopped and started again, and a second wake. Together, the driver and the controller draw about 1 nA in power-down at tt with the clock stopped (0.60 nA and 0.39 nA).
+
+The sampled cosim bench (benches/cosim_sampled.sp) loads the output with the converter's front end in place of the fixed 3 pF, and runs griva_ctrl together with the converter's sequencer (benches/sar_timing.sv, a fixture) in one Icarus design. The sequencer starts a 250 ns track on an edge at which ready is high whenever the converter is free, once a microsecond while ready stays high, and resets the capacitor to vss during each conversion. The host's sequence is a wake, gain 2 to 4 and back, a power-down with the clock stopped, and a second wake, at 0.30 V in. Each change of en or gain_sel is timed so that ready falls just after an edge on which a track starts, the case of finding 28, and the bench's post script fails unless three of its twelve tracks start so. Each held sample, the capacitor as the switch starts to open, is judged against the output's level before the kick of that setting's track that comes longest after a move of pd or g4. The worst held sample is 0.042 mV off, at ss_hot. With the hold cut to one cycle (fault track_count_one) three samples are off, by up to 600 mV.
+
+The controller's power rose from 159 to 203 uW at 50 MHz with the track count's counter and its comparison.
 
 ![The driver under griva_ctrl at ss_hot: output, g4, pd and ready](doc/cosim_timing.png)
 
@@ -147,7 +168,7 @@ The plot is from `make timing`, the cosim bench at ss_hot on the extracted core,
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core) and `signoff run signoff/griva_feedback.toml` (the drawn divider) end SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF PASS as well. signoff/pending keeps the project's own open items, which gate nothing in signoff and are printed by CI: the fs_hot crossing, and the rows and review findings of the acquisition work, the model at gain 4 and supply rejection, which are not built yet.
+The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core) and `signoff run signoff/griva_feedback.toml` (the drawn divider) end SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF PASS as well. signoff/pending keeps the project's own open items, which gate nothing in signoff and are printed by CI: the fs_hot crossing, and the rows of the model at gain 4 and of supply rejection, which are not built yet.
 
 Planted faults, each a patch that signoff applies to a copy. The circuit and layout faults are rebuilt with `make layout`, and the logic fault patches the RTL alone:
 
@@ -157,7 +178,8 @@ Planted faults, each a patch that signoff applies to a copy. The circuit and lay
 | bias_feed_from_vbn | the PMOS reference branch fed from vbn, which leaves the bias at zero current | startup, at every corner |
 | tail_one_finger | the stage-1 tail left at one finger of nine | settling, at every corner; it also moves the model's fitted GBW and slew rates (doc/model_records.rst) |
 | pair_unit_swapped | one unit of the input pair's cross-quad wired to the other side | lvs of the core |
-| settle_count_short | griva_ctrl's settle count compared one cycle short, so ready rises a clock early | logic_failures (141 failures of the testbench) |
+| settle_count_short | griva_ctrl's settle count compared one cycle short, so ready rises a clock early | logic_failures (135 failures of the testbench) |
+| track_count_one | griva_ctrl's hold after ready falls cut to one cycle, the order of finding 28 | samples_in_error, 3 samples at every corner |
 | tap_on_wrong_unit | the gain-4 tap switch wired between the two halves of Rg1, so gain 4 becomes 2.67 | lvs of the divider, which compares the lengths of the halves merged in series |
 | centring_half_short | the half at out drawn at the plain length, so the gain's centring is lost | tap_ratio (0.258 % against 0.1 %, every corner); LVS passes it, since the merged length is only 0.5 % short |
 
@@ -176,7 +198,7 @@ Two commands do all the set-up on a fresh machine, with ngspice, OpenVAF, Magic,
 |---|---|
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model/griva_opamp.osdi |
 | `make layout` | draws the core and the divider with Magic into build/layout/griva_opamp.gds and build/layout/griva_feedback.gds |
-| `make logic` | compiles griva_ctrl with Icarus into build/logic/griva_ctrl.vvp, which the cosim bench runs through d_cosim |
+| `make logic` | compiles griva_ctrl with Icarus into build/logic/griva_ctrl.vvp, which the cosim bench runs through d_cosim, and griva_ctrl with the converter's sequencer into build/logic/cosim_sampled.vvp for the sampled cosim bench |
 | `make flow` | places and routes griva_ctrl with the stock OpenROAD flow into build/flow (about 1.5 min) |
 | `make timing` | the cosim bench at ss_hot and its timing plot, doc/cosim_timing.png |
 | `make picture` | renders doc/griva_opamp_layout.png and doc/griva_feedback_layout.png from those GDS files with KLayout's Python module ($PYTHON_EXE) |
@@ -210,7 +232,7 @@ Two commands do all the set-up on a fresh machine, with ngspice, OpenVAF, Magic,
 | rtl/ | griva_ctrl, the controller, in SystemVerilog |
 | tb/ | griva_ctrl's self-checking testbench and reset test, for Icarus |
 | flow/ | griva_ctrl's configuration, constraints and run script for the stock OpenROAD flow on sky130hd |
-| benches/ | ngspice decks, one a bench, the model bench's decks (benches/model/), the crossing corners (crossings.toml) and the model records' configuration (model_records.toml) |
+| benches/ | ngspice decks, one a bench, the model bench's decks (benches/model/), the converter's fixtures (its front end, sar_frontend.spice, and its sequencer, sar_timing.sv, with the sampled cosim bench's top), the crossing corners (crossings.toml) and the model records' configuration (model_records.toml) |
 | griva/ | measurement code used by the benches, the model's fit and bench, the error budget, the datasheet generator, the sensitivity script and the records |
 | signoff/ | the sign-off configuration of the driver, the analog configurations of the core and the divider, the locked limits and the pending list |
 | doc/ | datasheet, error budget, sensitivity table, design review, failure notes, block-bench, crossings and model records, layout picture |
