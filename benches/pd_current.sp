@@ -27,12 +27,15 @@ Cload vout 0 3p
 * Taken from a transient, after the decoupling on vbp has charged to vdd, since a failed
 * operating point would pass silently into the transient.
 .control
-save i(vdd) v(vout)
+save i(vdd) v(vout) v(iref)
 tran 10n 20u
 meas tran supply avg i(vdd) from=18u to=20u
 meas tran vout_pd avg v(vout) from=18u to=20u
+* the reference's path in power-down: the host's 10 uA flows to vss through the iref switch
+meas tran iref_pd avg v(iref) from=18u to=20u
 let pd_current_ua = -supply * 1e6
 let vout_pd_mv = vout_pd * 1e3
-print pd_current_ua vout_pd_mv
+let iref_pd_mv = iref_pd * 1e3
+print pd_current_ua vout_pd_mv iref_pd_mv
 .endc
 .end

@@ -35,6 +35,11 @@ GAIN = 2.0
 EDGES = (1e-6, 3e-6)
 STEP = 0.5
 
+# The 0.5 V steps of the step bench at each gain: g4's drive and the input's low and high levels
+# (0.55 to 1.05 V out at gain 2, 0.7 to 1.2 V at gain 4). The model is fitted at gain 2 only, and
+# the gain-4 step runs the same parameters with the divider at its gain-4 tap.
+STEPS = {"g2": ("0", 0.275, 0.525), "g4": ("{vdd}", 0.175, 0.3)}
+
 # Slew limits are fitted to the 1 V steps over this window after each edge, in a fixed number
 # of model runs, and must then follow them within this rms difference (V). The steepest
 # slope is no fit target: at ss_cold the falling edge is steepest in its first 3 ns, before it slews.
@@ -246,6 +251,21 @@ def settling(plot):
     return rise.settle, fall.settle
 
 
+def step_values(gain):
+    drive, low, high = STEPS[gain]
+    return {"G4": drive, "VLOW": low, "VHIGH": high}
+
+
+def steps(corner, parameters, gain):
+    """0.1 % settling of the rising and falling edge on the transistors and on the model, at one
+    gain; gain 2 writes into the corner's folder, gain 4 into folders of its own."""
+    run = None if gain == "g2" else gain
+    values = step_values(gain)
+    transistor = corner.simulate("step", ["transistor_step.raw"], run=run, **values)["transistor_step.raw"]
+    model = corner.simulate("model_step", ["model_step.raw"], parameters, run=run, **values)["model_step.raw"]
+    return settling(transistor), settling(model)
+
+
 def settling_error(transistor, model):
     """Worse edge of |t_model - t_transistor| / t_transistor, percent."""
     return 100 * max(abs(m - t) / t for t, m in zip(transistor, model))
@@ -287,8 +307,8 @@ def main(arguments=None):
         figures["model_tail_per_v"] = tail[0]
         figures["model_tail_ns"] = tail[1] * 1e9
 
-        transistor = settling(corner.simulate("step", ["transistor_step.raw"])["transistor_step.raw"])
-        model = settling(corner.simulate("model_step", ["model_step.raw"], parameters)["model_step.raw"])
+        transistor, model = steps(corner, parameters, "g2")
+        transistor_g4, model_g4 = steps(corner, parameters, "g4")
         distortion = spectrum(corner, parameters, SPECTRUM_POINTS, SPECTRUM_CYCLES)
 
         figures.update({
@@ -299,6 +319,13 @@ def main(arguments=None):
             "settle_rise_model_ns": model[0] * 1e9,
             "settle_fall_transistor_ns": transistor[1] * 1e9,
             "settle_fall_model_ns": model[1] * 1e9,
+            "settling_error_g4_pct": settling_error(transistor_g4, model_g4),
+            "settle_g4_transistor_ns": max(transistor_g4) * 1e9,
+            "settle_g4_model_ns": max(model_g4) * 1e9,
+            "settle_g4_rise_transistor_ns": transistor_g4[0] * 1e9,
+            "settle_g4_rise_model_ns": model_g4[0] * 1e9,
+            "settle_g4_fall_transistor_ns": transistor_g4[1] * 1e9,
+            "settle_g4_fall_model_ns": model_g4[1] * 1e9,
             "sfdr_db": distortion.sfdr_db,
             "thd_dbc": distortion.thd_dbc,
             "a0_db": 20 * np.log10(parameters["a0"]),
@@ -326,7 +353,8 @@ def main(arguments=None):
 
         if options.without_cin:
             bare = dict(parameters, cin=0.0, cdiff=0.0)
-            plot = corner.simulate("model_step", ["model_step.raw"], bare, run="without_cin")["model_step.raw"]
+            plot = corner.simulate("model_step", ["model_step.raw"], bare, run="without_cin",
+                                   **step_values("g2"))["model_step.raw"]
             figures["settling_error_without_cin_pct"] = settling_error(transistor, settling(plot))
 
         if options.linearity:

@@ -1,16 +1,16 @@
-* GRIVA model bench: 0.5 V output step up and down on the model
+* GRIVA model bench: 0.5 V output step up and down at either gain on the model
 
 .include @HEADER@
 .include @NETLIST@
 .include @LINE@
 
 .model griva_model griva_opamp_model @PARAMETERS@
-Vsrc src 0 pwl(0 0.275 1u 0.275 1.002u 0.525 3u 0.525 3.002u 0.275)
+Vsrc src 0 pwl(0 @VLOW@ 1u @VLOW@ 1.002u @VHIGH@ 3u @VHIGH@ 3.002u @VLOW@)
 Rsrc src vin 1k
 Nop vin fb vout 0 griva_model
 Vdd vdd 0 {vdd}
-* gain 2: g4 low through a standard cell's output resistance
-Vg4 g4drive 0 0
+* g4 through a standard cell's output resistance: low for gain 2, at vdd for gain 4
+Vg4 g4drive 0 @G4@
 Rg4 g4drive g4 2k
 Xfeedback vout fb g4 vdd 0 griva_feedback
 Xline vout fb 0 griva_line

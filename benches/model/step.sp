@@ -1,4 +1,4 @@
-* GRIVA model bench: 0.5 V output step up and down on the transistors
+* GRIVA model bench: 0.5 V output step up and down at either gain on the transistors
 
 .include @HEADER@
 .include @NETLIST@
@@ -6,14 +6,14 @@
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-Vsrc src 0 pwl(0 0.275 1u 0.275 1.002u 0.525 3u 0.525 3.002u 0.275)
+Vsrc src 0 pwl(0 @VLOW@ 1u @VLOW@ 1.002u @VHIGH@ 3u @VHIGH@ 3.002u @VLOW@)
 Rsrc src vin 1k
 * driver on: pd low through a standard cell's output resistance
 Vpd pddrive 0 0
 Rpd pddrive pd 2k
 Xcore vin fb vout iref pd vdd 0 griva_opamp
-* gain 2: g4 low through a standard cell's output resistance
-Vg4 g4drive 0 0
+* g4 through a standard cell's output resistance: low for gain 2, at vdd for gain 4
+Vg4 g4drive 0 @G4@
 Rg4 g4drive g4 2k
 Xfeedback vout fb g4 vdd 0 griva_feedback
 Xline vout fb 0 griva_line
