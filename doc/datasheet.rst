@@ -80,7 +80,7 @@ The sign-off corners are tt at 1.8 V and 27 C, ss at 1.71 V with high sheet resi
 Electrical characteristics
 --------------------------
 
-The Limit column gives the specification's limit for each row. The Source column says whether a figure comes from the model, the schematic or the extracted layout.
+The Limit column gives each row's limit: the specification's, or the project's own for the rows that the specification does not set, such as those at gain 4, of acquisition, of power-down and of the controller. Stretch rows are printed and hold no limit. The Source column says whether a figure comes from the model, the schematic or the extracted layout.
 
 .. include:: datasheet_tables.rst
 
@@ -97,24 +97,47 @@ The driver starts when the supply and the reference current come up with pd low.
 Power-down
 ----------
 
-With pd high, switches in the bias pull its PMOS lines to vdd and its NMOS lines to vss, take the reference input to vss, and a clamp holds the first stage's output at vss. Every current source is then off, and the output falls to vss through the divider. The driver then draws 0.60 nA at tt and 0.16 uA at ff_hot, with the reference excluded (pd_current rows). When pd falls, the driver wakes from this known state to within 0.1 % in 0.766 us at worst (wake row).
+With pd high, switches in the bias pull its PMOS lines to vdd and its NMOS lines to vss, take the reference input to vss, and a clamp holds the first stage's output at vss. Every current source is then off, and the output falls to vss through the divider. The driver's supply current in power-down, with the reference excluded, is in the pd_current rows of the electrical characteristics, and the time from the pd edge back to 0.1 % in the wake row.
 
-The controller griva_ctrl (rtl/griva_ctrl.sv, described in the project overview) drives pd and g4 from the host's en and gain_sel on the converter's clock, and raises ready once the output can be sampled. After ready falls it holds pd and g4 until TRACK_COUNT (13) clocks after the last edge at which ready was high, so a converter's 250 ns track that started on that edge finishes first; a power-down therefore answers in 16 clocks. It is placed and routed on sky130hd, and its leakage, 0.39 nA at tt, adds to the driver's in power-down while the host holds its clock stopped.
+The reference current has its own path in power-down. The switch on iref takes the pin to vss, so the host's 10 uA flows on to vss through the driver, with the pin a few millivolts above vss (the row of the iref pin), and the host's source keeps its compliance. That current is the host's and is not in the driver's power-down budget. A host that turns its reference off in power-down must bring it back before pd falls, since the wake row starts with the reference present.
 
 Gain setting
 ------------
 
-g4 low closes XS2 between the divider's middle tap and the inverting input, for gain 2; g4 high closes XS4 on the lower tap, for gain 4. The Miller capacitor is the same at both settings, and no switch is in the compensation. A change of g4 settles to 0.1 % of the new output within the gain_change row's figure, and the overload_g4 row gives the recovery from the output's upper wall at gain 4. Every bench drives g4 through 2 kOhm with 1 ns edges, a stand-in for a standard cell's output. griva_ctrl sequences g4 so that it never moves within 13 clocks of an edge at which ready was high.
+g4 low closes XS2 between the divider's middle tap and the inverting input, for gain 2; g4 high closes XS4 on the lower tap, for gain 4. The Miller capacitor is the same at both settings, and no switch is in the compensation. A change of g4 settles to 0.1 % of the new output within the gain_change row's figure, and the overload_g4 row gives the recovery from the output's upper wall at gain 4. Every bench drives g4 through 2 kOhm with 1 ns edges, a stand-in for a standard cell's output. Every row of the specification is run at gain 2, and the rows of the group Gain 4 repeat those that the gain bears on.
 
 Acquisition
 -----------
 
-The converter's switched sampling capacitor kicks the output at the start of every sample. The acquisition rows put the converter's front end behind the output (a bootstrapped NMOS switch into 3 pF, 250 ns track at 1 MS/s, the capacitor reset to vss or to 1.3 V between samples) and give the time from the switch closing until the capacitor stays within 0.5 LSB (0.488 mV) of the level that the output held before the kick, at the bottom, middle and top of each gain's span. The acquisition_peak rows give the highest output while tracking, which stays below the lowest supply. The last of the typical curves draws the worst case. Under griva_ctrl, with the same front end and a sequencer that samples on every free edge with ready high, no held sample lies more than 0.5 LSB from the settled output (samples_in_error row).
+The converter's switched sampling capacitor kicks the output at the start of every sample. The acquisition rows put the converter's front end behind the output (a bootstrapped NMOS switch into 3 pF, 250 ns track at 1 MS/s, the capacitor reset to vss or to 1.3 V between samples) and give the time from the switch closing until the capacitor stays within 0.5 LSB (0.488 mV) of the level that the output held before the kick, at the bottom, middle and top of each gain's span. The acquisition_peak rows give the highest output while tracking, which stays below the lowest supply. The curve of the kick and its recovery draws the worst case. Under griva_ctrl, with the same front end and a sequencer that starts a track on every free edge with ready high, the samples_in_error row counts the held samples more than 0.5 LSB from the settled output.
+
+Controller
+----------
+
+griva_ctrl (rtl/griva_ctrl.sv) drives pd and g4 from the host's en and gain_sel on the converter's clock, and raises ready once the output can be sampled. It is synthesised and placed and routed on sky130hd by the stock OpenROAD flow.
+
+=========  =========  ============================================================
+Port       Direction  Meaning
+=========  =========  ============================================================
+clk        input      converter clock, 10 to 50 MHz
+rst_n      input      reset, active low, asserted asynchronously, released synchronously
+en         input      1 runs the driver, 0 powers it down
+gain_sel   input      0 for gain 2, 1 for gain 4
+pd         output     power-down, to the driver's pd
+g4         output     tap select, to the driver's g4
+ready      output     the output is within 0.1 % in the present setting
+=========  =========  ============================================================
+
+en and gain_sel pass through two flip-flops each. When en rises, pd falls and ready rises WAKE_COUNT clocks later. When en falls, or gain_sel changes while the driver runs, ready falls first, and pd or g4 moves TRACK_COUNT clocks after the last edge at which ready was high, so that a converter's 250 ns track started on that edge finishes before anything moves. ready rises again SETTLE_COUNT clocks after a g4 edge. A change that arrives during a count is taken when the count ends. While the driver is powered down, g4 follows gain_sel. Reset leaves pd high, g4 low and ready low. The host holds rst_n low until the supply and the reference are up, keeps clk running until the controller has answered a change, and may stop clk once pd is high, starting it again before it raises en.
+
+.. include:: datasheet_control.rst
 
 Layout
 ------
 
-The op-amp core is drawn by a Magic script from the kit's device generators and extracted with its capacitances. The input pair is a common-centroid cross-quad of four units with dummies in its own n-well, and the NMOS mirror and the bias mirrors are interdigitated with dummies. Stage 2 has its Miller capacitor units and Rz beside M6 and M7. The row over the bias and stage 1 is the vbp decoupling, about 10 pF of PMOS gate.
+The op-amp core is drawn by a Magic script from the kit's device generators and extracted with its capacitances. The input pair is a common-centroid cross-quad of four units with dummies in its own n-well, and the NMOS mirror and the bias mirrors are interdigitated with dummies. Stage 2 has its Miller capacitor units and Rz beside M6 and M7. The row over the bias and stage 1 is the vbp decoupling, about 10 pF of PMOS gate by its drawn area.
+
+The divider is drawn by its own script: eight halves of res_high_po_5p73 in one row, A B C D D C B A for Rf1, Rf2, Rg1 and Rg2 so that both taps share the row's centroid, with a dummy at each end, one p-tap ring, and the tap switches and their inverter above the ring.
 
 .. include:: datasheet_area.rst
 
@@ -122,26 +145,21 @@ The op-amp core is drawn by a Magic script from the kit's device generators and 
 
    The drawn op-amp core, with the bias, stage 1 and stage 2 from left to right and the vbp decoupling above the first two. The picture is rendered by ``make picture`` from the GDS that ``make layout`` builds, so it shows the drawn layout.
 
+.. figure:: griva_feedback_layout.png
+
+   The drawn divider: the eight halves between two dummies in one p-tap ring, with the tap switches and the inverter above. Rendered by ``make picture`` from the GDS that ``make layout`` builds.
+
 Behavioural model
 -----------------
 
-model/griva_opamp.va is a Verilog-A model of the op-amp core for ngspice (``make model`` compiles it with OpenVAF), with the pins inp, inn, out and vss. It carries the open-loop gain, two poles and a zero (the second pole and the zero moving with the output level), a square and a cubic term of the static transfer with soft walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, the inverting input's capacitance to ground and to the non-inverting input, and the bias line's recovery after an output step, an input offset that decays with tau_bias. Its parameters are fitted at each corner by the model bench from block simulations of the extracted blocks, so the figures below belong to one corner each, and the bench prints them in its run. Its 0.1 % settling time on the 0.5 V step agrees with the extracted layout's within 4.6 % at every sign-off corner (the row above), and the Model records give its static linearity and long spectra.
+model/griva_opamp.va is a Verilog-A model of the op-amp core for ngspice (``make model`` compiles it with OpenVAF), with the pins inp, inn, out and vss. It carries the open-loop gain, two poles and a zero (the second pole and the zero moving with the output level), a square and a cubic term of the static transfer with soft walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, the inverting input's capacitance to ground and to the non-inverting input, and the bias line's recovery after an output step, an input offset that decays with tau_bias. Its parameters are fitted at each corner by the model bench from block simulations of the extracted blocks at gain 2, so the figures below belong to one corner each. The bench then runs the 0.5 V step at both gains on the model and on the transistors, with no parameter fitted again for gain 4, and the rows model_settling and model_settling_g4 compare their 0.1 % settling times. The Model records give its static linearity and long spectra.
 
-==============  ==============  ==============  ============================================
-Parameter       tt              ff_hot          Fitted from
-==============  ==============  ==============  ============================================
-Open-loop gain  65.4 dB         64.4 dB         closed-loop DC sweep, slope at 0.80 V out
-GBW             21.7 MHz        20.9 MHz        open-loop AC with the divider and 3 pF
-Second pole     48 MHz          37 MHz          open-loop AC at 0.80 V out
-Pole slope      -23 % per V     -24 % per V     open-loop AC at 0.40, 0.80 and 1.20 V out
-Zero            -217 MHz        -138 MHz        open-loop AC at 0.80 V out (negative: right half-plane)
-Zero slope      61 % per V      53 % per V      of the inverse zero, from the same three runs
-Cin and Cdiff   250 and 124 fF  238 and 145 fF  closed-loop current into the inverting input
-Bias kick       -0.33 mV per V  -0.36 mV per V  tail of the 1 V steps, scaled in two model runs
-tau_bias        75 ns           82 ns           tail of the 1 V steps
-==============  ==============  ==============  ============================================
+.. include:: datasheet_model.rst
 
-These figures are from the model bench of `signoff run signoff/griva.toml` (build/signoff/griva/spec/model/CORNER/command.log).
+What is not met
+---------------
+
+.. include:: datasheet_open.rst
 
 What is not covered
 -------------------
@@ -150,4 +168,6 @@ The line between the core and the divider is an estimate (10 fF on vout, 30 fF o
 
 The specification takes the offset on schematic transistors. The offset row and histogram here come from the extracted core. The project overview gives the schematic figure under Results.
 
-At the fs_hot crossing (fast PMOS, slow NMOS, 1.71 V, 105 C), which lies outside the sign-off corners, the input pair leaves saturation at the 0.15 V input and THD misses the specification's limit. The figure is in Crossings and mismatch, under Figures at the crossings. The case stands in the project's pending list, because the mend needs a change of the first stage's architecture.
+The converter's front end in the acquisition rows is a fixture of the converter's, sized here. A converter whose switch or boost capacitor is larger draws more charge from the output when its switch closes.
+
+At the fs_hot crossing (fast PMOS, slow NMOS, 1.71 V, 105 C), which lies outside the sign-off corners, the input pair leaves saturation at the 0.15 V input and THD misses the specification's limit. The case stands in the project's pending list, above, because the mend needs a change of the first stage's architecture.

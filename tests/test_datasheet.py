@@ -12,8 +12,9 @@ import make_raw as case
 from conftest import CASES, ROOT
 from griva.datasheet import main
 
-BENCHES = ("transfer", "thd", "step", "loop", "noise", "offset", "acquisition")
+BENCHES = ("transfer", "thd", "step", "loop", "noise", "offset", "acquisition", "pd_current")
 OFFSETS = np.linspace(-3.0, 2.0, 30)
+SUPPLY_ZERO = 1e5
 
 
 def datasheet(*arguments):
@@ -47,7 +48,7 @@ def arguments(run, command="write", *more):
     if command == "corners":
         return ["corners", *common, *more]
     doc = run.parent / "doc"
-    return ["write", *common, "--pending", str(CASES / "datasheet_pending"),
+    return ["write", *common, "--pending", str(CASES / "datasheet_pending"), "--rtl", str(ROOT / "rtl" / "griva_ctrl.sv"),
             "--sims", str(run.parent / "sims"), "--doc", str(doc), *more]
 
 
@@ -88,10 +89,70 @@ def test_known_table(run):
     assert rows["Supply power"][8] == f"{run.as_posix()}/spec/transfer"
 
     text = (run.parent / "doc" / "datasheet_tables.rst").read_text()
-    assert f"griva/datasheet.py wrote this from the sign-off run in {run.as_posix()}" in text
+    assert f"griva.datasheet wrote this from the sign-off run in {run.as_posix()}" in text
     assert "verdict OPEN" in text
     area = (run.parent / "doc" / "datasheet_area.rst").read_text()
     assert "13922" in area and "drawn layout" in area
+
+
+def test_groups_and_sections(run):
+    assert datasheet(*arguments(run, "write", "--no-curves")).returncode == 0
+    doc = run.parent / "doc"
+    tables = (doc / "datasheet_tables.rst").read_text()
+    assert [group for group in ("Gain 2", "Gain 4", "Acquisition", "Power-down and wake", "Controller", "Model")
+            if f"\n{group}\n" in tables] == ["Gain 2", "Acquisition", "Power-down and wake", "Controller", "Model"]
+    assert tables.index("Acquisition of the switched 3 pF, gain 4") > tables.index("\nAcquisition\n")
+
+    control = " ".join((doc / "datasheet_control.rst").read_text().split())
+    assert "TRACK_COUNT 13 260 ns 1.3 us" in control
+    assert "en falls, driver running ready falls 3 60 ns 300 ns pd rises 16 320 ns 1.6 us" in control
+    assert "gain_sel changes, driver running ready falls 3" in control
+    assert "Controller, clock at 50 MHz 203.5 uW tt" in control
+    assert "Driver in power-down, reference excluded 0.0006 uA tt" in control
+
+    model = (doc / "datasheet_model.rst").read_text()
+    assert "no figure of row model_settling" in model
+    opened = " ".join((doc / "datasheet_open.rst").read_text().split())
+    assert "Rows that the sign-off run did not meet: thd_low." in opened
+    assert "datasheet_case:spec:model_settling the model bench is not built" in opened
+
+
+def test_counts_come_from_the_rtl(run, tmp_path):
+    rtl = tmp_path / "ctrl.sv"
+    rtl.write_text((ROOT / "rtl" / "griva_ctrl.sv").read_text().replace("TRACK_COUNT = 13", "TRACK_COUNT = 20"))
+    command = arguments(run, "write", "--no-curves")
+    command[command.index("--rtl") + 1] = str(rtl)
+    assert datasheet(*command).returncode == 0
+    control = " ".join((run.parent / "doc" / "datasheet_control.rst").read_text().split())
+    assert "pd rises 23 460 ns 2.3 us" in control
+    rtl.write_text("module griva_ctrl; endmodule\n")
+    failure(datasheet(*command), "has no parameter WAKE_COUNT, SETTLE_COUNT, TRACK_COUNT")
+
+
+def test_model_table_from_the_bench_log(run):
+    lines = (run / "spec" / "values.csv").read_text() + "model_settling,tt,2.5,%,configured\nmodel_settling,ss_hot,4.5,%,configured\n"
+    lines += "model_settling,ff_cold,1.5,%,configured\n"
+    (run / "spec" / "values.csv").write_text(lines)
+    table = run / "spec" / "table.md"
+    table.write_text(table.read_text().replace(
+        "| Model against transistors on settling | at most 15 |  | % |  |  |  | not measured |",
+        "| Model against transistors on settling | at most 15 | 4.5 | % | ss_hot | 1.5 | 4.5 | met |"))
+    figures = {name: 1.0 for name in (
+        "a0_db", "gbw_mhz", "fp2_mhz", "fp2_slope_per_v", "fz_mhz", "fz_slope_per_v", "slew_rise_v_per_us",
+        "slew_fall_v_per_us", "out_slew_rise_v_per_us", "out_slew_fall_v_per_us", "cin_ff", "cdiff_ff",
+        "bias_kick_mv_per_v", "tau_bias_ns", "settle_transistor_ns", "settle_model_ns", "settle_g4_transistor_ns",
+        "settle_g4_model_ns")}
+    for corner, gbw in (("tt", 21.7), ("ss_hot", 18.25)):
+        folder = run / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in dict(figures, gbw_mhz=gbw).items()))
+    result = datasheet(*arguments(run, "write", "--no-curves"))
+    assert result.returncode == 0, result.stderr
+    model = " ".join((run.parent / "doc" / "datasheet_model.rst").read_text().split())
+    assert "fitted at tt and at ss_hot" in model
+    assert "GBW 21.7 MHz 18.2 MHz" in model
+    (run / "spec" / "model" / "ss_hot" / "command.log").write_text("a0_db = 60\n")
+    failure(datasheet(*arguments(run, "write", "--no-curves")), "has no gbw_mhz")
 
 
 def test_value_order_does_not_matter(run):
@@ -201,6 +262,7 @@ EXPECTED_CORNERS = [
     "noise_density --corner ss_hot",
     "offset --corner tt --samples 30",
     "acquisition --corner ss_hot --at g4=1 --at vin=0.325",
+    "supply_rejection --corner tt,ss_hot,ff_cold --at g4=0,1",
 ]
 
 
@@ -266,6 +328,12 @@ def sims(run):
         f"row,where,value,unit,netlist\noffset,{where},{float(mean - 3 * sigma)!r},mV,schematic\n"
         f"offset,{where},{float(mean + 3 * sigma)!r},mV,schematic\n")
     case.write_kicks(sim(folder, "acquisition", "ss_hot_g4_1.0_vin_0.325") / "acquisition.raw", (30e-9, 10e-9), (-0.8, 0.3))
+    for corner, level in (("tt", 1e-4), ("ss_hot", 2e-4), ("ff_cold", 1e-4)):
+        for g4, gain in (("0", 1), ("1", 3)):
+            frequency = np.logspace(2, 8, 121)
+            vectors = {"frequency": frequency + 0j, "v(vout)": level * gain * (1 + 1j * frequency / SUPPLY_ZERO)}
+            path = sim(folder, "supply_rejection", f"{corner}_g4_{g4}") / "supply_rejection.raw"
+            case.write_raw(path, vectors, "AC Analysis")
     return folder
 
 
@@ -273,7 +341,7 @@ def test_curves(run, sims):
     result = datasheet(*arguments(run, "write", "--step-bench", "step"))
     assert result.returncode == 0, result.stderr
     doc = run.parent / "doc"
-    for name in ("step", "spectrum", "loop", "noise", "offset", "acquisition"):
+    for name in ("step", "spectrum", "loop", "noise", "offset", "acquisition", "supply"):
         assert (doc / f"datasheet_{name}.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
     text = " ".join((doc / "datasheet_curves.rst").read_text().split())
@@ -289,7 +357,10 @@ def test_curves(run, sims):
     assert "at ss_hot with g4=1, vin=0.325, the longest acquisition of rows acquisition and acquisition_g4" in text
     assert f"from {case.kicks_entry_ns(30e-9, -0.8):.1f} ns (dotted)" in text
     assert "The sign-off run gave 193.5 ns at this corner" in text
-    assert text.count("simulated on the extracted core with the schematic divider") == 6
+    least = [-20 * np.log10(2e-4 * gain * abs(1 + 1j * spot / SUPPLY_ZERO)) for gain in (1, 3) for spot in (1e3, 1e5, 1e6)]
+    assert (f"at gain 2 {least[0]:.1f} dB at 1 kHz, {least[1]:.1f} dB at 100 kHz, {least[2]:.1f} dB at 1 MHz; "
+            f"at gain 4 {least[3]:.1f} dB at 1 kHz") in text
+    assert text.count("simulated on the extracted core with the schematic divider") == 7
     assert "Every simulation below ran on the same netlists as the sign-off run" in text
 
 

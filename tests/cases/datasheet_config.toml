@@ -49,6 +49,15 @@ name = "offset"
 deck = "benches/offset.sp"
 
 [[bench]]
+name = "pd_current"
+deck = "benches/pd_current.sp"
+
+[[bench]]
+name = "flow"
+command = "python3 -m griva.flow_report"
+no_corners = "timed at the flow's own corners"
+
+[[bench]]
 name = "acquisition"
 deck = "benches/acquisition.sp"
 post = "python3 -m griva.post acquisition --labels vss,top"
@@ -141,6 +150,32 @@ about = "Acquisition of the switched 3 pF, gain 4"
 corners = ["ss_hot"]
 at = {g4 = 1, vin = [0.15, 0.325]}
 reason = "the slow hot corner only"
+
+[[spec]]
+name = "pd_current"
+figure = "pd_current.pd_current_ua"
+max = 1
+unit = "uA"
+about = "Supply current in power-down"
+corners = ["tt"]
+reason = "typical only"
+
+[[spec]]
+name = "ctrl_leakage"
+figure = "flow.leakage_tt_ua"
+max = 0.1
+unit = "uA"
+about = "Controller leakage"
+corners = ["tt"]
+reason = "runs once"
+
+[[spec]]
+name = "ctrl_power"
+figure = "flow.power_tt_uw"
+unit = "uW"
+about = "Controller power at 50 MHz"
+corners = ["tt"]
+stretch = true
 
 [[spec]]
 name = "model_settling"

@@ -1,38 +1,26 @@
-"""Datasheet tables and typical curves from a sign-off run: python3 -m griva.datasheet corners|write."""
+"""The datasheet's typical curves, each from a simulation of its own at the worst corner of the sign-off run."""
 
-import argparse
-import csv
-import fnmatch
-import hashlib
 import io
-import json
 import math
-import os
 import re
 import shlex
-import sys
-import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from griva import post
 from griva.acquisition import BAND, tracks
+from griva.datasheet.run import (
+    MODEL_BENCH, TYPICAL, WHERE, DatasheetError, bench_source, read_values, simulated_on,
+)
+from griva.datasheet.tables import number, run_sentence
 from griva.loop import phase_degrees, unity_gain
 from griva.rawfile import RawFileError, read_raw
 from griva.settling import ACCURACY, worse_edge
 from griva.spectrum import uniform_window, distortion
 
-TYPICAL = "tt"
-MODEL_BENCH = "model"
 NOISE_BENCH = "noise_density"
-SIZE_FIGURES = ("area_um2", "width_um", "height_um")
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-STATUSES = {"met": "met", "missed": "missed", "not measured": "pending", "measured": "no limit"}
-CELL_WORDS = {"griva_opamp": "core", "griva_feedback": "divider"}
-WHERE = re.compile(r"(?P<corner>\w+)(?P<at>(?: \w+=\S+)*)(?:, (?P<statistic>\S+) of (?P<samples>\d+) samples)?")
 RELATIVE_AGREEMENT = 1e-4
 
 # Curves: the figure that picks each one's corner, and how its worst is found
@@ -46,236 +34,9 @@ CURVES = {
 # The acquisition curve is drawn at the worst case of these rows, corner and input together.
 ACQUISITION_ROWS = ("acquisition", "acquisition_g4")
 ACQUISITION_BENCH = "acquisition"
-
-
-class DatasheetError(Exception):
-    pass
-
-
-# Configuration
-
-@dataclass
-class Config:
-    path: Path
-    corners: list = field(default_factory=list)
-    rows: list = field(default_factory=list)
-    benches: dict = field(default_factory=dict)
-
-    def row(self, figure):
-        found = [row for row in self.rows if row.get("figure") == figure and not row.get("at")]
-        if len(found) != 1:
-            raise DatasheetError(f"{self.path} has {len(found)} rows of figure {figure}, the datasheet needs one")
-        return found[0]
-
-    def corners_of(self, row):
-        return list(row.get("corners", self.corners))
-
-
-def load_config(path):
-    config = Config(Path(path))
-
-    def read(file, chain):
-        if file in chain:
-            raise DatasheetError(f"{file} includes itself")
-        try:
-            data = tomllib.loads(file.read_text())
-        except OSError as error:
-            raise DatasheetError(f"cannot read configuration {file}: {error.strerror}") from None
-        except tomllib.TOMLDecodeError as error:
-            raise DatasheetError(f"{file}: {error}") from None
-        includes = data.get("include", [])
-        for name in [includes] if isinstance(includes, str) else includes:
-            read(Path(name), chain | {file})
-        config.corners += [corner["name"] for corner in data.get("corner", [])]
-        config.rows += data.get("spec", [])
-        config.benches.update({bench["name"]: bench for bench in data.get("bench", [])})
-
-    read(config.path, frozenset())
-    if TYPICAL not in config.corners:
-        raise DatasheetError(f"{config.path} has no corner {TYPICAL}")
-    for row in config.rows:
-        if not isinstance(row.get("name"), str) or not re.fullmatch(r"\w+\.\w+", str(row.get("figure", ""))):
-            raise DatasheetError(f"{config.path}: a [[spec]] row has no name or no BENCH.NAME figure")
-    return config
-
-
-def load_pending(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read the pending list {path}: {error.strerror}") from None
-    return [line.split()[0] for line in lines if line.strip() and not line.startswith("#")]
-
-
-# Sign-off run
-
-@dataclass
-class Value:
-    where: str
-    corner: str
-    value: float
-    unit: str
-    samples: int
-
-
-@dataclass
-class Run:
-    folder: Path
-    name: str
-    verdict: str
-    values: dict
-    table: list
-    changed: list
-
-
-def split_cells(line):
-    if not (line.startswith("| ") and line.endswith(" |")):
-        return None
-    return [cell.replace(r"\|", "|") for cell in re.split(r"(?<!\\) \| ", line[2:-2])]
-
-
-def read_values(path):
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
-    lines = list(csv.reader(io.StringIO(text)))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise DatasheetError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
-
-    values = {}
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(VALUES_HEADER) or not all(fields[:2]):
-            raise DatasheetError(f"{path}, line {number}: garbled line {','.join(fields)!r}")
-        name, where, text, unit, _ = fields
-        try:
-            value = float(text)
-        except ValueError:
-            raise DatasheetError(f"{path}, line {number}: value {text!r} of row {name} is not a number") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path}, line {number}: value of row {name} is {text}")
-        match = WHERE.fullmatch(where)
-        corner = match["corner"] if match else None
-        samples = int(match["samples"]) if match and match["samples"] else 0
-        values.setdefault(name, []).append(Value(where, corner, value, unit, samples))
-    return values
-
-
-def read_table(path):
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
-    if len(lines) < 2 or split_cells(lines[0]) != TABLE_HEADER or lines[1] != "|---" * len(TABLE_HEADER) + "|":
-        raise DatasheetError(f"{path}: the header is not that of a signoff table")
-
-    table = []
-    for number, line in enumerate(lines[2:], 3):
-        cells = split_cells(line)
-        if cells is None or len(cells) != len(TABLE_HEADER):
-            raise DatasheetError(f"{path}, line {number}: garbled table line {line[:50]!r}")
-        table.append(dict(zip(TABLE_HEADER, cells)))
-    return table
-
-
-def load_run(folder):
-    folder = Path(folder)
-    report_path = folder / "report.json"
-    try:
-        report = json.loads(report_path.read_text())
-    except OSError as error:
-        raise DatasheetError(f"cannot read {report_path}: {error.strerror}; is {folder} a signoff run?") from None
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{report_path}: {error}") from None
-    if not isinstance(report, dict) or not all(isinstance(report.get(key), str) for key in ("name", "verdict")):
-        raise DatasheetError(f"{report_path} names no configuration or verdict")
-    inputs = report.get("inputs", {})
-    if not isinstance(inputs, dict):
-        raise DatasheetError(f"{report_path}: inputs is not a table of files")
-
-    # Inputs changed since the run
-    # A GDS carries the time it was written, so the layout is compared through its extracted netlist instead.
-    changed = set()
-    for name, digest in inputs.items():
-        path = Path(os.path.normpath(name))
-        if path.suffix == ".gds":
-            continue
-        if not path.is_file():
-            changed.add(f"{path.as_posix()} (missing)")
-        elif hashlib.sha256(path.read_bytes()).hexdigest() != digest:
-            changed.add(path.as_posix())
-
-    values = read_values(folder / "spec" / "values.csv")
-    table = read_table(folder / "spec" / "table.md")
-    return Run(folder, report["name"], report["verdict"], values, table, sorted(changed))
-
-
-# Electrical characteristics
-
-@dataclass
-class Line:
-    name: str
-    about: str
-    corners: str
-    least: str
-    typical: str
-    greatest: str
-    limit: str
-    unit: str
-    status: str
-    source: str
-    run: str
-    size: bool
-    stretch: bool
-
-
-def number(value):
-    if abs(value) >= 1e4:
-        return f"{value:.0f}"
-    return f"{value:.4g}"
-
-
-def limit_words(row, style):
-    low, high = row.get("min"), row.get("max")
-    if style == "signoff":
-        words = ([f"at least {low:g}"] if low is not None else []) + ([f"at most {high:g}"] if high is not None else [])
-        return ", ".join(words) or "no limit"
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    if low is not None:
-        return f"at least {low:g}"
-    return f"at most {high:g}" if high is not None else "none"
-
-
-def cell_kinds(files):
-    """Cell name to 'extracted' or 'schematic', from the header line above each .subckt."""
-    kinds = {}
-    for path in files:
-        lines = path.read_text(errors="replace").splitlines()
-        for previous, line in zip([""] + lines, lines):
-            if not line.lower().startswith(".subckt "):
-                continue
-            name = line.split()[1]
-            kind = "extracted" if re.match(rf"\*\s*{re.escape(name)}, extracted\b", previous) else "schematic"
-            if kinds.setdefault(name, kind) != kind:
-                raise DatasheetError(f"{name} is extracted in some runs and schematic in others ({path})")
-    if not kinds:
-        raise DatasheetError(f"no cells found in {', '.join(str(path) for path in files)}")
-    return kinds
-
-
-def source_words(kinds):
-    extracted = [CELL_WORDS.get(name, name) for name, kind in kinds.items() if kind == "extracted"]
-    schematic = [CELL_WORDS.get(name, name) for name, kind in kinds.items() if kind == "schematic"]
-    if not schematic:
-        return "extracted layout"
-    if not extracted:
-        return "schematic"
-    return f"extracted {' and '.join(extracted)}, schematic {' and '.join(schematic)}"
-
-
-def simulated_on(source, subject="It"):
-    return f"{subject} was simulated on the {source.replace(', schematic', ' with the schematic')}."
+# Supply rejection is drawn at every corner and both gains, and its rows give the spot figures.
+SUPPLY_BENCH = "supply_rejection"
+SUPPLY_SPOTS = ((1e3, "1k"), (1e5, "100k"), (1e6, "1m"))
 
 
 def hertz(frequency):
@@ -284,203 +45,6 @@ def hertz(frequency):
             return f"{frequency / scale:g} {prefix}Hz"
     return f"{frequency:g} Hz"
 
-
-# Command benches of the controller simulate no cell; their figures come from the logic itself.
-LOGIC_SOURCES = {"logic": "RTL in Icarus", "flow": "routed layout of griva_ctrl"}
-
-
-def bench_source(folder, bench):
-    if bench in LOGIC_SOURCES:
-        return LOGIC_SOURCES[bench]
-    files = sorted((folder / "spec" / bench).glob("*/cells.spice"))
-    # A command bench, such as the model's, writes its own decks, so the run's netlists stand in.
-    if not files and bench == MODEL_BENCH:
-        files = sorted((folder / "netlists").glob("*.spice"))
-    if not files:
-        raise DatasheetError(f"no cells.spice under {folder / 'spec' / bench} to tell which netlists ran")
-    return source_words(cell_kinds(files))
-
-
-def is_pending(keys, run, row):
-    bench = row["figure"].split(".")[0]
-    candidates = (f"{run.name}:spec:{row['name']}", row["name"], bench)
-    return any(fnmatch.fnmatchcase(candidate, key) for key in keys for candidate in candidates)
-
-
-def setting_words(value):
-    """A parameter of a row: one value, or the values that the row steps through."""
-    if isinstance(value, list):
-        return "/".join(f"{item:g}" for item in value)
-    return f"{value:g}"
-
-
-def table_lines(config, run, pending):
-    entries = {}
-    for entry in run.table:
-        entries.setdefault(entry["Row"], []).append(entry)
-    lines = []
-    used = set()
-
-    for row in config.rows:
-        name = row["name"]
-        about = row.get("about", name)
-        unit = row.get("unit", "")
-        bench, figure = row["figure"].split(".")
-        size = figure in SIZE_FIGURES and bench not in config.benches
-        if not entries.get(about):
-            raise DatasheetError(f"row {name} ({about!r}) is not in {run.folder}/spec/table.md; "
-                                 "the run is older than the configuration or was cut short")
-        entry = entries[about].pop(0)
-        values = run.values.get(name, [])
-        used.add(name)
-
-        # Limit, unit and status as the run printed them
-        if entry["Limit"] != limit_words(row, "signoff"):
-            raise DatasheetError(f"row {name}: the run's limit {entry['Limit']!r} is not the configuration's "
-                                 f"{limit_words(row, 'signoff')!r}")
-        if entry["Unit"] != unit or any(value.unit != unit for value in values):
-            raise DatasheetError(f"row {name}: the run gives another unit than {unit!r}")
-        words = entry["Status"].removesuffix(" (stretch)")
-        status = next((STATUSES[key] for key in STATUSES if words == key or words.startswith(key + " ")), None)
-        if status is None:
-            raise DatasheetError(f"row {name}: unknown status {entry['Status']!r} in table.md")
-        if bool(row.get("stretch")) != entry["Status"].endswith(" (stretch)"):
-            raise DatasheetError(f"row {name}: table.md and the configuration disagree on the stretch mark")
-
-        # Rows with no values stand only when the pending list names them
-        expected = config.corners_of(row)
-        corners = "every corner" if expected == config.corners else ", ".join(expected)
-        if row.get("at"):
-            corners += " at " + ", ".join(f"{key} {setting_words(value)}" for key, value in row["at"].items())
-        if row.get("samples"):
-            corners += f" ({row['samples']} samples)"
-
-        if not values:
-            if status != "pending" or any(entry[key] for key in ("Worst", "Least", "Greatest")):
-                raise DatasheetError(f"row {name}: table.md has figures but values.csv has none")
-            if not is_pending(pending, run, row):
-                raise DatasheetError(f"row {name} was not measured in {run.folder} and the pending list does not name it")
-            lines.append(Line(name, about, corners, "pending", "pending", "pending",
-                              limit_words(row, "datasheet"), unit, "pending",
-                              "model" if bench == MODEL_BENCH else "pending", run_folder(run, bench), size,
-                              bool(row.get("stretch"))))
-            continue
-        if status == "pending":
-            raise DatasheetError(f"row {name}: values.csv has figures but table.md says {entry['Status']!r}")
-
-        numbers = [value.value for value in values]
-        for key, bound in (("Least", min(numbers)), ("Greatest", max(numbers))):
-            if entry[key] != f"{bound:.5g}":
-                raise DatasheetError(f"row {name}: table.md gives {key.lower()} {entry[key]!r}, "
-                                     f"values.csv {bound:.5g}")
-
-        if size:
-            lines.append(Line(name, about, "", number(numbers[0]), number(numbers[0]), number(numbers[0]),
-                              limit_words(row, "datasheet"), unit, status, "drawn layout", run.folder.as_posix(), True,
-                              bool(row.get("stretch"))))
-            continue
-
-        # Corners
-        found = [value.corner for value in values]
-        if None in found or set(found) - set(expected):
-            odd = [value.where for value in values if value.corner not in expected]
-            raise DatasheetError(f"row {name}: values.csv has values at {', '.join(odd)}, outside its corners")
-        samples = row.get("samples", 0)
-        steps = math.prod(len(value) for value in row.get("at", {}).values() if isinstance(value, list))
-        odd = [corner for corner in sorted(set(found)) if found.count(corner) != steps]
-        if not samples and odd:
-            raise DatasheetError(f"row {name}: values.csv gives {odd[0]} {found.count(odd[0])} times, expected "
-                                 f"{steps}, one for each step of the row's parameters")
-        if missing := [corner for corner in expected if corner not in found]:
-            raise DatasheetError(f"row {name}: values.csv has no value at {', '.join(missing)}")
-        if samples:
-            counts = {corner: found.count(corner) for corner in expected}
-            if any(count != 2 for count in counts.values()) or any(value.samples != samples for value in values):
-                raise DatasheetError(f"row {name}: values.csv does not give mean minus and plus 3 sigma of "
-                                     f"{samples} samples at each corner")
-
-        typical = [value.value for value in values if value.corner == TYPICAL]
-        if not typical:
-            typical_text = f"not at {TYPICAL}"
-        elif len(typical) > 1:
-            typical_text = f"{number(min(typical))} to {number(max(typical))}"
-        else:
-            typical_text = number(typical[0])
-        source = "model" if bench == MODEL_BENCH else bench_source(run.folder, bench)
-        lines.append(Line(name, about, corners, number(min(numbers)), typical_text, number(max(numbers)),
-                          limit_words(row, "datasheet"), unit, status, source, run_folder(run, bench), False,
-                          bool(row.get("stretch"))))
-
-    if unknown := sorted(set(run.values) - used):
-        raise DatasheetError(f"values.csv has rows that the configuration lacks: {', '.join(unknown)}")
-    if left := [entry["Row"] for rows in entries.values() for entry in rows]:
-        raise DatasheetError(f"table.md has rows that the configuration lacks: {'; '.join(left)}")
-    return lines
-
-
-def run_folder(run, bench):
-    return (run.folder / "spec" / bench).as_posix()
-
-
-def simple_table(header, rows):
-    # A cell of punctuation alone, such as a unit of %, would read as a section adornment.
-    rows = [[f"\\{cell}" if re.fullmatch(r"[^\w\s]+", cell) else cell for cell in row] for row in rows]
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return "\n".join([rule, line(header), rule, *map(line, rows), rule])
-
-
-def run_sentence(run, config):
-    return (f"griva/datasheet.py wrote this from the sign-off run in {run.folder.as_posix()} "
-            f"(configuration {run.name}, verdict {run.verdict}), with the rows of {config.path.as_posix()}.")
-
-
-def changed_sentence(run):
-    if not run.changed:
-        return "Every input that the run recorded is unchanged in the checkout."
-    return (f"These inputs have changed since the run, so the figures may not describe the checkout: "
-            f"{', '.join(run.changed)}.")
-
-
-def tables_text(run, config, lines):
-    rows = [[line.about, line.corners, line.least, line.typical, line.greatest, line.limit, line.unit,
-             f"{line.status}, stretch" if line.stretch else line.status, line.source, line.run]
-            for line in lines if not line.size]
-    header = ["Parameter", "Corners", "Min", "Typ", "Max", "Limit", "Unit", "Status", "Source", "Run"]
-    pending = [line.name for line in lines if line.status == "pending"]
-    text = [
-        f".. Generated by griva/datasheet.py from {run.folder.as_posix()}; do not edit.",
-        "",
-        f"{run_sentence(run, config)} {changed_sentence(run)}",
-        "",
-        f"Min and Max are taken over the corners that each row is run at, and Typ is the {TYPICAL} corner. "
-        "An offset row gives mean minus and mean plus 3 sigma of its mismatch samples at each corner. "
-        "The Run column is the folder that holds the bench's decks, logs and raw files, one subfolder a corner.",
-    ]
-    if pending:
-        text += ["", "Rows marked pending show no figure, because their bench is not built yet. "
-                 "The project's pending list names them."]
-    text += ["", simple_table(header, rows), ""]
-    return "\n".join(text)
-
-
-def area_text(run, config, lines):
-    sizes = [line for line in lines if line.size]
-    if not sizes:
-        raise DatasheetError("the configuration has no area row")
-    rows = [[line.about, line.typical, line.unit, line.source, line.run] for line in sizes]
-    return "\n".join([
-        f".. Generated by griva/datasheet.py from {run.folder.as_posix()}; do not edit.",
-        "",
-        run_sentence(run, config),
-        "",
-        simple_table(["Parameter", "Value", "Unit", "Source", "Run"], rows),
-        "",
-    ])
 
 
 # Corners of the curves
@@ -527,6 +91,7 @@ def simulations(config, run, step_bench):
     runs.append((row["figure"].split(".")[0], TYPICAL, row["samples"], []))
     _, value = acquisition_worst(run)
     runs.append((ACQUISITION_BENCH, value.corner, 0, at_settings(value.where)))
+    runs.append((SUPPLY_BENCH, ",".join(config.corners), 0, ["g4=0,1"]))
     return runs
 
 
@@ -892,8 +457,58 @@ def netlist_sentence(run, sims, benches):
             "so their figures may differ from the table.")
 
 
+def supply_curve(config, run, sims):
+    folder = sim_folder(sims, SUPPLY_BENCH)
+    traces = {}
+    for path in sorted((folder / "spec" / SUPPLY_BENCH).glob("*/supply_rejection.raw")):
+        match = re.fullmatch(r"(?P<corner>.+)_g4_(?P<g4>[01])(?:\.0)?", path.parent.name)
+        if not match or match["corner"] not in config.corners:
+            raise DatasheetError(f"{path.parent}: not a corner and gain of the supply-rejection simulation")
+        frequency, output = load_vectors(path, ("frequency", "v(vout)"), complex_names=("v(vout)",))
+        traces[match["corner"], 4 if match["g4"] == "1" else 2] = (np.real(frequency), -20 * np.log10(np.abs(output)))
+    expected = {(corner, gain) for corner in config.corners for gain in (2, 4)}
+    if set(traces) != expected:
+        raise DatasheetError(f"{folder} holds {len(traces)} supply-rejection runs, expected every corner at both gains")
+    source = bench_source(folder, SUPPLY_BENCH)
+
+    figure, (axes,) = new_figure(1, f"signoff sim {SUPPLY_BENCH} --corner {','.join(config.corners)} --at g4=0,1, "
+                                    f"run in {folder.as_posix()}")
+    styles = ("-", "--", ":", "-.", (0, (5, 1, 1, 1, 1, 1)))
+    for (corner, gain), (frequency, rejection) in sorted(traces.items(), key=lambda item: (item[0][1], item[0][0])):
+        axes.semilogx(frequency, rejection, color="C0" if gain == 2 else "C1",
+                      linestyle=styles[config.corners.index(corner) % len(styles)], linewidth=1,
+                      label=f"gain {gain}, {corner}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("rejection, output-referred (dB)")
+    axes.set_title(f"Supply rejection at every corner, {source}", fontsize=10)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+
+    words, differs = [], []
+    for gain in (2, 4):
+        spots = []
+        for frequency, label in SUPPLY_SPOTS:
+            least = min(float(np.interp(np.log10(frequency), np.log10(trace[0]), trace[1]))
+                        for (corner, trace_gain), trace in traces.items() if trace_gain == gain)
+            spots.append(f"{least:.1f} dB at {hertz(frequency)}")
+            name = f"supply_rejection{'_g4' if gain == 4 else ''}_{label}"
+            if run.values.get(name):
+                run_least = min(value.value for value in run.values[name])
+                if not math.isclose(least, run_least, abs_tol=0.05):
+                    differs.append(f"{name} {number(run_least)} dB")
+        words.append(f"at gain {gain} {', '.join(spots)}")
+    caption = (f"Supply rejection, the output's response to a unit signal on vdd, at every corner and both gains, "
+               f"from ``signoff sim {SUPPLY_BENCH}`` (run in {folder.as_posix()}). {simulated_on(source)} The reference's "
+               f"source and g4's high level move with vdd, as the host's would. The least rejection over the corners "
+               f"is {'; '.join(words)}.")
+    if differs:
+        caption += f" The sign-off run gave {', '.join(differs)}, so the design has changed since that run."
+    return Curve("supply", render(figure), caption)
+
+
 def curves_text(run, config, sims, benches, curves):
-    text = [f".. Generated by griva/datasheet.py from {run.folder.as_posix()} and its own simulations; do not edit.", ""]
+    text = [f".. Generated by griva.datasheet from {run.folder.as_posix()} and its own simulations; do not edit.", ""]
     text += [f"{run_sentence(run, config)} The curves are drawn at the corners that this run gives as worst, from "
              f"simulations of their own, which each caption names. {netlist_sentence(run, sims, benches)}", ""]
     for curve in curves:
@@ -901,69 +516,3 @@ def curves_text(run, config, sims, benches, curves):
     return "\n".join(text)
 
 
-# Command line
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise DatasheetError(message)
-
-
-def parser():
-    top = Parser(prog="python3 -m griva.datasheet")
-    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
-    for name in ("corners", "write"):
-        command = commands.add_parser(name)
-        command.add_argument("--run", required=True, help="folder of a signoff run, holding report.json and spec/")
-        command.add_argument("--config", default="signoff/griva.toml")
-        command.add_argument("--step-bench", choices=(MODEL_BENCH, "step"), default=MODEL_BENCH)
-    command.add_argument("--pending", default="signoff/pending")
-    command.add_argument("--sims", required=True, help="folder of the datasheet's own signoff sim runs")
-    command.add_argument("--doc", required=True, help="folder for the tables and curves")
-    command.add_argument("--no-curves", action="store_true")
-    return top
-
-
-def main(arguments=None):
-    try:
-        options = parser().parse_args(arguments)
-        config = load_config(options.config)
-        run = load_run(options.run)
-        if options.command == "corners":
-            for bench, corner, samples, settings in simulations(config, run, options.step_bench):
-                print(f"{bench} --corner {corner}" + f" --samples {samples}" * bool(samples)
-                      + "".join(f" --at {item}" for item in settings))
-            return 0
-
-        lines = table_lines(config, run, load_pending(options.pending))
-        files = {
-            "datasheet_tables.rst": tables_text(run, config, lines).encode(),
-            "datasheet_area.rst": area_text(run, config, lines).encode(),
-        }
-        if not options.no_curves:
-            curves = [
-                step_curve(config, run, options.sims, options.step_bench),
-                spectrum_curve(config, run, options.sims),
-                loop_curve(config, run, options.sims),
-                noise_curve(config, run, options.sims),
-                offset_curve(config, run, options.sims),
-                acquisition_curve(config, run, options.sims),
-            ]
-            benches = [bench for bench, _, _, _ in simulations(config, run, options.step_bench)]
-            files["datasheet_curves.rst"] = curves_text(run, config, options.sims, benches, curves).encode()
-            files.update({f"datasheet_{curve.name}.png": curve.png for curve in curves})
-    except (DatasheetError, OSError) as error:
-        message = " ".join(str(error).split())
-        print(f"griva.datasheet: {message}", file=sys.stderr)
-        return 1
-
-    # Files are written only once everything has been read and drawn, so a failure leaves the old ones.
-    doc = Path(options.doc)
-    doc.mkdir(parents=True, exist_ok=True)
-    for name, data in files.items():
-        (doc / name).write_bytes(data)
-        print(f"griva.datasheet: wrote {doc / name}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

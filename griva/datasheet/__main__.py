@@ -1,0 +1,5 @@
+import sys
+
+from griva.datasheet.cli import main
+
+sys.exit(main())
