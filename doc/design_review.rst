@@ -166,7 +166,7 @@ The power-down circuit and griva_ctrl were reviewed before they were built. The 
 Fourth round: gain accuracy, the drawn divider and acquisition
 --------------------------------------------------------------
 
-Before the divider was drawn, the gain was measured under mismatch, and the plan for matched units, the drawn divider, acquisition into the converter's switched capacitor, supply rejection and the model at gain 4 was reviewed by one more reviewer who had the specification, the plan, the present design's cells, decks and records, and the kit's resistor model. The table keeps the findings that the divider, the acquisition benches and the controller's track count answer. The figures are from `signoff run signoff/griva.toml`, which simulates both blocks extracted, and `signoff run signoff/griva_feedback.toml`. The findings of the model at gain 4 and of supply rejection are not built yet, and stand in signoff/pending.
+Before the divider was drawn, the gain was measured under mismatch, and the plan for matched units, the drawn divider, acquisition into the converter's switched capacitor, supply rejection and the model at gain 4 was reviewed by one more reviewer who had the specification, the plan, the present design's cells, decks and records, and the kit's resistor model. The table keeps the findings that the divider, the acquisition benches and the controller's track count answer. The figures are from `signoff run signoff/griva.toml`, which simulates both blocks extracted, and `signoff run signoff/griva_feedback.toml`. The plan's sections on the model at gain 4 and on supply rejection drew no finding. Their rows are model_settling_g4, at worst 5.22 % at ss_cold with nothing fitted again, and the supply-rejection stretch rows at both gains.
 
 .. list-table::
    :header-rows: 1

@@ -58,6 +58,14 @@ The gain-4 rows are the project's own, in signoff/griva.toml, from the same run.
 | Input offset at 0.24 V, 30 samples (offset_g4) | within 15 mV | 3.33 mV | tt | offset |
 | Gain change, g4 edge to 0.1 % of the new output, worse direction (gain_change) | at most 500 ns | 181.4 ns | ss_hot | gain_change |
 | Overload recovery, 0.50 V back to 0.25 V in (overload_g4) | at most 500 ns | 215.8 ns | ss_hot | overload |
+| Model against transistors on 0.1 % settling of the gain-4 step, nothing fitted again (model_settling_g4) | at most 15 % | 5.22 % | ss_cold | model |
+
+Supply rejection is printed for the datasheet by stretch rows of the project's own, since the specification sets no limit. The supply_rejection bench puts a unit signal on vdd, with the reference's source and g4's high level on vdd as the host's would be, and prints how far the output lies below it at mid-scale (0.80 V out at gain 2, 0.95 V at gain 4). The table gives the least rejection over the corners, from the same run on both extracted blocks.
+
+| Supply rejection, output-referred (stretch) | 1 kHz | 100 kHz | 1 MHz |
+|---|---|---|---|
+| Gain 2 | 73.6 dB (ff_hot) | 57.3 dB (ss_hot) | 37.4 dB (ss_hot) |
+| Gain 4 | 54.5 dB (ff_hot) | 53.2 dB (ff_hot) | 35.2 dB (ss_hot) |
 
 The function rows take the nominal sample. Two more rows of the project's own hold the gain under mismatch, over 30 fixed-seed samples at tt, where the divider's ratio mismatch counts beside the finite gain. The gain is centred against the finite-gain error by a longer top half in the divider, so gain 2 sits about 0.1 % high by design.
 
@@ -89,7 +97,7 @@ The divider is drawn by layout/griva_feedback.tcl. Rf and Rg are 9 kOhm each, as
 | Ratio at each tap, out held at 1.0 V, against the designed ratio, worse tap (tap_ratio) | within 0.1 % | 0.00012 % | ss_hot |
 | Area of the drawn divider | none | 4656 um2 (72.5 x 64.0 um) | |
 
-The model (model/griva_opamp.va, compiled by `make model` with OpenVAF) carries finite gain, two poles and a zero, the second pole and the zero moving with the output level, a square and a cubic term with soft swing walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, the inverting input's capacitance to ground and to the other input, and the bias line's slow recovery after an output step (an offset that decays with tau_bias, doc/failures.rst, note 21). The model bench (griva/model_bench.py) fits every parameter at each corner from four block benches of the extracted blocks (open-loop AC at three output levels, closed-loop DC sweep, 1 V steps and their tail, input current) and prints them with the comparison. It is the project's behavioural view for records too long for CI, such as `make linearity`.
+The model (model/griva_opamp.va, compiled by `make model` with OpenVAF) carries finite gain, two poles and a zero, the second pole and the zero moving with the output level, a square and a cubic term with soft swing walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, the inverting input's capacitance to ground and to the other input, and the bias line's slow recovery after an output step (an offset that decays with tau_bias, doc/failures.rst, note 21). The model bench (griva/model_bench.py) fits every parameter at each corner from four block benches of the extracted blocks at gain 2 (open-loop AC at three output levels, closed-loop DC sweep, 1 V steps and their tail, input current) and prints them with the comparison. It then runs the gain-4 step (0.7 to 1.2 V) on the same parameters, with the divider's netlist at its gain-4 tap and nothing fitted again, so model_settling_g4 tests the model of the op-amp rather than a fit of one loop: at worst 5.22 % at ss_cold, against 4.51 % at gain 2 (ff_cold). It is the project's behavioural view for records too long for CI, such as `make linearity`.
 
 At the fs_hot crossing (fast PMOS, slow NMOS, 1.71 V, 105 C), which is outside the sign-off corners, the pair leaves saturation at the 0.15 V input and THD is -60.1 dBc at gain 2 and -58.2 dBc at gain 4 on the schematic with the resized divider (make crossings). Sizing cannot mend it within this first stage, as the design failures note explains, and it stands in signoff/pending.
 
@@ -144,6 +152,7 @@ The host must keep three rules:
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
 | Supply current in power-down, reference excluded (pd_current) | at most 1 uA | 0.60 nA | tt (0.16 uA at ff_hot) | pd_current |
+| The iref pin in power-down, the host's 10 uA flowing to vss through the driver (pd_iref_voltage, stretch) | none | 5.5 to 12.5 mV | ff_cold to ss_hot | pd_current |
 | Wake, pd edge to 0.1 % of 2 Vin at 0.40 V in (wake) | at most 5 us | 0.766 us | ss_cold | wake |
 | Testbench failures at 10 and 50 MHz (logic_failures) | at most 0 | 0 | no corner | logic |
 | Unknown outputs after reset (logic_unknown_outputs) | at most 0 | 0 | no corner | logic |
@@ -204,7 +213,7 @@ Two commands do all the set-up on a fresh machine, with ngspice, OpenVAF, Magic,
 | `make picture` | renders doc/griva_opamp_layout.png and doc/griva_feedback_layout.png from those GDS files with KLayout's Python module ($PYTHON_EXE) |
 | `make blocks` | block benches (input common-mode sweep, output swing, slow and lagging start-up, noise shares, stage gains) at every corner, tabled in doc/block_benches.txt |
 | `make linearity` | the model bench again at every corner with the finding-4 run (no input capacitance), static INL and a 65536-point model spectrum, and the model fitted to a copy with the tail fault, recorded in doc/model_records.rst |
-| `make datasheet` | the datasheet's tables and curves (doc/datasheet_*.rst and .png) from the last `signoff run signoff/griva.toml` and simulations of their own |
+| `make datasheet` | the datasheet's generated parts (doc/datasheet_*.rst: the electrical characteristics by group for both gains, the controller's counts, answers and power, the model's parameters, the area of both blocks and the open items) and its curves (.png) from the last `signoff run signoff/griva.toml`, the curves from simulations of their own |
 | `make crossings` | each block's shortest benches at the crossings of process, supply, temperature and passives, and 30-sample mismatch at the headroom corners, recorded in doc/crossings.rst (`make mismatch` writes the same record) |
 | `make budget` | the error budget with simulated figures from one run of each bench at tt, doc/budget.rst |
 | `make sensitivity` | the table of which device size moves which op-amp figure, from ngspice perturbations of the schematic at the typical corner, doc/sensitivity.rst |
@@ -233,7 +242,7 @@ Two commands do all the set-up on a fresh machine, with ngspice, OpenVAF, Magic,
 | tb/ | griva_ctrl's self-checking testbench and reset test, for Icarus |
 | flow/ | griva_ctrl's configuration, constraints and run script for the stock OpenROAD flow on sky130hd |
 | benches/ | ngspice decks, one a bench, the model bench's decks (benches/model/), the converter's fixtures (its front end, sar_frontend.spice, and its sequencer, sar_timing.sv, with the sampled cosim bench's top), the crossing corners (crossings.toml) and the model records' configuration (model_records.toml) |
-| griva/ | measurement code used by the benches, the model's fit and bench, the error budget, the datasheet generator, the sensitivity script and the records |
+| griva/ | measurement code used by the benches, the model's fit and bench, the error budget, the datasheet generator (griva/datasheet/: the run, its tables, its curves and the command line), the sensitivity script and the records |
 | signoff/ | the sign-off configuration of the driver, the analog configurations of the core and the divider, the locked limits and the pending list |
 | doc/ | datasheet, error budget, sensitivity table, design review, failure notes, block-bench, crossings and model records, layout picture |
 | tests/ | pytest cases, tests/cases/ (inputs written here), tests/faults/ (planted faults) |
