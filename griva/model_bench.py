@@ -266,6 +266,17 @@ def steps(corner, parameters, gain):
     return settling(transistor), settling(model)
 
 
+def settling_figures(tag, transistor, model):
+    """The comparison of one step's settling, its figures' names marked with tag."""
+    figures = {f"settling_error{tag}_pct": settling_error(transistor, model)}
+    for label, times in (("transistor", transistor), ("model", model)):
+        figures[f"settle{tag}_{label}_ns"] = max(times) * 1e9
+    for index, edge in enumerate(("rise", "fall")):
+        for label, times in (("transistor", transistor), ("model", model)):
+            figures[f"settle{tag}_{edge}_{label}_ns"] = times[index] * 1e9
+    return figures
+
+
 def settling_error(transistor, model):
     """Worse edge of |t_model - t_transistor| / t_transistor, percent."""
     return 100 * max(abs(m - t) / t for t, m in zip(transistor, model))
@@ -311,21 +322,9 @@ def main(arguments=None):
         transistor_g4, model_g4 = steps(corner, parameters, "g4")
         distortion = spectrum(corner, parameters, SPECTRUM_POINTS, SPECTRUM_CYCLES)
 
+        figures.update(settling_figures("", transistor, model))
+        figures.update(settling_figures("_g4", transistor_g4, model_g4))
         figures.update({
-            "settling_error_pct": settling_error(transistor, model),
-            "settle_transistor_ns": max(transistor) * 1e9,
-            "settle_model_ns": max(model) * 1e9,
-            "settle_rise_transistor_ns": transistor[0] * 1e9,
-            "settle_rise_model_ns": model[0] * 1e9,
-            "settle_fall_transistor_ns": transistor[1] * 1e9,
-            "settle_fall_model_ns": model[1] * 1e9,
-            "settling_error_g4_pct": settling_error(transistor_g4, model_g4),
-            "settle_g4_transistor_ns": max(transistor_g4) * 1e9,
-            "settle_g4_model_ns": max(model_g4) * 1e9,
-            "settle_g4_rise_transistor_ns": transistor_g4[0] * 1e9,
-            "settle_g4_rise_model_ns": model_g4[0] * 1e9,
-            "settle_g4_fall_transistor_ns": transistor_g4[1] * 1e9,
-            "settle_g4_fall_model_ns": model_g4[1] * 1e9,
             "sfdr_db": distortion.sfdr_db,
             "thd_dbc": distortion.thd_dbc,
             "a0_db": 20 * np.log10(parameters["a0"]),
