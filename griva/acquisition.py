@@ -68,8 +68,11 @@ def tracks(time, output, capacitor, clock, band=BAND):
         inside = (time >= close) & (time <= end)
         if inside.sum() < 3:
             raise ValueError(f"too few samples in the track at {close:.4g} s")
-        window_time = np.append(time[inside], end)
-        window = np.append(capacitor[inside], np.interp(end, time, capacitor))
+        # the window ends at the opening itself, interpolated unless a time point falls on it
+        window_time, window = time[inside], capacitor[inside]
+        if end > window_time[-1]:
+            window_time = np.append(window_time, end)
+            window = np.append(window, np.interp(end, time, capacitor))
         last = np.zeros(len(window), dtype=bool)
         last[-1] = True
         edge = band_exit(window_time, window, last, close, end, window[0], level, band)
