@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-ROW_BENCHES := transfer thd step loop noise offset startup gain_change overload pd_current wake acquisition cosim cosim_sampled logic flow model
+ROW_BENCHES := transfer thd step loop noise offset startup gain_change overload pd_current wake acquisition supply_rejection cosim cosim_sampled logic flow model
 BLOCK_BENCHES := icmr swing startup_slow startup_lag noise_shares stage_gain
 # benches that probe devices by name, which only the schematic keeps
 SCHEMATIC_BENCHES := icmr swing noise_shares
