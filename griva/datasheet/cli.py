@@ -44,13 +44,14 @@ def main(arguments=None):
                       + "".join(f" --at {item}" for item in settings))
             return 0
 
-        lines = table_lines(config, run, load_pending(options.pending))
+        pending = load_pending(options.pending)
+        lines = table_lines(config, run, [key for key, _ in pending])
         files = {
             "datasheet_tables.rst": tables_text(run, config, lines).encode(),
             "datasheet_area.rst": area_text(run, config, lines).encode(),
             "datasheet_control.rst": control_text(run, config, options.rtl).encode(),
             "datasheet_model.rst": model_text(run, config).encode(),
-            "datasheet_open.rst": open_text(run, config, options.pending, lines).encode(),
+            "datasheet_open.rst": open_text(run, config, options.pending, pending, lines).encode(),
         }
         if not options.no_curves:
             curves = [

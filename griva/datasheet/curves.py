@@ -12,7 +12,7 @@ import numpy as np
 from griva import post
 from griva.acquisition import BAND, tracks
 from griva.datasheet.run import (
-    MODEL_BENCH, TYPICAL, WHERE, DatasheetError, bench_source, read_values, simulated_on,
+    MODEL_BENCH, TYPICAL, WHERE, DatasheetError, bench_source, read_text, read_values, simulated_on,
 )
 from griva.datasheet.tables import number, run_sentence
 from griva.loop import phase_degrees, unity_gain
@@ -340,10 +340,7 @@ def offset_curve(config, run, sims):
     offsets = []
     for index in range(1, samples + 1):
         log = corner_folder(sims, bench, f"{TYPICAL}_sample_{index}") / "run.log"
-        try:
-            found = pattern.findall(log.read_text(errors="replace"))
-        except OSError as error:
-            raise DatasheetError(f"cannot read {log}: {error.strerror}") from None
+        found = pattern.findall(read_text(log, errors="replace"))
         try:
             value = float(found[0]) if len(found) == 1 else math.nan
         except ValueError:

@@ -42,16 +42,23 @@ class Config:
         return list(row.get("corners", self.corners))
 
 
+def read_text(path, what="", hint="", errors="strict"):
+    """A file's text; a file that cannot be read fails with what it is and a hint."""
+    try:
+        return Path(path).read_text(errors=errors)
+    except OSError as error:
+        raise DatasheetError(f"cannot read {what}{path}: {error.strerror}{hint}") from None
+
+
 def load_config(path):
     config = Config(Path(path))
 
     def read(file, chain):
         if file in chain:
             raise DatasheetError(f"{file} includes itself")
+        text = read_text(file, "configuration ")
         try:
-            data = tomllib.loads(file.read_text())
-        except OSError as error:
-            raise DatasheetError(f"cannot read configuration {file}: {error.strerror}") from None
+            data = tomllib.loads(text)
         except tomllib.TOMLDecodeError as error:
             raise DatasheetError(f"{file}: {error}") from None
         includes = data.get("include", [])
@@ -71,11 +78,10 @@ def load_config(path):
 
 
 def load_pending(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read the pending list {path}: {error.strerror}") from None
-    return [line.split()[0] for line in lines if line.strip() and not line.startswith("#")]
+    """The pending list's items as (key, reason), the reason's spaces folded."""
+    lines = read_text(path, "the pending list ").splitlines()
+    return [(words[0], " ".join(words[1:])) for words in (line.split() for line in lines)
+            if words and not words[0].startswith("#")]
 
 
 # Sign-off run
@@ -106,11 +112,7 @@ def split_cells(line):
 
 
 def read_values(path):
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
-    lines = list(csv.reader(io.StringIO(text)))
+    lines = list(csv.reader(io.StringIO(read_text(path))))
     if not lines or lines[0] != VALUES_HEADER:
         raise DatasheetError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
 
@@ -133,10 +135,7 @@ def read_values(path):
 
 
 def read_table(path):
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    lines = read_text(path).splitlines()
     if len(lines) < 2 or split_cells(lines[0]) != TABLE_HEADER or lines[1] != "|---" * len(TABLE_HEADER) + "|":
         raise DatasheetError(f"{path}: the header is not that of a signoff table")
 
@@ -152,10 +151,9 @@ def read_table(path):
 def load_run(folder):
     folder = Path(folder)
     report_path = folder / "report.json"
+    text = read_text(report_path, hint=f"; is {folder} a signoff run?")
     try:
-        report = json.loads(report_path.read_text())
-    except OSError as error:
-        raise DatasheetError(f"cannot read {report_path}: {error.strerror}; is {folder} a signoff run?") from None
+        report = json.loads(text)
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{report_path}: {error}") from None
     if not isinstance(report, dict) or not all(isinstance(report.get(key), str) for key in ("name", "verdict")):
