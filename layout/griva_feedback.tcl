@@ -132,7 +132,15 @@ lassign [dict get $top_pad 5] net pad_low pad_high
 rect via1 [expr {$vss_x - 0.8}] [expr {$pad_low + 0.4}] [expr {$vss_x + 0.8}] [expr {$pad_high - 0.4}]
 rect m2 [expr {$vss_x - 0.4}] [expr {$pad_low + 0.4}] [expr {$vss_x + 0.4}] [expr {$ring_top + 0.25}]
 rect via1 [expr {$vss_x - 0.4}] [expr {$ring_top - 0.25}] [expr {$vss_x + 0.4}] [expr {$ring_top + 0.25}]
-pin vss m1 [expr {$ring_right - 0.25}] [expr {$row_y - 1.0}] [expr {$ring_right + 0.25}] [expr {$row_y + 1.0}]
+
+# vss strap, from the same head straight down over its own half to the bottom edge on metal3
+# Rg2's current leaves here and not round the ring, whose metal1 would sit in series with Rg2
+# (about 11 Ohm, 0.2 % of gain 4). The pin is at the strap's foot, where the macro joins the grounds.
+set strap_low -0.08
+rect m2 [expr {$vss_x - 0.8}] [expr {$pad_high - 0.4}] [expr {$vss_x + 0.8}] [expr {$pad_high + 1.6}]
+rect via2 [expr {$vss_x - 0.6}] [expr {$pad_high - 0.2}] [expr {$vss_x + 0.6}] [expr {$pad_high + 1.4}]
+rect m3 [expr {$vss_x - 0.75}] $strap_low [expr {$vss_x + 0.75}] [expr {$pad_high + 1.6}]
+pin vss m3 [expr {$vss_x - 0.75}] $strap_low [expr {$vss_x + 0.75}] [expr {$strap_low + 0.5}]
 
 # gate lines, in the gap between the inverter's rings
 set gate_low 57.8
