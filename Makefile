@@ -53,14 +53,15 @@ build/logic/cosim_sampled.vvp: benches/cosim_sampled_top.sv rtl/griva_ctrl.sv be
 flow:
 	flow/run
 
-# the drawn blocks, each from its Magic script into build/layout/BLOCK.gds
+# the drawn blocks, each from its Magic script into build/layout/BLOCK.gds, then the macro griva
+# from their GDS, with its LEF in build/layout/griva.lef
 # Magic goes on after a Tcl error and exits 0, so the GDS is removed first and must be written anew.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_BLOCKS := griva_opamp griva_feedback
+LAYOUT_BLOCKS := griva_opamp griva_feedback griva
 layout:
 	@mkdir -p build/layout
 	@for block in $(LAYOUT_BLOCKS); do \
-	  gds=build/layout/$$block.gds; log=build/layout/$$block.log; rm -f $$gds; \
+	  gds=build/layout/$$block.gds; log=build/layout/$$block.log; rm -f $$gds build/layout/$$block.lef; \
 	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$block.tcl < /dev/null > $$log 2>&1 \
 	    || { cat $$log; exit 1; }; \
 	  if grep -q '^Error' $$log || [ ! -s $$gds ]; then cat $$log; echo "make layout: no GDS written for $$block"; exit 1; fi; \
@@ -71,6 +72,7 @@ PYTHON_EXE ?= python3
 picture: layout
 	$(PYTHON_EXE) layout/render_png.py build/layout/griva_opamp.gds doc/griva_opamp_layout.png
 	$(PYTHON_EXE) layout/render_png.py build/layout/griva_feedback.gds doc/griva_feedback_layout.png 800 720
+	$(PYTHON_EXE) layout/render_png.py build/layout/griva.gds doc/griva_layout.png 1600 600
 
 signoff: venv model layout logic flow
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

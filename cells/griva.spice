@@ -3,5 +3,4 @@
 .subckt griva vin vout iref g4 pd vdd vss
 Xcore vin inn vout iref pd vdd vss griva_opamp
 Xfeedback vout inn g4 vdd vss griva_feedback
-Xline vout inn vss griva_line
 .ends griva
