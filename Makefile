@@ -67,12 +67,14 @@ layout:
 	  if grep -q '^Error' $$log || [ ! -s $$gds ]; then cat $$log; echo "make layout: no GDS written for $$block"; exit 1; fi; \
 	  grep "^$$block:" $$log; done
 
-# pictures of the drawn blocks for the README, from the built GDS with KLayout's Python module
+# pictures of the drawn blocks and the macro for the README, from the built GDS with KLayout's
+# Python module, and the macro's size and pin table for the datasheet from its LEF
 PYTHON_EXE ?= python3
-picture: layout
+picture: venv layout
 	$(PYTHON_EXE) layout/render_png.py build/layout/griva_opamp.gds doc/griva_opamp_layout.png
 	$(PYTHON_EXE) layout/render_png.py build/layout/griva_feedback.gds doc/griva_feedback_layout.png 800 720
 	$(PYTHON_EXE) layout/render_png.py build/layout/griva.gds doc/griva_layout.png 1600 600
+	$(BIN)/python -m griva.macro build/layout/griva.lef doc/datasheet_macro.rst
 
 signoff: venv model layout logic flow
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

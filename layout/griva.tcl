@@ -57,7 +57,7 @@ set core_right [lindex $core_box 2]
 set core_top [lindex $core_box 3]
 set divider_x [expr {$core_right + 6.04}]
 set divider_y 3.5
-set top [expr {$core_top + 5.5}]
+set top [expr {$core_top + 5.51}]
 place griva_opamp $core_box 0 0
 place griva_feedback $divider_box $divider_x $divider_y
 
@@ -155,10 +155,10 @@ proc ground_join {x y_strap} {
 rect m1 $core_right 0 [expr {$join_x + 2.2}] 2.0
 ground_join $join_x [expr {$divider_y + [lindex $divider_box 1] + 0.5}]
 
-# outline, the substrate marker's right edge
+# outline, 1.5 um past the divider's right edge
 # metal5 is obstructed over all of it, so that the die's routes never cross inn or o1. Magic locks
 # its obstruction layers against painting, hence the unlock.
-set outline [list 0 0 [expr {$divider_x + [lindex $divider_box 2] + 1.0}] $top]
+set outline [list 0 0 [expr {$divider_x + 74.0}] $top]
 tech unlock obsm5
 rect obsm5 {*}$outline
 
@@ -169,7 +169,7 @@ pin iref m2 0 8.94 0.5 9.26 input signal
 pin g4 m2 [expr {$g4_pin_x - 0.25}] [expr {$top - 0.5}] [expr {$g4_pin_x + 0.25}] $top input signal
 pin pd m3 [expr {$core_pd - 0.2}] [expr {$top - 0.5}] [expr {$core_pd + 0.2}] $top input signal
 pin vdd m1 $vdd_x0 $rail_low $vdd_x1 $top inout power
-pin vss m1 [expr {$join_x + 0.95}] 0 [expr {$join_x + 2.2}] 2.0 inout ground
+pin vss m1 [expr {$join_x - 0.75}] 0 [expr {$join_x + 2.2}] 2.0 inout ground
 
 select top cell
 box values {*}[lmap value $outline {format %sum $value}]
