@@ -26,6 +26,7 @@ Rsrc src vin 1k
 Vpd pddrive 0 0
 Rpd pddrive pd 2k
 Xdut vin vout iref g4 pd vdd 0 griva
+Xline vin vout xdut.inn iref g4 pd vdd 0 griva_line
 
 * converter at 1 MS/s: tracks from 1 and 2 us for 250 ns with 0.3 ns edges, and resets from 0.4
 * to 0.9 us of each microsecond. The capacitor comes back at vss for the first sample and at the

@@ -40,6 +40,7 @@ Rpd pd_cell pd 2k
 Rg4 g4_cell g4 2k
 
 Xdut vin vout iref g4 pd vdd 0 griva
+Xline vin vout xdut.inn iref g4 pd vdd 0 griva_line
 Cload vout 0 3p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7

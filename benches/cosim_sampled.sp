@@ -46,6 +46,7 @@ Rpd pd_cell pd 2k
 Rg4 g4_cell g4 2k
 
 Xdut vin vout iref g4 pd vdd 0 griva
+Xline vin vout xdut.inn iref g4 pd vdd 0 griva_line
 
 * converter: its clock drivers, and the reset of the capacitor to vss during each conversion
 Aclock [track_d reset_d] [track reset] cell_out

@@ -29,7 +29,7 @@ Xcore vin fb amp iref pd vdd 0 griva_opamp
 Vinj vout amp dc 0 ac 1
 Iinj 0 vout dc 0 ac 0
 Xfeedback vout fb g4 vdd 0 griva_feedback
-Xline vout fb 0 griva_line
+Xline vin vout fb iref g4 pd vdd 0 griva_line
 Cload vout 0 3p
 
 .control

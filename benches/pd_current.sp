@@ -22,6 +22,7 @@ Rg4 g4drive g4 2k
 Vpd pddrive 0 {vdd}
 Rpd pddrive pd 2k
 Xdut vin vout iref g4 pd vdd 0 griva
+Xline vin vout xdut.inn iref g4 pd vdd 0 griva_line
 Cload vout 0 3p
 
 * Taken from a transient, after the decoupling on vbp has charged to vdd, since a failed

@@ -23,7 +23,7 @@ Cload out 0 3p
 Vg4 g4drive 0 0
 Rg4 g4drive g4 2k
 Xfeedback out fb g4 vdd 0 griva_feedback
-Xline out fb 0 griva_line
+Xline inp out fb iref g4 pd vdd 0 griva_line
 Rservo fb inn 1g
 Cservo inn 0 1
 

@@ -20,6 +20,7 @@ Rg4 g4drive g4 2k
 Vpd pddrive 0 0
 Rpd pddrive pd 2k
 Xdut vin vout iref g4 pd vdd 0 griva
+Xline vin vout xdut.inn iref g4 pd vdd 0 griva_line
 Cload vout 0 3p
 
 .control

@@ -20,6 +20,7 @@ Rg4 g4drive g4 2k
 Vpd pddrive 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
 Rpd pddrive pd 2k
 Xdut vin vout iref g4 pd vdd 0 griva
+Xline vin vout xdut.inn iref g4 pd vdd 0 griva_line
 Cload vout 0 3p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7

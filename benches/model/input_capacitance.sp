@@ -17,7 +17,7 @@ Vprobe fb inn 0
 Vg4 g4drive 0 0
 Rg4 g4drive g4 2k
 Xfeedback out fb g4 vdd 0 griva_feedback
-Xline out fb 0 griva_line
+Xline vin out fb iref g4 pd vdd 0 griva_line
 Cload out 0 3p
 
 .control

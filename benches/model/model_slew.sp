@@ -13,7 +13,8 @@ Vdd vdd 0 {vdd}
 Vg4 g4drive 0 0
 Rg4 g4drive g4 2k
 Xfeedback out fb g4 vdd 0 griva_feedback
-Xline out fb 0 griva_line
+* the model has no iref or pd, so the line's loads on them go to ground
+Xline vin out fb 0 g4 0 vdd 0 griva_line
 Cload out 0 3p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7

@@ -13,7 +13,8 @@ Vdd vdd 0 {vdd}
 Vg4 g4drive 0 @G4@
 Rg4 g4drive g4 2k
 Xfeedback vout fb g4 vdd 0 griva_feedback
-Xline vout fb 0 griva_line
+* the model has no iref or pd, so the line's loads on them go to ground
+Xline vin vout fb 0 g4 0 vdd 0 griva_line
 Cload vout 0 3p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7

@@ -15,7 +15,7 @@ Xcore inp inn out iref pd vdd 0 griva_opamp
 Vg4 g4drive 0 0
 Rg4 g4drive g4 2k
 Xfeedback out fb g4 vdd 0 griva_feedback
-Xline out fb 0 griva_line
+Xline inp out fb iref g4 pd vdd 0 griva_line
 Cload out 0 3p
 
 * The divider closes the loop at DC only, so the output sits at 0.80 V.

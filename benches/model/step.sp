@@ -16,7 +16,7 @@ Xcore vin fb vout iref pd vdd 0 griva_opamp
 Vg4 g4drive 0 @G4@
 Rg4 g4drive g4 2k
 Xfeedback vout fb g4 vdd 0 griva_feedback
-Xline vout fb 0 griva_line
+Xline vin vout fb iref g4 pd vdd 0 griva_line
 Cload vout 0 3p
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7

@@ -16,7 +16,7 @@ Xcore vin fb out iref pd vdd 0 griva_opamp
 Vg4 g4drive 0 0
 Rg4 g4drive g4 2k
 Xfeedback out fb g4 vdd 0 griva_feedback
-Xline out fb 0 griva_line
+Xline vin out fb iref g4 pd vdd 0 griva_line
 Cload out 0 3p
 
 .options reltol=1e-7 vntol=1e-10 abstol=1e-15
