@@ -86,7 +86,9 @@ The specification takes the offset on schematic transistors. signoff simulates t
 
 The core is drawn by layout/griva_opamp.tcl from the kit's device generators, with one script for each block. The bias (left) has its iref mirrors interdigitated with dummies. Stage 1 (middle) has the input pair as a cross-quad of four units with dummies in its own n-well, the NMOS mirror interdigitated ABBA with dummies, and the tail in its own ring. Stage 2 (right) has M6 and M7 beside the four Miller units and Rz. The PMOS current sources on vbp (bias unit, tail and M7) all use 30 um fingers in one orientation. The row over the bias and stage 1 is griva_decap, 1800 um2 of PMOS gate from vbp to vdd, which keeps the output step from kicking the bias line (doc/failures.rst, note 12).
 
-The divider is drawn by layout/griva_feedback.tcl. Rf and Rg are 9 kOhm each, as four 4.5 kOhm units, and each unit is two 2.25 kOhm halves of res_high_po_5p73 at l = 38.43 um, so that each half has 220 um2 of body and a sigma near 0.15 % by the kit's model. The eight halves stand in one row in one orientation, A B C D D C B A for Rf1, Rf2, Rg1 and Rg2, so that both taps share the row's centroid, with a dummy at each end and one p-tap ring round the row. Nested metal1 tracks above and below join the halves, and the two tap switches and their inverter sit above the ring, between the taps' risers. The half at out is 0.82 um longer, which centres the gain against the op-amp's finite gain (doc/failures.rst, note 19). The line between the core and the divider (10 fF on out, 30 fF on inn) is the top cell's estimate, in cells/griva_line.spice, which griva and every deck that joins the two blocks itself instantiate.
+The divider is drawn by layout/griva_feedback.tcl. Rf and Rg are 9 kOhm each, as four 4.5 kOhm units, and each unit is two 2.25 kOhm halves of res_high_po_5p73 at l = 38.43 um, so that each half has 220 um2 of body and a sigma near 0.15 % by the kit's model. The eight halves stand in one row in one orientation, A B C D D C B A for Rf1, Rf2, Rg1 and Rg2, so that both taps share the row's centroid, with a dummy at each end and one p-tap ring round the row. Nested metal1 tracks above and below join the halves, and the two tap switches and their inverter sit above the ring, between the taps' risers. The half at out is 0.82 um longer, which centres the gain against the op-amp's finite gain (doc/failures.rst, note 19). The line between the core and the divider is in cells/griva_line.spice. griva holds only the two blocks, because the macro's LVS fails on ideal capacitors, so every deck places griva_line beside griva (reaching griva's inn as xdut.inn) or beside the two blocks. The line holds estimates (10 fF on vout, 30 fF on inn) until the macro is extracted.
+
+We then write it with `python -m griva.line --run NAME`, which reads the flat extractions of the macro and of both blocks from build/extracted/ and keeps, for every pair of the line's nets, the macro's capacitance less the blocks' own. Subnodes of a resistance extraction count with their net. The script prints what griva_line cannot carry and leaves it out: capacitance that the macro adds at a net inside a block (such as xcore_o1), negative differences where the macro's wiring shields a block, and pairs under 0.01 fF. `python -m griva.line --check` compares a fresh extraction with the committed cell and writes nothing.
 
 ![Drawn divider: eight res_high_po halves between two dummies in one p-tap ring, the tap switches and inverter above](doc/griva_feedback_layout.png)
 
@@ -229,7 +231,7 @@ Two commands do all the set-up on a fresh machine, with ngspice, OpenVAF, Magic,
 | griva_stage2 | o1 out vbp pd vdd vss | Cc on cap_mim_m3_1, Rz on res_high_po; the o1 clamp for power-down |
 | griva_decap | vbp vdd | PMOS gate capacitance that holds vbp to vdd |
 | griva_feedback | out inn g4 vdd vss | Rf = Rg = 9 kOhm from eight 2.25 kOhm halves of res_high_po_5p73; XS2 joins the fb tap to inn at gain 2, XS4 the rgm tap at gain 4; a local inverter drives XS2 |
-| griva_line | out inn vss | estimated wire loads of the line between the core and the divider, used by griva and by decks that join the two blocks |
+| griva_line | vin vout inn iref g4 pd vdd vss | the line between the core and the divider, placed beside griva or beside the two blocks; estimates until griva/line.py writes it from the extraction |
 
 ## Files
 
