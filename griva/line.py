@@ -20,6 +20,8 @@ BLOCKS = {
 }
 
 FLOOR = 0.01e-15
+TRACE = 1e-20
+UNNAMED = "unnamed"
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpn]?)f?", re.IGNORECASE)
 
@@ -102,39 +104,52 @@ def pair_rank(pair):
 # subtraction
 
 def subtract(macro, blocks):
-    """Line capacitance by pair, and the left-out differences: at inner nets, negative, under the floor."""
+    """Line capacitance by pair, and what is left out: at inner nets, negative, under the floor."""
     missing = [net for net in NETS if net not in macro.nets]
     if missing:
         raise LineError(f"the macro has no net {', '.join(missing)}")
-    prefixes = tuple(prefix for prefix, _ in BLOCKS.values())
-    strangers = sorted(net for net in macro.nets if net not in NETS and not net.startswith(prefixes))
-    if strangers:
-        raise LineError(f"the macro's nets {', '.join(strangers)} are neither on the line nor inside a block")
 
-    difference = defaultdict(float, macro.pairs)
+    # Nets that the macro's extraction cannot name from the schematic (between resistors in series)
+    # go into one pool with the block nets that the macro lacks, so that they cancel as a group.
+    prefixes = tuple(prefix for prefix, _ in BLOCKS.values())
+    unnamed = set()
+
+    def placed(net):
+        if net in NETS or (net in macro.nets and net.startswith(prefixes)):
+            return net
+        unnamed.add(net)
+        return UNNAMED
+
+    difference = defaultdict(float)
+    for pair, farads in macro.pairs.items():
+        difference[frozenset(map(placed, pair))] += farads
     for cell, netlist in blocks.items():
         prefix, ports = BLOCKS[cell]
         if sorted(netlist.ports) != sorted(ports):
             raise LineError(f"{cell} has ports {' '.join(netlist.ports)}, expected {' '.join(ports)}")
         for pair, farads in netlist.pairs.items():
-            difference[frozenset(ports.get(net, prefix + net) for net in pair)] -= farads
+            difference[frozenset(placed(ports.get(net, prefix + net)) for net in pair)] -= farads
 
     line, inner, negative, small = {}, defaultdict(dict), {}, {}
     for pair, farads in difference.items():
+        if len(pair) < 2:
+            continue
         if pair <= set(NETS):
-            if abs(farads) < FLOOR:
-                small[pair] = farads
-            elif farads < 0:
-                negative[pair] = farads
-            else:
+            if farads >= FLOOR:
                 line[pair] = farads
+            elif farads <= -FLOOR:
+                negative[pair] = farads
+            elif abs(farads) >= TRACE:
+                small[pair] = farads
         elif abs(farads) >= FLOOR:
             for net in pair - set(NETS):
                 inner[net][next(iter(pair - {net}), net)] = farads
-    return line, inner, negative, small
+    return line, inner, negative, small, sorted(unnamed)
 
 
-def report(inner, negative, small):
+def report(inner, negative, small, unnamed):
+    if unnamed:
+        print(f"pooled as {UNNAMED}: {' '.join(unnamed)}")
     if inner:
         print("left out, added at nets inside a block (fF):")
         for net in sorted(inner):
@@ -192,8 +207,8 @@ def main(argv=None):
         macro = Netlist(args.macro, "griva")
         blocks = {"griva_opamp": Netlist(args.core, "griva_opamp"),
                   "griva_feedback": Netlist(args.divider, "griva_feedback")}
-        line, inner, negative, small = subtract(macro, blocks)
-        report(inner, negative, small)
+        line, inner, negative, small, unnamed = subtract(macro, blocks)
+        report(inner, negative, small, unnamed)
         if args.check:
             committed = Netlist(args.cell, "griva_line")
             if committed.ports != list(NETS):

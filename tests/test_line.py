@@ -46,6 +46,16 @@ def test_inner_nets_reported_and_left_out(tmp_path, capsys):
     assert "xcore" not in cell.read_text() and "xfeedback" not in cell.read_text()
 
 
+def test_unnamed_nets_pooled(tmp_path, capsys):
+    cell = tmp_path / "griva_line.spice"
+    line.main(arguments() + ["--cell", str(cell), "--run", "case macro"])
+    out = capsys.readouterr().out
+
+    assert "pooled as unnamed: net_236_885_50_635 xfeedback_rfm" in out
+    assert "unnamed: +0.500 (vss +0.500)" in out
+    assert capacitance(cell) == EXPECTED_FF
+
+
 def test_negative_difference_left_out(tmp_path, capsys):
     cell = tmp_path / "griva_line.spice"
     line.main(arguments() + ["--cell", str(cell), "--run", "case macro"])
@@ -64,7 +74,7 @@ def test_floor(tmp_path, capsys):
 
 def test_subnodes_fold():
     divider = line.Netlist(LINE_CASES / "griva_feedback_rc.spice", "griva_feedback")
-    assert divider.nets == {"out", "inn", "g4", "vdd", "vss", "rgm", "g2"}
+    assert divider.nets == {"out", "inn", "g4", "vdd", "vss", "rfm", "rgm", "g2"}
     assert divider.pairs == pytest.approx(line.Netlist(LINE_CASES / "griva_feedback.spice", "griva_feedback").pairs)
 
 
@@ -75,7 +85,6 @@ def test_subnodes_fold():
     ("griva_garbled.spice", "unparsed value 1.4e-1x4"),
     ("griva_wrapped.spice", "unparsed line: Cw4 vout vss"),
     ("griva_no_inn.spice", "the macro has no net inn"),
-    ("griva_stray.spice", "a_1520_880# are neither on the line nor inside a block"),
     ("griva_missing.spice", "no file"),
 ])
 def test_bad_macro_fails(tmp_path, capsys, macro, message):

@@ -4,7 +4,8 @@ X0 xcore_o1 vin xcore_xstage1_tail vdd sky130_fd_pr__pfet_01v8_lvt ad=1.45 pd=10
 X2 vout xcore_o1 vss vss sky130_fd_pr__nfet_01v8 ad=5.8 pd=40.29 as=5.8 ps=40.29 w=40 l=0.5
 X3 iref iref vss vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=2
 X4 iref pd vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
-X5 vout xfeedback_rgm vss sky130_fd_pr__res_high_po_5p73 l=39.25
+X5 vout net_236_885_50_635 vss sky130_fd_pr__res_high_po_5p73 l=39.25
+X9 net_236_885_50_635 xfeedback_rgm vss sky130_fd_pr__res_high_po_5p73 l=38.43
 X7 xfeedback_rgm vss vss sky130_fd_pr__res_high_po_5p73 l=38.43
 X8 xfeedback_g2 g4 vdd vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15
 Cw3 vin vss 2.004e-15
@@ -17,4 +18,6 @@ Cw10 g4 vss 3e-15
 Cw12 vss xfeedback_rgm 6e-15
 Cw13 vout xfeedback_rgm 3e-16
 Cw14 g4 vdd 5e-16
+Cw15 net_236_885_50_635 vss 8.5e-15
+Cw16 net_236_885_50_635 vout 1.4e-16
 .ends griva

@@ -88,7 +88,7 @@ The core is drawn by layout/griva_opamp.tcl from the kit's device generators, wi
 
 The divider is drawn by layout/griva_feedback.tcl. Rf and Rg are 9 kOhm each, as four 4.5 kOhm units, and each unit is two 2.25 kOhm halves of res_high_po_5p73 at l = 38.43 um, so that each half has 220 um2 of body and a sigma near 0.15 % by the kit's model. The eight halves stand in one row in one orientation, A B C D D C B A for Rf1, Rf2, Rg1 and Rg2, so that both taps share the row's centroid, with a dummy at each end and one p-tap ring round the row. Nested metal1 tracks above and below join the halves, and the two tap switches and their inverter sit above the ring, between the taps' risers. The half at out is 0.82 um longer, which centres the gain against the op-amp's finite gain (doc/failures.rst, note 19). The line between the core and the divider is in cells/griva_line.spice. griva holds only the two blocks, because the macro's LVS fails on ideal capacitors, so every deck places griva_line beside griva (reaching griva's inn as xdut.inn) or beside the two blocks. The line holds estimates (10 fF on vout, 30 fF on inn) until the macro is extracted.
 
-We then write it with `python -m griva.line --run NAME`, which reads the flat extractions of the macro and of both blocks from build/extracted/ and keeps, for every pair of the line's nets, the macro's capacitance less the blocks' own. Subnodes of a resistance extraction count with their net. The script prints what griva_line cannot carry and leaves it out: capacitance that the macro adds at a net inside a block (such as xcore_o1), negative differences where the macro's wiring shields a block, and pairs under 0.01 fF. `python -m griva.line --check` compares a fresh extraction with the committed cell and writes nothing.
+We then write it with `python -m griva.line --run NAME`, which reads the flat extractions of the macro and of both blocks from build/extracted/ and keeps, for every pair of the line's nets, the macro's capacitance less the blocks' own. Subnodes of a resistance extraction count with their net. The script prints what griva_line cannot carry and leaves it out: capacitance that the macro adds at a net inside a block (such as xcore_o1), negative differences where the macro's wiring shields a block, and pairs under 0.01 fF. The macro's extraction names the divider's nets between resistors in series by position (net_229_885_9_795), so those nets are pooled with the block's own names for them that the macro lacks, and their added capacitance is printed for the pool. `python -m griva.line --check` compares a fresh extraction with the committed cell and writes nothing.
 
 ![Drawn divider: eight res_high_po halves between two dummies in one p-tap ring, the tap switches and inverter above](doc/griva_feedback_layout.png)
 
