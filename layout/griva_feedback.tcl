@@ -117,13 +117,22 @@ foreach {tracks pads edge} [list $top_tracks $top_pad 2 $bottom_tracks $bottom_p
     }
 }
 
-# out, up from its head and over the ring to the left edge on metal2
+# out, from its head over the ring to the left edge on metal2 and metal3
+# All of this route sits above both taps, so it fills the corner up to the rfm track, on via1
+# straight from the head's pad. Only the last micrometre at the edge keeps the pin's height.
 set x [column 1]
 set out_low 51.3
 set out_high 52.1
-rect m1 [expr {$x - 1.0}] [lindex [dict get $top_pad 1] 2] [expr {$x + 1.0}] $out_high
-rect via1 [expr {$x - 0.8}] [expr {$out_low + 0.1}] [expr {$x + 0.8}] [expr {$out_high - 0.1}]
-rect m2 0 $out_low [expr {$x + 1.0}] $out_high
+set out_top 53.5
+set pad_half 2.845
+lassign [dict get $top_pad 1] net pad_low pad_high
+rect m1 [expr {$x - 1.0}] $pad_high [expr {$x + 1.0}] $out_high
+rect via1 [expr {$x - $pad_half + 0.1}] [expr {$pad_low + 0.1}] [expr {$x + $pad_half - 0.1}] [expr {$pad_high - 0.1}]
+rect via1 [expr {$x - 0.9}] [expr {$pad_high - 0.1}] [expr {$x + 0.9}] [expr {$out_high - 0.1}]
+rect m2 1.0 $pad_low [expr {$x + $pad_half}] $out_top
+rect m3 1.0 $pad_low [expr {$x + $pad_half}] $out_top
+rect via2 1.1 [expr {$pad_low + 0.1}] [expr {$x + $pad_half - 0.1}] [expr {$out_top - 0.1}]
+rect m2 0 $out_low 1.0 $out_high
 pin out m2 0 $out_low 0.5 $out_high
 
 # vss head inside the nests, up to the ring on metal2
@@ -183,6 +192,90 @@ foreach {name x net side} $switches {
     # ring to the big ring on local interconnect
     foreach dx {-0.895 0.895} {
         rect li [expr {$x + $dx - 0.24}] $ring_top [expr {$x + $dx + 0.24}] [expr {$y - 3.2}]
+    }
+}
+
+# metal2 and metal3 over the tracks and drops
+# The nested tracks put the Rf side's joins on the longest metal1, which read both taps low, so
+# every track and drop carries metal2 on via1 and metal3 on via2 as well. Metal2 stops at least
+# 0.3 um clear of each riser of another net (the switch drains and the vss head), and metal3
+# 0.3 um clear of the vss strap; each bridges the other's gaps.
+proc spans {start end gaps} {
+    set result {}
+    foreach {low high} [lsort -real -stride 2 $gaps] {
+        if {$start >= $end} {
+            break
+        }
+        if {$low > $start} {
+            lappend result $start [expr {min($low, $end)}]
+        }
+        set start [expr {max($start, $high)}]
+    }
+    if {$end > $start} {
+        lappend result $start $end
+    }
+    return $result
+}
+
+proc common {first second} {
+    set result {}
+    foreach {a0 a1} $first {
+        foreach {b0 b1} $second {
+            set low [expr {max($a0, $b0)}]
+            set high [expr {min($a1, $b1)}]
+            if {$high > $low} {
+                lappend result $low $high
+            }
+        }
+    }
+    return $result
+}
+
+set risers [list [lindex $switches 1] rgm [lindex [dict get $top_tracks rgm] 0] \
+                 [lindex $switches 5] fb [lindex [dict get $top_tracks fb] 0] \
+                 $vss_x vss [expr {[lindex [dict get $top_pad 5] 1] + 0.4}]]
+set strap_top [expr {[lindex [dict get $top_pad 5] 2] + 1.6}]
+set strap_gap [list [expr {$vss_x - 1.05}] [expr {$vss_x + 1.05}]]
+
+proc stack {x0 y0 x1 y1 metal2 metal3} {
+    foreach {low high} $metal2 {
+        rect m2 $low $y0 $high $y1
+        rect via1 [expr {$low + 0.1}] [expr {$y0 + 0.1}] [expr {$high - 0.1}] [expr {$y1 - 0.1}]
+    }
+    foreach {low high} $metal3 {
+        rect m3 $low $y0 $high $y1
+    }
+    foreach {low high} [common $metal2 $metal3] {
+        rect via2 [expr {$low + 0.1}] [expr {$y0 + 0.1}] [expr {$high - 0.1}] [expr {$y1 - 0.1}]
+    }
+}
+
+foreach {tracks pads edge crossings} [list $top_tracks $top_pad 2 $risers $bottom_tracks $bottom_pad 1 {}] {
+    dict for {net track} $tracks {
+        lassign $track low first last
+        set high [expr {$low + 0.8}]
+        set start [expr {[column $first] - 1.0}]
+        set end [expr {[column $last] + 1.0}]
+        set gaps {}
+        foreach {x riser_net riser_low} $crossings {
+            if {$riser_net ne $net && $riser_low < $high} {
+                lappend gaps [expr {$x - 1.1}] [expr {$x + 1.1}]
+            }
+        }
+        set metal3 [list $start $end]
+        if {$low < $strap_top + 0.3} {
+            set metal3 [spans $start $end $strap_gap]
+        }
+        stack $start $low $end $high [spans $start $end $gaps] $metal3
+
+        foreach position [list $first $last] {
+            set x [column $position]
+            set pad [lindex [dict get $pads $position] $edge]
+            set y0 [expr {min($pad, $low)}]
+            set y1 [expr {max($pad, $high)}]
+            set metal3 [spans [expr {$x - 1.0}] [expr {$x + 1.0}] $strap_gap]
+            stack [expr {$x - 1.0}] $y0 [expr {$x + 1.0}] $y1 [list [expr {$x - 1.0}] [expr {$x + 1.0}]] $metal3
+        }
     }
 }
 
