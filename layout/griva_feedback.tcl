@@ -231,9 +231,10 @@ proc common {first second} {
     return $result
 }
 
-set risers [list [lindex $switches 1] rgm [lindex [dict get $top_tracks rgm] 0] \
-                 [lindex $switches 5] fb [lindex [dict get $top_tracks fb] 0] \
-                 $vss_x vss [expr {[lindex [dict get $top_pad 5] 1] + 0.4}]]
+set risers [list $vss_x vss [expr {[lindex [dict get $top_pad 5] 1] + 0.4}]]
+foreach {name x net side} $switches {
+    lappend risers $x $net [lindex [dict get [dict merge $top_tracks $bottom_tracks] $net] 0]
+}
 set strap_top [expr {[lindex [dict get $top_pad 5] 2] + 1.6}]
 set strap_gap [list [expr {$vss_x - 1.05}] [expr {$vss_x + 1.05}]]
 
@@ -250,14 +251,14 @@ proc stack {x0 y0 x1 y1 metal2 metal3} {
     }
 }
 
-foreach {tracks pads edge crossings} [list $top_tracks $top_pad 2 $risers $bottom_tracks $bottom_pad 1 {}] {
+foreach {tracks pads edge} [list $top_tracks $top_pad 2 $bottom_tracks $bottom_pad 1] {
     dict for {net track} $tracks {
         lassign $track low first last
         set high [expr {$low + 0.8}]
         set start [expr {[column $first] - 1.0}]
         set end [expr {[column $last] + 1.0}]
         set gaps {}
-        foreach {x riser_net riser_low} $crossings {
+        foreach {x riser_net riser_low} $risers {
             if {$riser_net ne $net && $riser_low < $high} {
                 lappend gaps [expr {$x - 1.1}] [expr {$x + 1.1}]
             }
