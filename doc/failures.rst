@@ -234,6 +234,24 @@ The first run of the sampled cosim bench (`signoff sim signoff/griva.toml cosim_
 
 The sampled cosim bench first ran the converter's sequencer as a second d_cosim instance beside griva_ctrl. ngspice warned of mismatched XSPICE/co-simulator input counts (2/0) for the second instance and ran nothing (`signoff sim signoff/griva.toml cosim_sampled --corner tt`). The Icarus library that d_cosim loads runs one design in each simulation. The fix: one top, benches/cosim_sampled_top.sv, holds griva_ctrl and the sequencer, and `make logic` compiles it into build/logic/cosim_sampled.vvp. In one design the sequencer's flip-flops also read ready as it was before the edge, as a converter's flip-flops do.
 
+24. Divider taps read low with the tracks extracted
+---------------------------------------------------
+
+Once the divider was extracted with resistance (parasitics "rc" in place of "c"), the tap_ratio row missed: 0.116 % at tt against at most 0.1 % (error_g4_pct -0.116, error_g2_pct -0.072), and 0.139 % at ff_cold. The nested tracks put the Rf side's joins on the outer, longest metal1. In the rc netlist, rf1m measured 13.2 Ohm from head to head, rfm 12.0, rf2m 10.9 and the out route 5.0, against 6.2 for rg2m, and each of these includes about 2.8 Ohm of contacts and pad at each head. That part is the same at every half and leaves the ratio alone. Of the 77 Ohm of metal from out to vss, 63 Ohm sat above the gain-4 tap and 14 below it, where the halves stand at 3 to 1, so both taps read low.
+
+The fix lowers the tracks and keeps every pin, the outline and every length. Every track and drop now carries metal2 on via1 and metal3 on via2 over its metal1. Metal2 stops clear of the risers of other nets (the switch drains and the vss head) and metal3 clear of Rg2's vss strap, so each bridges the other's gaps. The out route fills the corner up to the rfm track on metal2 and metal3, on via1 straight from the head's pad, and narrows to the 0.8 um pin only at the edge. The gaps in metal2 follow each switch's own riser, so the planted tap_on_wrong_unit still moves the gain-4 tap by one half and shorts nothing. Each attempt below is from `signoff sim signoff/griva_feedback.toml tap_ratio --corner CORNER` on the extracted layout, and gives the worse tap.
+
+=========  ===================================  ========  ========  ========  ========  ========
+Attempt    Change                               tt        ss_cold   ss_hot    ff_cold   ff_hot
+=========  ===================================  ========  ========  ========  ========  ========
+0          metal1 tracks                        0.116 %   0.105 %   0.097 %   0.139 %   0.129 %
+1          metal2 on via1 over tracks, drops    0.064 %   0.058 %   0.054 %   0.077 %   0.071 %
+2          attempt 1 with metal3 on via2        0.022 %   0.020 %   0.018 %   0.026 %   0.024 %
+3 (kept)   attempt 2 with the wide out route    0.0105 %  0.0095 %  0.0089 %  0.0128 %  0.0118 %
+=========  ===================================  ========  ========  ========  ========  ========
+
+Both taps still read a little low, gain 4 the more (at tt, error_g2_pct -0.0031 and error_g4_pct -0.0105). The rc netlist of attempt 3 has 55.8 Ohm of metal from out to vss, with 42.3 Ohm above the gain-4 tap and 13.4 below, and 28.2 Ohm above the gain-2 tap and 27.5 below. `signoff run signoff/griva_feedback.toml` passes, with the row at worst 0.0128 % at ff_cold, tap_on_wrong_unit caught by LVS and centring_half_short caught by tap_ratio at 0.253 to 0.255 %. The stacks raise the divider's wiring capacitance from 68.5 to 108.9 fF, of which 8 fF is on fb. With both blocks extracted and the divider on rc, function_g4 reads 4.0012 at tt and 4.0029 at ss_cold (`signoff sim signoff/griva.toml transfer`), phase_margin_g4 75.7 deg at ff_cold (`signoff sim signoff/griva.toml loop --corner ff_cold`) and dynamic_range_g4 66.20 dB at ss_hot (`signoff sim signoff/griva.toml noise --corner ss_hot`).
+
 Wiring after extraction
 -----------------------
 
