@@ -11,7 +11,7 @@ BLOCK_BENCHES := icmr swing startup_slow startup_lag noise_shares stage_gain
 # benches that probe devices by name, which only the schematic keeps
 SCHEMATIC_BENCHES := icmr swing noise_shares
 
-.PHONY: all venv model logic flow layout picture timing linearity test pytest signoff typical blocks crossings mismatch budget sensitivity datasheet clean
+.PHONY: all venv model logic flow layout extracted line picture timing linearity test pytest signoff typical blocks crossings mismatch budget sensitivity datasheet clean
 
 all: venv
 
@@ -79,7 +79,19 @@ picture: venv layout
 signoff: venv model layout logic flow
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== griva_line against a fresh extraction"; $(MAKE) -s extracted && $(BIN)/python -m griva.line --check
 	@echo "== signoff/pending"; cat signoff/pending
+
+# the line between the blocks, cells/griva_line.spice, from the extractions of the macro and of both
+# blocks; LINE_RUN names them in the cell's first line
+LINE_RUN ?= signoff extract of griva (signoff/griva_macro.toml), griva_opamp and griva_feedback (their own configurations) on the GDS of make layout
+extracted: venv layout
+	signoff extract signoff/griva_macro.toml griva > /dev/null
+	signoff extract signoff/griva_opamp.toml griva_opamp > /dev/null
+	signoff extract signoff/griva_feedback.toml griva_feedback > /dev/null
+
+line: extracted
+	$(BIN)/python -m griva.line --run "$(LINE_RUN)"
 
 # the driver at the typical corner, one bench at a time, then the rows' table
 # Each run's output goes to a log first, so that a failed simulation stops make instead of

@@ -137,7 +137,7 @@ Layout
 
 The op-amp core is drawn by a Magic script from the kit's device generators and extracted with its capacitances. The input pair is a common-centroid cross-quad of four units with dummies in its own n-well, and the NMOS mirror and the bias mirrors are interdigitated with dummies. Stage 2 has its Miller capacitor units and Rz beside M6 and M7. The row over the bias and stage 1 is the vbp decoupling, about 10 pF of PMOS gate by its drawn area.
 
-The divider is drawn by its own script: eight halves of res_high_po_5p73 in one row, A B C D D C B A for Rf1, Rf2, Rg1 and Rg2 so that both taps share the row's centroid, with a dummy at each end, one p-tap ring, and the tap switches and their inverter above the ring.
+The divider is drawn by its own script: eight halves of res_high_po_5p73 in one row, A B C D D C B A for Rf1, Rf2, Rg1 and Rg2 so that both taps share the row's centroid, with a dummy at each end, one p-tap ring, and the tap switches and their inverter above the ring. Its tracks carry metal1, metal2 and metal3 stacked, and Rg2 returns to the vss pin on its own strap. It is extracted with its resistances, so the tap ratios and the gain include the metal of its tracks.
 
 .. include:: datasheet_area.rst
 
@@ -148,6 +148,19 @@ The divider is drawn by its own script: eight halves of res_high_po_5p73 in one 
 .. figure:: griva_feedback_layout.png
 
    The drawn divider: the eight halves between two dummies in one p-tap ring, with the tap switches and the inverter above. Rendered by ``make picture`` from the GDS that ``make layout`` builds.
+
+Hard macro
+----------
+
+GRIVA is delivered as one hard macro, the cell griva, with the core and the divider side by side and the line between them drawn. Its LEF abstract obstructs every routing layer over the cell, metal5 included, so no route of the die may cross it, and every pin lies on the cell's edge. vss is joined to the divider's ground at one point, under the divider's vss pin, and the divider's substrate is cut off by the substrate marker, so the gain's ground is the vss pin itself. vin, pd, g4 and vdd are on the top edge, iref on the left edge, and vout and vss on the bottom edge.
+
+.. include:: datasheet_macro.rst
+
+The line's capacitance (cells/griva_line.spice) comes from the macro's extraction, less the two blocks' own, and every electrical characteristic above is simulated with it. The row macro_settling_g4, the gain-4 step on the whole extracted macro, holds the macro itself to the settling limit in its own sign-off configuration.
+
+.. figure:: griva_layout.png
+
+   The macro griva: the op-amp core on the left and the divider on the right, inn crossing along the top edge, and vout and the ground join at the bottom of the gap between them. Rendered by ``make picture`` from the GDS that ``make layout`` builds.
 
 Behavioural model
 -----------------
@@ -164,7 +177,7 @@ What is not met
 What is not covered
 -------------------
 
-The line between the core and the divider is an estimate (10 fF on vout, 30 fF on inn), since the top cell is not drawn. The divider's halves are placed in a common centroid, but a gradient across the die is not in any figure, since the kit's mismatch model draws each half on its own.
+The line's resistance is not in any figure, since the macro is extracted with capacitance only (the substrate marker over the divider needs it). The divider's own metal is extracted with resistance. The divider's halves are placed in a common centroid, but a gradient across the die is not in any figure, since the kit's mismatch model draws each half on its own.
 
 The specification takes the offset on schematic transistors. The offset row and histogram here come from the extracted core. The project overview gives the schematic figure under Results.
 

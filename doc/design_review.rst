@@ -209,3 +209,33 @@ Before the divider was drawn, the gain was measured under mismatch, and the plan
      - Row phase_margin, 62.2 deg at ff_cold, and row model_settling, 4.51 % at worst, both on decks that instantiate griva_line.
 
 The reviewer found no fault in the units' resistance and sigma or in the feedback pole with the larger poly. The reviewer took dynamic_range_g4 to keep its 0.19 dB, since the resistance was unchanged, but a trial showed the poly's capacitance costing 0.1 dB. The divider went to 9 kOhm for Rf and Rg to mend it (Design failures, note 20), and the row is 66.23 dB at ss_hot. The larger poly also made the model's agreement hinge on a slow tail that the model lacked (note 21).
+
+Fifth round: the hard macro, centring and reproducible fits
+-----------------------------------------------------------
+
+With the specification built and both leaf blocks drawn, a clean-clone run of the project showed gain 2 sitting 0.15 % high, the model's slew fit giving other figures on another machine, and an untraced dip in the supply rejection at gain 4. The plan for the hard macro, the gain's centring at both settings, reproducible fits and the end of supply rejection was reviewed by one reviewer who had the specification, the plan, the present cells, layout scripts, configurations and the extracted netlists of the two blocks. The table keeps the findings that the macro answers, with figures from `signoff run signoff/griva_macro.toml` and `signoff run signoff/griva_feedback.toml`, and from `signoff sim signoff/griva.toml` runs of single benches with the extracted line. Findings 33 (the gain's centring with the Rg halves) and 34 (a slew fit with a unique answer) are not built yet and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 31
+     - A layout key for griva in griva.toml would hide its children's layouts from the decks that instantiate the core and the divider themselves (loop, the model's decks, the block benches), the line's ideal capacitors in griva.spice would fail the macro's LVS, and reading inn's capacitance from the flat macro would count the blocks' own again.
+     - serious
+     - griva.toml keeps listing the two leaf blocks. The macro has its own analog configuration, signoff/griva_macro.toml, with the gain-4 step on the whole extracted macro. griva.spice holds only the two blocks, and griva_line carries the macro's extraction less both blocks' own, net by net, written by griva/line.py, which every deck places beside griva (on its inner net xdut.inn) or beside the two blocks.
+     - Row macro_settling_g4 at every corner, at worst 194.9 ns at ss_hot on the whole extracted macro, against 194.7 ns for settling_g4 on the extracted blocks with the extracted line (`signoff sim signoff/griva.toml step --corner ss_hot`). Row phase_margin, 62.03 deg at ff_cold (`signoff sim signoff/griva.toml loop --corner ff_cold`), on the loop deck with griva_line. `python -m griva.line --check` prints how far a fresh extraction lies from the committed line.
+   * - 32
+     - Both blocks tap the substrate, so extraction joins their grounds whether or not a metal join is drawn, and a join left out would pass LVS while in silicon the divider's current returned through the substrate.
+     - serious
+     - The macro draws the substrate marker (81/53) over the divider, so only the drawn join ties the grounds. Rg2's head has its own metal3 strap straight down to the divider's vss pin at its bottom edge, and the macro's ground join (a via stack under that pin, named ground_join in layout/griva.tcl) ties it to stage 2's vss rail, which runs on along the bottom edge. The divider is extracted with resistance in its own configuration and in griva.toml.
+     - Fault ground_join_left_out, caught by the macro's LVS (the divider's substrate and devices come out on a net of their own, apart from the vss pin). Row tap_ratio with the divider's tracks and strap extracted, at worst 0.0128 % at ff_cold (Design failures, note 24).
+   * - 35
+     - Magic makes a label a LEF pin only when it is declared a port, and without -hide the obstructions cover only drawn metal, which leaves metal5 open over o1 and inn.
+     - serious
+     - The macro script declares each of the seven labels a port in griva.spice's order with its class and use (vout output, vdd power, vss ground), paints Magic's metal5 obstruction over the whole outline, and writes the LEF with -hide.
+     - The lef check of signoff/griva_macro.toml. The LEF has the seven pins, and metal5 is obstructed over the whole 295 by 102 um outline.

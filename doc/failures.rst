@@ -252,6 +252,26 @@ Attempt    Change                               tt        ss_cold   ss_hot    ff
 
 Both taps still read a little low, gain 4 the more (at tt, error_g2_pct -0.0031 and error_g4_pct -0.0105). The rc netlist of attempt 3 has 55.8 Ohm of metal from out to vss, with 42.3 Ohm above the gain-4 tap and 13.4 below, and 28.2 Ohm above the gain-2 tap and 27.5 below. `signoff run signoff/griva_feedback.toml` passes, with the row at worst 0.0128 % at ff_cold, tap_on_wrong_unit caught by LVS and centring_half_short caught by tap_ratio at 0.253 to 0.255 %. The stacks raise the divider's wiring capacitance from 68.5 to 108.9 fF, of which 8 fF is on fb. With both blocks extracted and the divider on rc, function_g4 reads 4.0012 at tt and 4.0029 at ss_cold (`signoff sim signoff/griva.toml transfer`), phase_margin_g4 75.7 deg at ff_cold (`signoff sim signoff/griva.toml loop --corner ff_cold`) and dynamic_range_g4 66.20 dB at ss_hot (`signoff sim signoff/griva.toml noise --corner ss_hot`).
 
+25. inn beside pd along the macro's top edge
+--------------------------------------------
+
+The macro's first cut ran inn from the divider's inn bus over the core's top edge on metal4, 1.2 um above the core. pd runs on metal4 too, for 77 um along the inside of the core's top edge, so the two ran side by side 1.7 um apart, and the line's extraction (the macro's less the blocks' own, as griva/line.py takes it) gave 3.3 fF from inn to pd, against 0.08 fF inside the core. Each edge of pd would then be fed into the pair's inverting input. Raising the run to 4 um above the core left 1.5 fF. The fix is the layer: inn now crosses on metal2, two layers under pd's metal4 and 2 um above the core, which leaves 0.36 fF from inn to pd. The cost is capacitance to the substrate, 19.4 fF on inn against 16.4 and 17.4 fF in the two cuts on metal4, still below the 30 fF that the line was estimated at. Each cut was taken from `signoff extract` of the three configurations (signoff/griva_macro.toml, signoff/griva_opamp.toml and signoff/griva_feedback.toml).
+
+With the line extracted (cells/griva_line.spice, 19.4 fF from inn to vss, 1.3 fF to vdd and under 0.4 fF to each of vin, pd and g4, 9.0 fF from vout to vss) and the divider on resistance extraction with its stacked tracks (note 24), the rows that lean on the line moved by little. The figures below are from `signoff sim signoff/griva.toml BENCH --corner CORNER`, both blocks extracted, against the last whole run with the estimated line (10 fF on vout, 30 fF on inn) and the divider on capacitance extraction.
+
+===================  ====================  =====================  =========
+Row                  Estimated line        Extracted line         Corner
+===================  ====================  =====================  =========
+phase_margin         62.2 deg              62.03 deg              ff_cold
+phase_margin_g4      75.9 deg              75.75 deg              ff_cold
+dynamic_range_g4     66.23 dB              66.20 dB               ss_hot
+settling_g4          195.2 ns              194.7 ns               ss_hot
+acquisition_g4       193.0 ns              192.5 ns               ss_hot
+function_g4_spread   3.9909 to 4.0111      3.9914 to 4.0115       tt
+===================  ====================  =====================  =========
+
+The line's smaller capacitance on inn raises the feedback pole, but the divider's stacked tracks add 40 fF of wiring, 8 fF of it on fb, so phase margin and dynamic_range_g4 came out a little lower. The thinnest margin is still dynamic_range_g4, 0.20 dB.
+
 Wiring after extraction
 -----------------------
 

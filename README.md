@@ -27,7 +27,7 @@ The input pair is pfet_01v8_lvt, the kit's low-threshold 1.8 V PMOS, because the
 
 ## Results
 
-Both leaf blocks, the op-amp core (griva_opamp) and the feedback divider (griva_feedback), are drawn and extracted. Every row below comes from `signoff run signoff/griva.toml`, which simulates their extracted netlists (Magic, parasitics "c"), at the corner where the row is worst, and every row of its table reads "met" on the extracted layout. The model rows compare the Verilog-A model, fitted at each corner from block benches of those same netlists, with the extracted transistors. The full table with the spread over corners is written by each run to build/signoff/griva/spec/table.md, and the datasheet (doc/datasheet.rst) gives minimum, typical and maximum.
+Both leaf blocks, the op-amp core (griva_opamp) and the feedback divider (griva_feedback), are drawn and extracted, and GRIVA is drawn as one hard macro from them (The hard macro, below). Every row below comes from `signoff run signoff/griva.toml`, which simulates the blocks' extracted netlists (Magic, the core with parasitics "c", the divider with "rc") joined by the line that the macro's extraction gives, at the corner where the row is worst, and every row of its table reads "met" on the extracted layout. The model rows compare the Verilog-A model, fitted at each corner from block benches of those same netlists, with the extracted transistors. The full table with the spread over corners is written by each run to build/signoff/griva/spec/table.md, and the datasheet (doc/datasheet.rst) gives minimum, typical and maximum.
 
 | Row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
@@ -86,23 +86,65 @@ The specification takes the offset on schematic transistors. signoff simulates t
 
 The core is drawn by layout/griva_opamp.tcl from the kit's device generators, with one script for each block. The bias (left) has its iref mirrors interdigitated with dummies. Stage 1 (middle) has the input pair as a cross-quad of four units with dummies in its own n-well, the NMOS mirror interdigitated ABBA with dummies, and the tail in its own ring. Stage 2 (right) has M6 and M7 beside the four Miller units and Rz. The PMOS current sources on vbp (bias unit, tail and M7) all use 30 um fingers in one orientation. The row over the bias and stage 1 is griva_decap, 1800 um2 of PMOS gate from vbp to vdd, which keeps the output step from kicking the bias line (doc/failures.rst, note 12).
 
-The divider is drawn by layout/griva_feedback.tcl. Rf and Rg are 9 kOhm each, as four 4.5 kOhm units, and each unit is two 2.25 kOhm halves of res_high_po_5p73 at l = 38.43 um, so that each half has 220 um2 of body and a sigma near 0.15 % by the kit's model. The eight halves stand in one row in one orientation, A B C D D C B A for Rf1, Rf2, Rg1 and Rg2, so that both taps share the row's centroid, with a dummy at each end and one p-tap ring round the row. Nested metal1 tracks above and below join the halves, and the two tap switches and their inverter sit above the ring, between the taps' risers. The half at out is 0.82 um longer, which centres the gain against the op-amp's finite gain (doc/failures.rst, note 19). The line between the core and the divider is in cells/griva_line.spice. griva holds only the two blocks, because the macro's LVS fails on ideal capacitors, so every deck places griva_line beside griva (reaching griva's inn as xdut.inn) or beside the two blocks. The line holds estimates (10 fF on vout, 30 fF on inn) until the macro is extracted.
-
-We then write it with `python -m griva.line --run NAME`, which reads the flat extractions of the macro and of both blocks from build/extracted/ and keeps, for every pair of the line's nets, the macro's capacitance less the blocks' own. Subnodes of a resistance extraction count with their net. The script prints what griva_line cannot carry and leaves it out: capacitance that the macro adds at a net inside a block (such as xcore_o1), negative differences where the macro's wiring shields a block, and pairs under 0.01 fF. The macro's extraction names the divider's nets between resistors in series by position (net_229_885_9_795), so those nets are pooled with the block's own names for them that the macro lacks, and their added capacitance is printed for the pool. `python -m griva.line --check` compares a fresh extraction with the committed cell and writes nothing.
+The divider is drawn by layout/griva_feedback.tcl. Rf and Rg are 9 kOhm each, as four 4.5 kOhm units, and each unit is two 2.25 kOhm halves of res_high_po_5p73 at l = 38.43 um, so that each half has 220 um2 of body and a sigma near 0.15 % by the kit's model. The eight halves stand in one row in one orientation, A B C D D C B A for Rf1, Rf2, Rg1 and Rg2, so that both taps share the row's centroid, with a dummy at each end and one p-tap ring round the row. Nested tracks above and below join the halves, metal1 with metal2 and metal3 stacked over it, because the Rf side's joins lie on the outer, longest tracks and on metal1 alone they put 63 Ohm above the gain-4 tap against 14 below it (doc/failures.rst, note 24). Rg2's head leaves on its own metal3 strap, straight down over its half to the vss pin at the bottom edge, so that Rg2's current never runs round the ring. The two tap switches and their inverter sit above the ring, between the taps' risers. The half at out is 0.82 um longer, which centres the gain against the op-amp's finite gain (doc/failures.rst, note 19).
 
 ![Drawn divider: eight res_high_po halves between two dummies in one p-tap ring, the tap switches and inverter above](doc/griva_feedback_layout.png)
 
-`signoff run signoff/griva_feedback.toml` holds the divider alone, with DRC (KLayout and Magic), LVS and extraction, and it ends SIGNOFF PASS. Extraction gives back every half as its own res_high_po instance with its own length, so each keeps its own mismatch draw. Magic adds 67 fF of metal over all the divider's nets and no capacitance of the poly bodies, which the kit's resistor model already carries.
+`signoff run signoff/griva_feedback.toml` holds the divider alone, with DRC (KLayout and Magic), LVS and extraction with resistance, and it ends SIGNOFF PASS. Extraction gives back every half as its own res_high_po instance with its own length, so each keeps its own mismatch draw. Magic adds 109 fF of metal over all the divider's nets and no capacitance of the poly bodies, which the kit's resistor model already carries, and 56 Ohm of metal from out to vss, 42 Ohm above the gain-4 tap and 13 Ohm below it.
 
 | Divider row (griva_feedback alone) | Limit | Worst figure | Corner |
 |---|---|---|---|
-| Ratio at each tap, out held at 1.0 V, against the designed ratio, worse tap (tap_ratio) | within 0.1 % | 0.00012 % | ss_hot |
+| Ratio at each tap, out held at 1.0 V, against the designed ratio, worse tap (tap_ratio) | within 0.1 % | 0.0128 % | ff_cold |
 | Area of the drawn divider | none | 4656 um2 (72.5 x 64.0 um) | |
 
 The model (model/griva_opamp.va, compiled by `make model` with OpenVAF) carries finite gain, two poles and a zero, the second pole and the zero moving with the output level, a square and a cubic term with soft swing walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, the inverting input's capacitance to ground and to the other input, and the bias line's slow recovery after an output step (an offset that decays with tau_bias, doc/failures.rst, note 21). The model bench (griva/model_bench.py) fits every parameter at each corner from four block benches of the extracted blocks at gain 2 (open-loop AC at three output levels, closed-loop DC sweep, 1 V steps and their tail, input current) and prints them with the comparison. It then runs the gain-4 step (0.7 to 1.2 V) on the same parameters, with the divider's netlist at its gain-4 tap and nothing fitted again, so model_settling_g4 tests the model of the op-amp rather than a fit of one loop: at worst 5.22 % at ss_cold, against 4.51 % at gain 2 (ff_cold). It is the project's behavioural view for records too long for CI, such as `make linearity`.
 
 At the fs_hot crossing (fast PMOS, slow NMOS, 1.71 V, 105 C), which is outside the sign-off corners, the pair leaves saturation at the 0.15 V input and THD is -60.1 dBc at gain 2 and -58.2 dBc at gain 4 on the schematic with the resized divider (make crossings). Sizing cannot mend it within this first stage, as the design failures note explains, and it stands in signoff/pending.
 
+
+## The hard macro
+
+An integrator places GRIVA as one cell, griva, drawn by layout/griva.tcl from the two blocks that `make layout` has just drawn. The core sits at the origin and the divider stands 6 um to its right, 3.5 um up, so that stage 2's out bus and the divider's out pin face each other across the gap. Every wire between them is drawn where the script says, with no router.
+
+- vout runs from stage 2's out bus across the gap and up a 2 um metal2 column into the divider's out. The pin hangs from the divider's end of that column on a metal3 strap down to the bottom edge, so the divider's current in the column stays out of the gain and only the load's current flows in the strap.
+- inn rises on metal3 from the left end of the divider's inn bus, crosses 2 um above the core's top edge on metal2, and drops into the core's inn pin. It crosses vin, pd and the vdd column at right angles and runs beside nothing. A first cut on metal4 ran beside pd's own metal4 along the core's top edge and took 3.3 fF from inn to pd (doc/failures.rst, note 25).
+- The ground join is a via stack under the divider's vss pin, the foot of Rg2's own strap, where stage 2's vss rail ends after running on along the bottom edge. The substrate marker (81/53) over the divider gives the divider's p-taps a substrate of their own, so the two grounds meet only there, and a join left out is an open that LVS sees (fault ground_join_left_out).
+- vdd runs from stage 2's rail up the gap to a rail along the top edge, which the divider's vdd column meets. g4 leaves the divider's gate column upward, turns right over the vdd column, and goes up to the top edge clear of inn's riser.
+
+Each port is a labelled pin on the cell's edge, declared a port in griva.spice's order with its direction and use, and the LEF (build/layout/griva.lef) is written from the same layout with every routing layer obstructed (`lef write -hide`) and metal5 obstructed over the whole outline, so that the die's routes never cross inn or o1. The macro is 295.0 by 102.0 um, 30090 um2. The pin table is generated from the LEF by griva/macro.py (`make picture`, doc/datasheet_macro.rst).
+
+| Pin | Direction | Use | Layer | Edge | Position (um) | Width (um) |
+|---|---|---|---|---|---|---|
+| vin | input | signal | metal3 | top | 43.20 | 0.40 |
+| vout | output | signal | metal3 | bottom | 217.46 | 2.00 |
+| iref | input | signal | metal2 | left | 9.10 | 0.32 |
+| g4 | input | signal | metal2 | top | 267.00 | 0.50 |
+| pd | input | signal | metal3 | top | 118.96 | 0.40 |
+| vdd | inout | power | metal1 | top | 216.96 | 2.00 |
+| vss | inout | ground | metal1 | bottom | 261.48 | 2.95 |
+
+A position is the pin's centre along its edge, from the macro's lower-left corner.
+
+![The macro griva: the op-amp core on the left, the divider on the right, inn along the top edge, vout and the ground join across the bottom of the gap](doc/griva_layout.png)
+
+`signoff run signoff/griva_macro.toml` holds the macro alone, with DRC (KLayout and Magic), LVS of the whole macro against griva.spice and its children, extraction (parasitics "c", since the substrate marker is drawn), the LEF check, and the gain-4 step on the whole extracted macro, where the line's capacitance on inn weighs most. It ends SIGNOFF PASS.
+
+| Macro row (griva alone) | Limit | Worst figure | Corner |
+|---|---|---|---|
+| Settling of the gain-4 step, 0.7 to 1.2 V, to 0.1 % on the whole extracted macro (macro_settling_g4) | at most 250 ns | 194.9 ns | ss_hot |
+| Area of the macro (stretch) | none | 30090 um2 (295.0 x 102.0 um) | |
+
+The line between the blocks is cells/griva_line.spice, written by griva/line.py (`make line`) as the macro's extraction less the core's and the divider's own, net by net, to vss and between the line's nets. Its first line names the extraction that gave it. It puts 19.4 fF from inn to vss, 1.3 fF from inn to vdd and under 0.4 fF from inn to each of vin, pd and g4, and 9.0 fF from vout to vss. The script prints what griva_line cannot carry and leaves it out: capacitance that the macro adds at nets inside a block (2.0 fF in all on the divider's inner nets, 0.3 fF from inn to the core's vbp), negative differences, and pairs under 0.01 fF. The macro's extraction names the divider's nets between resistors in series by position, so the script pools those with the divider's own names for them. `make signoff` ends with `python -m griva.line --check`, which prints how far a fresh extraction lies from the committed figures.
+
+griva.toml keeps listing the two leaf blocks, because a listed parent would hide their layouts from the decks that instantiate them. griva.spice holds only the two blocks, since an ideal capacitor fails the macro's LVS, and every deck places griva_line beside them. A deck that instantiates griva reaches its inner net inn by the name ngspice gives it on flattening (xdut.inn). The netlists that each kind of bench simulates, read from the decks that signoff writes under build/signoff/:
+
+| Benches | Configuration | Core | Divider | Line |
+|---|---|---|---|---|
+| every row bench of the driver (transfer, thd, step, loop, noise, offset, startup, acquisition, cosim and the rest) | griva.toml | extracted, "c" | extracted, "rc" | griva_line beside griva, or beside both blocks in loop |
+| the model bench's block and closed-loop decks (benches/model/) | griva.toml | extracted, "c" | extracted, "rc" | griva_line beside both blocks |
+| opamp_open_loop | griva_opamp.toml | extracted, "c" | | |
+| tap_ratio | griva_feedback.toml | | extracted, "rc" | |
+| macro_step | griva_macro.toml | the whole macro extracted, "c", the line in it | | |
 
 ## Acquisition
 
@@ -179,9 +221,9 @@ The plot is from `make timing`, the cosim bench at ss_hot on the extracted core,
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core) and `signoff run signoff/griva_feedback.toml` (the drawn divider) end SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF PASS as well. signoff/pending keeps the project's own open items, which gate nothing in signoff and are printed by CI: the fs_hot crossing, and the rows of the model at gain 4 and of supply rejection, which are not built yet.
+The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core), `signoff run signoff/griva_feedback.toml` (the drawn divider) and `signoff run signoff/griva_macro.toml` (the hard macro) end SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF PASS as well. signoff/pending keeps the project's own open items, which gate nothing in signoff and are printed by CI: the fs_hot crossing, and findings 33 and 34 of the design review's fifth round (the gain's centring with the Rg halves and a slew fit with a unique answer), which are not built yet.
 
-Planted faults, each a patch that signoff applies to a copy. The circuit and layout faults are rebuilt with `make layout`, and the logic fault patches the RTL alone:
+Planted faults, each a patch that signoff applies to a copy. The circuit and layout faults are rebuilt with `make layout`, which draws the macro again from the patched blocks, and the logic fault patches the RTL alone:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -192,7 +234,8 @@ Planted faults, each a patch that signoff applies to a copy. The circuit and lay
 | settle_count_short | griva_ctrl's settle count compared one cycle short, so ready rises a clock early | logic_failures (135 failures of the testbench) |
 | track_count_one | griva_ctrl's hold after ready falls cut to one cycle, the order of finding 28 | samples_in_error, 3 samples at every corner |
 | tap_on_wrong_unit | the gain-4 tap switch wired between the two halves of Rg1, so gain 4 becomes 2.67 | lvs of the divider, which compares the lengths of the halves merged in series |
-| centring_half_short | the half at out drawn at the plain length, so the gain's centring is lost | tap_ratio (0.258 % against 0.1 %, every corner); LVS passes it, since the merged length is only 0.5 % short |
+| centring_half_short | the half at out drawn at the plain length, so the gain's centring is lost | tap_ratio (0.253 to 0.255 % against 0.1 %, every corner); LVS passes it, since the merged length is only 0.5 % short |
+| ground_join_left_out | the macro's ground join left out, the via stack that ties the divider's vss strap to stage 2's vss rail | lvs of the macro, which finds the divider's substrate and devices on a net of their own, since the substrate marker cuts the divider's substrate off |
 
 The tap drawn onto the wrong unit was the slip that the plan expected LVS to miss. netgen merges the halves in series and then compares their summed lengths within 1 %, so it catches that slip, and the divider's own row guards the smaller slips that stay inside LVS's tolerance.
 
@@ -208,11 +251,12 @@ Two commands do all the set-up on a fresh machine, with ngspice, OpenVAF, Magic,
 | Other target | What it does |
 |---|---|
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model/griva_opamp.osdi |
-| `make layout` | draws the core and the divider with Magic into build/layout/griva_opamp.gds and build/layout/griva_feedback.gds |
+| `make layout` | draws the core and the divider with Magic into build/layout/griva_opamp.gds and build/layout/griva_feedback.gds, then the macro from them into build/layout/griva.gds with its LEF, build/layout/griva.lef |
+| `make line` | extracts the macro and both blocks (`signoff extract`, into build/extracted/) and writes cells/griva_line.spice from them with griva/line.py; `make extracted` only extracts |
 | `make logic` | compiles griva_ctrl with Icarus into build/logic/griva_ctrl.vvp, which the cosim bench runs through d_cosim, and griva_ctrl with the converter's sequencer into build/logic/cosim_sampled.vvp for the sampled cosim bench |
 | `make flow` | places and routes griva_ctrl with the stock OpenROAD flow into build/flow (about 1.5 min) |
 | `make timing` | the cosim bench at ss_hot and its timing plot, doc/cosim_timing.png |
-| `make picture` | renders doc/griva_opamp_layout.png and doc/griva_feedback_layout.png from those GDS files with KLayout's Python module ($PYTHON_EXE) |
+| `make picture` | renders doc/griva_opamp_layout.png, doc/griva_feedback_layout.png and doc/griva_layout.png from those GDS files with KLayout's Python module ($PYTHON_EXE), and writes the macro's size and pin table, doc/datasheet_macro.rst, from its LEF |
 | `make blocks` | block benches (input common-mode sweep, output swing, slow and lagging start-up, noise shares, stage gains) at every corner, tabled in doc/block_benches.txt |
 | `make linearity` | the model bench again at every corner with the finding-4 run (no input capacitance), static INL and a 65536-point model spectrum, and the model fitted to a copy with the tail fault, recorded in doc/model_records.rst |
 | `make datasheet` | the datasheet's generated parts (doc/datasheet_*.rst: the electrical characteristics by group for both gains, the controller's counts, answers and power, the model's parameters, the area of both blocks and the open items) and its curves (.png) from the last `signoff run signoff/griva.toml`, the curves from simulations of their own |
@@ -231,21 +275,21 @@ Two commands do all the set-up on a fresh machine, with ngspice, OpenVAF, Magic,
 | griva_stage2 | o1 out vbp pd vdd vss | Cc on cap_mim_m3_1, Rz on res_high_po; the o1 clamp for power-down |
 | griva_decap | vbp vdd | PMOS gate capacitance that holds vbp to vdd |
 | griva_feedback | out inn g4 vdd vss | Rf = Rg = 9 kOhm from eight 2.25 kOhm halves of res_high_po_5p73; XS2 joins the fb tap to inn at gain 2, XS4 the rgm tap at gain 4; a local inverter drives XS2 |
-| griva_line | vin vout inn iref g4 pd vdd vss | the line between the core and the divider, placed beside griva or beside the two blocks; estimates until griva/line.py writes it from the extraction |
+| griva_line | vin vout inn iref g4 pd vdd vss | the line between the core and the divider, the macro's extraction less the blocks' own, written by griva/line.py; placed beside griva or beside the two blocks |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
-| layout/ | the Magic scripts of the core (griva_opamp.tcl, with one script for each of its blocks) and of the divider (griva_feedback.tcl), and the picture renderer |
+| layout/ | the Magic scripts of the core (griva_opamp.tcl, with one script for each of its blocks), of the divider (griva_feedback.tcl) and of the macro (griva.tcl), and the picture renderer |
 | model/ | the Verilog-A model of the op-amp core |
 | rtl/ | griva_ctrl, the controller, in SystemVerilog |
 | tb/ | griva_ctrl's self-checking testbench and reset test, for Icarus |
 | flow/ | griva_ctrl's configuration, constraints and run script for the stock OpenROAD flow on sky130hd |
 | benches/ | ngspice decks, one a bench, the model bench's decks (benches/model/), the converter's fixtures (its front end, sar_frontend.spice, and its sequencer, sar_timing.sv, with the sampled cosim bench's top), the crossing corners (crossings.toml) and the model records' configuration (model_records.toml) |
-| griva/ | measurement code used by the benches, the model's fit and bench, the error budget, the datasheet generator (griva/datasheet/: the run, its tables, its curves and the command line), the sensitivity script and the records |
-| signoff/ | the sign-off configuration of the driver, the analog configurations of the core and the divider, the locked limits and the pending list |
+| griva/ | measurement code used by the benches, the model's fit and bench, the error budget, the datasheet generator (griva/datasheet/: the run, its tables, its curves and the command line), the macro's pin table (macro.py), the line's writer (line.py), the sensitivity script and the records |
+| signoff/ | the sign-off configuration of the driver, the analog configurations of the core, the divider and the macro, the locked limits and the pending list |
 | doc/ | datasheet, error budget, sensitivity table, design review, failure notes, block-bench, crossings and model records, layout picture |
 | tests/ | pytest cases, tests/cases/ (inputs written here), tests/faults/ (planted faults) |
 
