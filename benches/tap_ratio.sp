@@ -11,18 +11,20 @@ Rg4 g4drive g4 2k
 Xdut out inn g4 vdd 0 griva_feedback
 
 * designed divider
-* The schematic's halves as bare kit resistors, without mismatch, at the same corner. inn draws
-* no current, so each tap's ratio is the resistance below it over the whole chain.
-.param lhalf = 38.43
+* The schematic's halves as bare kit resistors at their own lengths, without mismatch, at the same
+* corner. inn draws no current, so each tap's ratio is the resistance below it over the whole chain.
 .param ltop = 39.25
+.param lrf = 38.43
+.param lrg1 = 38.59
+.param lrg2 = 38.50
 XRref1 out ref1 0 sky130_fd_pr__res_high_po_5p73 l={ltop}
-XRref2 ref1 ref2 0 sky130_fd_pr__res_high_po_5p73 l={lhalf}
-XRref3 ref2 ref3 0 sky130_fd_pr__res_high_po_5p73 l={lhalf}
-XRref4 ref3 reffb 0 sky130_fd_pr__res_high_po_5p73 l={lhalf}
-XRref5 reffb ref5 0 sky130_fd_pr__res_high_po_5p73 l={lhalf}
-XRref6 ref5 refrgm 0 sky130_fd_pr__res_high_po_5p73 l={lhalf}
-XRref7 refrgm ref7 0 sky130_fd_pr__res_high_po_5p73 l={lhalf}
-XRref8 ref7 0 0 sky130_fd_pr__res_high_po_5p73 l={lhalf}
+XRref2 ref1 ref2 0 sky130_fd_pr__res_high_po_5p73 l={lrf}
+XRref3 ref2 ref3 0 sky130_fd_pr__res_high_po_5p73 l={lrf}
+XRref4 ref3 reffb 0 sky130_fd_pr__res_high_po_5p73 l={lrf}
+XRref5 reffb ref5 0 sky130_fd_pr__res_high_po_5p73 l={lrg1}
+XRref6 ref5 refrgm 0 sky130_fd_pr__res_high_po_5p73 l={lrg1}
+XRref7 refrgm ref7 0 sky130_fd_pr__res_high_po_5p73 l={lrg2}
+XRref8 ref7 0 0 sky130_fd_pr__res_high_po_5p73 l={lrg2}
 
 .control
 save v(inn) v(out) v(reffb) v(refrgm)

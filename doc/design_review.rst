@@ -208,12 +208,14 @@ Before the divider was drawn, the gain was measured under mismatch, and the plan
      - The line between the core and the divider is one subcircuit, griva_line (10 fF on out, 30 fF on inn), in griva and in every deck that joins the two blocks.
      - Row phase_margin, 62.2 deg at ff_cold, and row model_settling, 4.51 % at worst, both on decks that instantiate griva_line.
 
+Rows 25, 26 and 29 keep the figures of the fourth round. The fifth round's centring with the Rg halves (finding 33) and the divider's stacked tracks (Design failures, note 24) have moved them since.
+
 The reviewer found no fault in the units' resistance and sigma or in the feedback pole with the larger poly. The reviewer took dynamic_range_g4 to keep its 0.19 dB, since the resistance was unchanged, but a trial showed the poly's capacitance costing 0.1 dB. The divider went to 9 kOhm for Rf and Rg to mend it (Design failures, note 20), and the row is 66.23 dB at ss_hot. The larger poly also made the model's agreement hinge on a slow tail that the model lacked (note 21).
 
 Fifth round: the hard macro, centring and reproducible fits
 -----------------------------------------------------------
 
-With the specification built and both leaf blocks drawn, a clean-clone run of the project showed gain 2 sitting 0.15 % high, the model's slew fit giving other figures on another machine, and an untraced dip in the supply rejection at gain 4. The plan for the hard macro, the gain's centring at both settings, reproducible fits and the end of supply rejection was reviewed by one reviewer who had the specification, the plan, the present cells, layout scripts, configurations and the extracted netlists of the two blocks. The table keeps the findings that the macro answers, with figures from `signoff run signoff/griva_macro.toml` and `signoff run signoff/griva_feedback.toml`, and from `signoff sim signoff/griva.toml` runs of single benches with the extracted line. Findings 33 (the gain's centring with the Rg halves) and 34 (a slew fit with a unique answer) are not built yet and stand in the pending list.
+With the specification built and both leaf blocks drawn, a clean-clone run of the project showed gain 2 sitting 0.15 % high, the model's slew fit giving other figures on another machine, and an untraced dip in the supply rejection at gain 4. The plan for the hard macro, the gain's centring at both settings, reproducible fits and the end of supply rejection was reviewed by one reviewer who had the specification, the plan, the present cells, layout scripts, configurations and the extracted netlists of the two blocks. The table keeps the findings that the macro answers, with figures from `signoff run signoff/griva_macro.toml` and `signoff run signoff/griva_feedback.toml`, and from `signoff sim signoff/griva.toml` runs of single benches with the extracted line. Finding 34 (a slew fit with a unique answer) is not built yet and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -239,3 +241,8 @@ With the specification built and both leaf blocks drawn, a clean-clone run of th
      - serious
      - The macro script declares each of the seven labels a port in griva.spice's order with its class and use (vout output, vdd power, vss ground), paints Magic's metal5 obstruction over the whole outline, and writes the LEF with -hide.
      - The lef check of signoff/griva_macro.toml. The LEF has the seven pins, and metal5 is obstructed over the whole 295 by 102 um outline.
+   * - 33
+     - Centring gain 2 by shortening the out half's extra length would leave the divider's planted fault (that half drawn at the plain length) moving the taps by only 0.105 %, against tap_ratio's 0.1 %, and tap_ratio's bench took one reference length for every lower half.
+     - serious
+     - The out half keeps its +0.82 um. Rg1's halves are 0.16 um longer (9.1 Ohm) and Rg2's 0.07 um (4.0 Ohm), chosen from the two 30-sample means at tt with the divider's metal extracted (2.0030 and 4.0015), and tap_ratio's designed divider takes each half's own length.
+     - Rows function_spread, 1.9967 to 2.0032 as mean and 3 sigma with a mean of 1.99997, and function_g4_spread, 3.9905 to 4.0093 with a mean of 3.99986 (`signoff sim signoff/griva.toml transfer --corner tt`). Rows function, 1.9995 to 2.0004, and function_g4, 3.9999 to 4.0017, over the corners. Fault centring_half_short, caught by tap_ratio at 0.253 to 0.255 %, and row tap_ratio at worst 0.0146 % at ff_cold (`signoff run signoff/griva_feedback.toml`).

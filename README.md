@@ -31,8 +31,8 @@ Both leaf blocks, the op-amp core (griva_opamp) and the feedback divider (griva_
 
 | Row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
-| Closed-loop gain, typical (function_typ) | 1.99 to 2.01 V/V | 2.0028 | tt | transfer |
-| Closed-loop gain (function) | 1.99 to 2.01 V/V | 2.0032 | ss_cold | transfer |
+| Closed-loop gain, typical (function_typ) | 1.99 to 2.01 V/V | 1.9999 | tt | transfer |
+| Closed-loop gain (function) | 1.99 to 2.01 V/V | 1.9995 to 2.0004 | ff_hot to ss_cold | transfer |
 | THD at 100 kHz, 1.0 Vpp | at most -66 dBc | -75.51 dBc | ss_cold | thd |
 | THD, fast and hot at 1.71 V (thd_fast_low_supply) | at most -66 dBc | -77.76 dBc | ff_hot at 1.71 V | thd |
 | Settling of a 0.5 V step to 0.1 % | at most 250 ns | 101.6 ns | ff_hot | step |
@@ -49,7 +49,7 @@ The gain-4 rows are the project's own, in signoff/griva.toml, from the same run.
 
 | Gain-4 row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
-| Closed-loop gain over 0.15 to 0.325 V (function_g4) | 3.98 to 4.02 V/V | 4.0025 | ss_cold | transfer |
+| Closed-loop gain over 0.15 to 0.325 V (function_g4) | 3.98 to 4.02 V/V | 3.9999 to 4.0017 | ff_cold to ff_hot | transfer |
 | THD at 100 kHz, 0.7 Vpp on 0.95 V (thd_g4) | at most -66 dBc | -78.16 dBc | ss_cold | thd |
 | THD at gain 4, fast and hot at 1.71 V (thd_g4_fast_low_supply) | at most -66 dBc | -73.25 dBc | ff_hot at 1.71 V | thd |
 | Settling of a 0.5 V step, 0.7 to 1.2 V, to 0.1 % (settling_g4) | at most 250 ns | 195.2 ns | ss_hot | step |
@@ -67,12 +67,12 @@ Supply rejection is printed for the datasheet by stretch rows of the project's o
 | Gain 2 | 73.6 dB (ff_hot) | 57.3 dB (ss_hot) | 37.4 dB (ss_hot) |
 | Gain 4 | 54.5 dB (ff_hot) | 53.2 dB (ff_hot) | 35.2 dB (ss_hot) |
 
-The function rows take the nominal sample. Two more rows of the project's own hold the gain under mismatch, over 30 fixed-seed samples at tt, where the divider's ratio mismatch counts beside the finite gain. The gain is centred against the finite-gain error by a longer top half in the divider, so gain 2 sits about 0.1 % high by design.
+The function rows take the nominal sample. Two more rows of the project's own hold the gain under mismatch, over 30 fixed-seed samples at tt, where the divider's ratio mismatch counts beside the finite gain. Both gains are centred against the op-amp's finite gain and the divider's metal: the half at out is 0.82 um longer, Rg1's halves 0.16 um and Rg2's 0.07 um, which puts the means of the 30 samples at 1.99997 and 3.99986 (design review, finding 33). With the top half alone, gain 2 sat 0.15 % high (a mean of 2.0030) and gain 4 at 4.0015.
 
 | Gain under mismatch | Limit | Mean and 3 sigma | Mean | Bench |
 |---|---|---|---|---|
-| Gain 2, 30 samples at tt (function_spread) | 1.99 to 2.01 V/V | 1.9986 to 2.0073 | 2.0030 | transfer |
-| Gain 4, 30 samples at tt (function_g4_spread) | 3.98 to 4.02 V/V | 3.9909 to 4.0111 | 4.0010 | transfer |
+| Gain 2, 30 samples at tt (function_spread) | 1.99 to 2.01 V/V | 1.9967 to 2.0032 | 2.0000 | transfer |
+| Gain 4, 30 samples at tt (function_g4_spread) | 3.98 to 4.02 V/V | 3.9905 to 4.0093 | 3.9999 | transfer |
 
 The specification takes the offset on schematic transistors. signoff simulates the extracted blocks for every row, so the row above is the extracted figure, and `signoff sim signoff/griva.toml offset --schematic` gives 4.52 mV at ss_cold (and 3.58 mV for offset_g4 at tt) on the schematic. The figures move by up to 1 mV whenever devices are added or resized, which we take to be the fixed seeds giving every device other draws, as in Design failures, note 12. The THD row at 1.71 V guards the tightest crossing of the specification's ranges (doc/crossings.rst). The core alone is held to its own rows by `signoff run signoff/griva_opamp.toml`, with DRC (KLayout and Magic), LVS and extraction. Its unity-gain row has the least margin of all, 2 % at ss_hot, after the resize for gain 4 (doc/failures.rst, note 15).
 
@@ -86,7 +86,7 @@ The specification takes the offset on schematic transistors. signoff simulates t
 
 The core is drawn by layout/griva_opamp.tcl from the kit's device generators, with one script for each block. The bias (left) has its iref mirrors interdigitated with dummies. Stage 1 (middle) has the input pair as a cross-quad of four units with dummies in its own n-well, the NMOS mirror interdigitated ABBA with dummies, and the tail in its own ring. Stage 2 (right) has M6 and M7 beside the four Miller units and Rz. The PMOS current sources on vbp (bias unit, tail and M7) all use 30 um fingers in one orientation. The row over the bias and stage 1 is griva_decap, 1800 um2 of PMOS gate from vbp to vdd, which keeps the output step from kicking the bias line (doc/failures.rst, note 12).
 
-The divider is drawn by layout/griva_feedback.tcl. Rf and Rg are 9 kOhm each, as four 4.5 kOhm units, and each unit is two 2.25 kOhm halves of res_high_po_5p73 at l = 38.43 um, so that each half has 220 um2 of body and a sigma near 0.15 % by the kit's model. The eight halves stand in one row in one orientation, A B C D D C B A for Rf1, Rf2, Rg1 and Rg2, so that both taps share the row's centroid, with a dummy at each end and one p-tap ring round the row. Nested tracks above and below join the halves, metal1 with metal2 and metal3 stacked over it, because the Rf side's joins lie on the outer, longest tracks and on metal1 alone they put 63 Ohm above the gain-4 tap against 14 below it (doc/failures.rst, note 24). Rg2's head leaves on its own metal3 strap, straight down over its half to the vss pin at the bottom edge, so that Rg2's current never runs round the ring. The two tap switches and their inverter sit above the ring, between the taps' risers. The half at out is 0.82 um longer, which centres the gain against the op-amp's finite gain (doc/failures.rst, note 19).
+The divider is drawn by layout/griva_feedback.tcl. Rf and Rg are 9 kOhm each, as four 4.5 kOhm units, and each unit is two 2.25 kOhm halves of res_high_po_5p73 at l = 38.43 um, so that each half has 220 um2 of body and a sigma near 0.15 % by the kit's model. The eight halves stand in one row in one orientation, A B C D D C B A for Rf1, Rf2, Rg1 and Rg2, so that both taps share the row's centroid, with a dummy at each end and one p-tap ring round the row. Nested tracks above and below join the halves, metal1 with metal2 and metal3 stacked over it, because the Rf side's joins lie on the outer, longest tracks and on metal1 alone they put 63 Ohm above the gain-4 tap against 14 below it (doc/failures.rst, note 24). Rg2's head leaves on its own metal3 strap, straight down over its half to the vss pin at the bottom edge, so that Rg2's current never runs round the ring. The two tap switches and their inverter sit above the ring, between the taps' risers. The half at out is 0.82 um longer, Rg1's halves 0.16 um and Rg2's 0.07 um, which centres both gains against the op-amp's finite gain and the divider's metal (doc/failures.rst, note 19, and design review, finding 33).
 
 ![Drawn divider: eight res_high_po halves between two dummies in one p-tap ring, the tap switches and inverter above](doc/griva_feedback_layout.png)
 
@@ -94,7 +94,7 @@ The divider is drawn by layout/griva_feedback.tcl. Rf and Rg are 9 kOhm each, as
 
 | Divider row (griva_feedback alone) | Limit | Worst figure | Corner |
 |---|---|---|---|
-| Ratio at each tap, out held at 1.0 V, against the designed ratio, worse tap (tap_ratio) | within 0.1 % | 0.0128 % | ff_cold |
+| Ratio at each tap, out held at 1.0 V, against the designed ratio, worse tap (tap_ratio) | within 0.1 % | 0.0146 % | ff_cold |
 | Area of the drawn divider | none | 4656 um2 (72.5 x 64.0 um) | |
 
 The model (model/griva_opamp.va, compiled by `make model` with OpenVAF) carries finite gain, two poles and a zero, the second pole and the zero moving with the output level, a square and a cubic term with soft swing walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, the inverting input's capacitance to ground and to the other input, and the bias line's slow recovery after an output step (an offset that decays with tau_bias, doc/failures.rst, note 21). The model bench (griva/model_bench.py) fits every parameter at each corner from four block benches of the extracted blocks at gain 2 (open-loop AC at three output levels, closed-loop DC sweep, 1 V steps and their tail, input current) and prints them with the comparison. It then runs the gain-4 step (0.7 to 1.2 V) on the same parameters, with the divider's netlist at its gain-4 tap and nothing fitted again, so model_settling_g4 tests the model of the op-amp rather than a fit of one loop: at worst 5.22 % at ss_cold, against 4.51 % at gain 2 (ff_cold). It is the project's behavioural view for records too long for CI, such as `make linearity`.
@@ -221,7 +221,7 @@ The plot is from `make timing`, the cosim bench at ss_hot on the extracted core,
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core), `signoff run signoff/griva_feedback.toml` (the drawn divider) and `signoff run signoff/griva_macro.toml` (the hard macro) end SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF PASS as well. signoff/pending keeps the project's own open items, which gate nothing in signoff and are printed by CI: the fs_hot crossing, and findings 33 and 34 of the design review's fifth round (the gain's centring with the Rg halves and a slew fit with a unique answer), which are not built yet.
+The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core), `signoff run signoff/griva_feedback.toml` (the drawn divider) and `signoff run signoff/griva_macro.toml` (the hard macro) end SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF PASS as well. signoff/pending keeps the project's own open items, which gate nothing in signoff and are printed by CI: the fs_hot crossing, and finding 34 of the design review's fifth round (a slew fit with a unique answer), which is not built yet.
 
 Planted faults, each a patch that signoff applies to a copy. The circuit and layout faults are rebuilt with `make layout`, which draws the macro again from the patched blocks, and the logic fault patches the RTL alone:
 
