@@ -38,11 +38,21 @@ write supply_rejection.raw v(vout)
 meas ac vout_1k_db find vdb(vout) at=1e3
 meas ac vout_100k_db find vdb(vout) at=1e5
 meas ac vout_1m_db find vdb(vout) at=1e6
+meas ac vout_10m_db find vdb(vout) at=1e7
+meas ac vout_30m_db find vdb(vout) at=3e7
 let psrr_1k_db = -vout_1k_db
 let psrr_100k_db = -vout_100k_db
 let psrr_1m_db = -vout_1m_db
 echo "psrr_1k_db = $&psrr_1k_db"
 echo "psrr_100k_db = $&psrr_100k_db"
 echo "psrr_1m_db = $&psrr_1m_db"
+
+* the output's error for 10 mV of ripple on the supply, the amplitude that a sample can catch
+let ripple_1m_mv = 10 * exp(vout_1m_db * ln(10) / 20)
+let ripple_10m_mv = 10 * exp(vout_10m_db * ln(10) / 20)
+let ripple_30m_mv = 10 * exp(vout_30m_db * ln(10) / 20)
+echo "ripple_1m_mv = $&ripple_1m_mv"
+echo "ripple_10m_mv = $&ripple_10m_mv"
+echo "ripple_30m_mv = $&ripple_30m_mv"
 .endc
 .end
