@@ -93,14 +93,17 @@ extracted: venv layout
 line: extracted
 	$(BIN)/python -m griva.line --run "$(LINE_RUN)"
 
-# the driver at the typical corner, one bench at a time, then the rows' table
+# the driver at the typical corner, every row's bench at once on all cores, each in its own run
+# folder with one ngspice thread, then the rows' table in the benches' order
 # Each run's output goes to a log first, so that a failed simulation stops make instead of
 # hiding behind head's exit status.
+TYPICAL_JOBS ?= $(shell nproc)
 typical: venv model layout logic flow
-	@mkdir -p build/typical
-	@for bench in $(ROW_BENCHES); do \
-	  signoff sim signoff/griva.toml $$bench --corner tt --out build/typical/$$bench > build/typical/$$bench.log \
-	    || { cat build/typical/$$bench.log; exit 1; }; head -1 build/typical/$$bench.log; done
+	@rm -rf build/typical; mkdir -p build/typical
+	@printf '%s\n' $(ROW_BENCHES) | xargs -P $(TYPICAL_JOBS) -I '{}' sh -c \
+	  'signoff sim -j 1 signoff/griva.toml {} --corner tt --out build/typical/{} > build/typical/{}.log 2>&1 \
+	    || { cat build/typical/{}.log; exit 255; }'
+	@for bench in $(ROW_BENCHES); do head -1 build/typical/$$bench.log; done
 	@echo; head -2 build/typical/transfer/spec/table.md
 	@for bench in $(ROW_BENCHES); do tail -n +3 build/typical/$$bench/spec/table.md; done
 

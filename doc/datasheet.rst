@@ -111,6 +111,13 @@ Acquisition
 
 The converter's switched sampling capacitor kicks the output at the start of every sample. The acquisition rows put the converter's front end behind the output (a bootstrapped NMOS switch into 3 pF, 250 ns track at 1 MS/s, the capacitor reset to vss or to 1.3 V between samples) and give the time from the switch closing until the capacitor stays within 0.5 LSB (0.488 mV) of the level that the output held before the kick, at the bottom, middle and top of each gain's span. The acquisition_peak rows give the highest output while tracking, which stays below the lowest supply. The curve of the kick and its recovery draws the worst case. Under griva_ctrl, with the same front end and a sequencer that starts a track on every free edge with ready high, the samples_in_error row counts the held samples more than 0.5 LSB from the settled output.
 
+Supply
+------
+
+The driver has no filter on its supply. The Supply rejection rows give the output-referred rejection at 1 kHz, 100 kHz and 1 MHz, and the supply_ripple rows the error that 10 mV of ripple on vdd puts on the output at 1, 10 and 30 MHz, the amplitude that a sample can catch. Above a few megahertz the loop no longer holds the output against the supply, so the integrator keeps the driver's vdd quiet in the band where a processor's supply carries most of its noise. For example, an output error under half an LSB (0.488 mV) needs the ripple on vdd below 10 mV times 0.488 mV over the row's figure at that frequency. A filter in the macro would not pay: a pole at 10 MHz behind 50 Ohm needs about 320 pF, some 38000 um2 of MOS gate, more than the whole macro.
+
+At low frequency the rejection is set by the input pair's n-well, which is tied to vdd for headroom at the 0.15 V input, so the supply moves the pair's thresholds through the body effect. At gain 4 the input sits lower and the noise gain is twice that of gain 2, so the rejection at 1 kHz is up to 19 dB lower there than at gain 2.
+
 Controller
 ----------
 

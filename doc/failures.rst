@@ -272,6 +272,25 @@ function_g4_spread   3.9909 to 4.0111      3.9914 to 4.0115       tt
 
 The line's smaller capacitance on inn raises the feedback pole, but the divider's stacked tracks add 40 fF of wiring, 8 fF of it on fb, so phase margin and dynamic_range_g4 came out a little lower. The thinnest margin is still dynamic_range_g4, 0.20 dB.
 
+26. dynamic_range_g4 toward 67 dB
+---------------------------------
+
+dynamic_range_g4 holds 66.20 dB at ss_hot against its 66 dB, the least margin of the design, and the aim was 67 dB. At gain 4 and ss_hot the NMOS mirror carries 50 % of the band's noise power, the divider 27 % and the input pair 14 % (`signoff sim signoff/griva.toml noise_shares --corner ss_hot --at g4=1 --schematic`). Each attempt below was priced on the schematic with `signoff sim signoff/griva.toml BENCH --corner CORNER --schematic` (noise at ss_hot, thd at ff_hot with the rows at 1.71 V, step at ss_hot, transfer at tt, loop at ff_cold), on a copy of the project with the one change. The two divider attempts were also drawn and run on the extracted blocks.
+
+====================================  =========  ==============  =========  =========  =========  ===========================================
+Attempt (schematic)                   DR g4      THD g4, 1.71 V  settle g4  power      PM         other cost
+====================================  =========  ==============  =========  =========  =========  ===========================================
+present design, Rf = Rg = 9 kOhm      66.15 dB   -73.3 dBc       192.7 ns   0.809 mW   63.5 deg
+1 Rf = Rg = 6.75 kOhm                 66.50 dB   -69.6 dBc       199.2 ns   0.809 mW   65.0 deg   gain-4 spread down to 3.9805, extracted
+2 stage-1 tail 22 % wider             65.93 dB   -60.7 dBc       161.1 ns   0.864 mW   60.5 deg   thd, thd_g4 and both 1.71 V rows miss
+3 mirror W/L 480 to 320               65.97 dB   -53.4 dBc       198.0 ns   0.809 mW   65.5 deg   every THD row misses
+4 Rf = Rg = 7.5 kOhm                  66.38 dB   -71.1 dBc       197.2 ns   0.809 mW   64.6 deg   open-loop gain 65.66 dB, ss_cold, extracted
+====================================  =========  ==============  =========  =========  =========  ===========================================
+
+The divider attempts scale every half's length, the out half's and the Rg halves' extra lengths with them. That kept attempt 4 centred (means of 1.99982 and 3.99927 over the 30 samples on the extracted blocks), while attempt 1 came out with gain 4's mean at 3.9966 and the lowest of its 3 sigma at 3.9805. The power does not move with the divider, because M7 sources a fixed current and the divider's share only leaves M6. A wider tail and a narrower mirror each break the stage's zero-offset ratio and raise the mirror's Vgs at the 0.15 V input, where the headroom is smallest, so THD fails before the noise improves.
+
+On the extracted blocks with the extracted line, attempt 4 gave 66.43 dB, phase_margin 63.1 deg at ff_cold, settling_g4 199.3 ns and thd_g4_fast_low_supply -71.2 dBc, but the open-loop gain at ss_cold fell from 66.57 to 65.66 dB under the heavier load, below the specification's stretch row of 66 dB, which the present design meets. Attempt 1 gave 66.55 dB, with its larger loss of THD and a gain-4 spread 0.0005 inside its limit. No attempt leaves every other row met, so the divider stays at 9 kOhm and dynamic_range_g4 at 66.20 dB. The next lever is the stage-1 current with M7 and the mirror scaled together to keep the zero-offset ratio, a change of both stages' layout and 0.1 mW.
+
 Wiring after extraction
 -----------------------
 
