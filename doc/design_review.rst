@@ -215,7 +215,7 @@ The reviewer found no fault in the units' resistance and sigma or in the feedbac
 Fifth round: the hard macro, centring and reproducible fits
 -----------------------------------------------------------
 
-With the specification built and both leaf blocks drawn, a clean-clone run of the project showed gain 2 sitting 0.15 % high, the model's slew fit giving other figures on another machine, and an untraced dip in the supply rejection at gain 4. The plan for the hard macro, the gain's centring at both settings, reproducible fits and the end of supply rejection was reviewed by one reviewer who had the specification, the plan, the present cells, layout scripts, configurations and the extracted netlists of the two blocks. The table keeps the findings that the macro answers, with figures from `signoff run signoff/griva_macro.toml` and `signoff run signoff/griva_feedback.toml`, and from `signoff sim signoff/griva.toml` runs of single benches with the extracted line. Finding 34 (a slew fit with a unique answer) is not built yet and stands in the pending list.
+With the specification built and both leaf blocks drawn, a clean-clone run of the project showed gain 2 sitting 0.15 % high, the model's slew fit giving other figures on another machine, and an untraced dip in the supply rejection at gain 4. The plan for the hard macro, the gain's centring at both settings, reproducible fits and the end of supply rejection was reviewed by one reviewer who had the specification, the plan, the present cells, layout scripts, configurations and the extracted netlists of the two blocks. The table keeps the findings that the macro answers, with figures from `signoff run signoff/griva_macro.toml` and `signoff run signoff/griva_feedback.toml`, and from `signoff sim signoff/griva.toml` runs of single benches with the extracted line. Finding 34 (a slew fit with a unique answer) was built and tried, but not adopted (Design failures, note 27), and stands in the pending list.
 
 .. list-table::
    :header-rows: 1

@@ -291,6 +291,33 @@ The divider attempts scale every half's length, the out half's and the Rg halves
 
 On the extracted blocks with the extracted line, attempt 4 gave 66.43 dB, phase_margin 63.1 deg at ff_cold, settling_g4 199.3 ns and thd_g4_fast_low_supply -71.2 dBc, but the open-loop gain at ss_cold fell from 66.57 to 65.66 dB under the heavier load, below the specification's stretch row of 66 dB, which the present design meets. Attempt 1 gave 66.55 dB, with its larger loss of THD and a gain-4 spread 0.0005 inside its limit. No attempt leaves every other row met, so the divider stays at 9 kOhm and dynamic_range_g4 at 66.20 dB. The next lever is the stage-1 current with M7 and the mirror scaled together to keep the zero-offset ratio, a change of both stages' layout and 0.1 mW.
 
+27. Model settling once the slew fit had one answer
+---------------------------------------------------
+
+The slew fit of note 21 searched all four slew limits at once with Nelder-Mead from two starts and kept the best of 120 trials. Its answer moved from machine to machine, and on this one the old bench gave yet another: out_slew_fall 30.65 V/us and model_settling 3.04 % at ff_cold, against 29.9 V/us and 4.51 % in the records. A fit with one answer was built on a copy of the project: it took the output stage's limits from a bench of their own, in which o1 is driven from outside through 10 Ohm, and then bisected each edge's input-stage limit, within 0.3 to 3 times the transistors' slope and to 0.05 %, until the model's 1 V step had the transistors' slope between 0.55 and 1.05 V. Two clean runs at ff_cold on this machine gave the same figures to every printed digit, and its pytest cases recovered known limits from both bounds. Every figure below is from `signoff sim signoff/griva.toml model --corner CORNER` on both extracted blocks with the extracted line, unless it says otherwise.
+
+The output-stage bench showed that the old fall limit did not belong to the output stage. With o1 driven to vdd, stage 2 pulls out down at 12,800 V/us at ff_cold. That figure is set by the drive's 1 ns edge (37,400 V/us with a 0.25 ns edge), and in the closed-loop 1 V fall o1 moves by only 44 mV. The rise is M7's current into the load and Cc, 19.85 V/us at ff_cold, and the harder drive moves it by 0.03 %. Any fall limit above about 200 V/us gives the model the same step to 0.1 mV, so the drive-limited value does no harm.
+
+With limits that act only where stage 2 really does, the model comes out of slewing more gently than the transistors, and the row lost most of its margin. The overshoots below are of the 1 V steps that the fit uses, transistors against the fitted model, each from its final level.
+
+=======  ===============  =========  ======================  =======================
+Corner   Note 21 search   One answer       Rise overshoot          Fall undershoot
+=======  ===============  =========  ======================  =======================
+tt       2.51 %           13.21 %    53.6 and 20.8 mV        18.4 and 4.4 mV
+ss_cold  1.32 %           4.55 %     31.0 and 10.3 mV        15.2 and 2.4 mV
+ss_hot   1.87 %           4.31 %     31.8 and 15.0 mV        14.3 and 3.2 mV
+ff_cold  4.51 %           14.99 %    105.9 and 30.8 mV       27.0 and 7.8 mV
+ff_hot   3.40 %           4.58 %     89.8 and 42.9 mV        24.6 and 10.0 mV
+=======  ===============  =========  ======================  =======================
+
+At tt the model's rising 0.5 V step settles in 78.6 ns against the transistors' 90.6 ns, and at ff_cold its falling step in 60.8 ns against 71.6 ns. A run of the slew deck at ff_cold that saved the inner nodes points at stage 1, which the model has no state for. On the rising step the pair's tail node follows inn up by 0.44 V, and the current that charges it goes back to the pair when slewing stops. On the falling step the mirror's gate drops by 93 mV and must recover before M4 sinks again. The old fall limit of about 30 V/us let the model's dominant node run ahead and overshoot nearly as the transistors do, with 5.55 mV rms between the two 1 V steps at ff_cold against 16.3 mV now.
+
+We tried other one-dimensional figures of the 1 V step, in ngspice runs of the bench's model_slew and model_step decks with one limit changed from the fitted set. Matching the time at which each edge first reaches its final level puts the model's settling on that edge about 15 % short at tt (rise) and 20 % short at ff_cold (fall). The fall's undershoot at ff_cold cannot be matched within the bounds: a fall limit of 60 V/us, 2.6 times the fitted one, gives 20.2 mV against the transistors' 25.7 mV, both from 0.30 V. We kept the slope, which keeps each limit's meaning. The row was met at every corner, with 0.01 % to spare at ff_cold, where a change of 0.05 % in slew_fall (the bisection's tolerance) moves it by about 0.02 %. The mend belongs in the model, as a stage-1 state that recovers after slewing, and we have not tried it.
+
+With the planted fault tail_one_finger at tt (the bench in a patched copy with the layout rebuilt), that fit stops. The transistors' 1 V steps have a slope of 2.22 V/us over the band on both edges, and with each limit at three times that the model reaches only 1.87 V/us on the rise and 1.79 V/us on the fall. The bench fails where the old fit returned a model with 169 % error.
+
+The model bench keeps the search of note 21. A fit with one answer that leaves model_settling 0.01 % inside its limit would fail the row on the first run that differs in the last digits, and the model it gives follows the transistors three to five times less closely. Finding 34 of the design review stays open in the pending list until the model has the stage-1 state and the one-answer fit holds the row with margin.
+
 Wiring after extraction
 -----------------------
 

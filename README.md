@@ -230,7 +230,7 @@ The plot is from `make timing`, the cosim bench at ss_hot on the extracted core,
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core), `signoff run signoff/griva_feedback.toml` (the drawn divider) and `signoff run signoff/griva_macro.toml` (the hard macro) end SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF PASS as well. signoff/pending keeps the project's own open items, which gate nothing in signoff and are printed by CI: the fs_hot crossing, and finding 34 of the design review's fifth round (a slew fit with a unique answer), which is not built yet.
+The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core), `signoff run signoff/griva_feedback.toml` (the drawn divider) and `signoff run signoff/griva_macro.toml` (the hard macro) end SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF PASS as well. signoff/pending keeps the project's own open items, which gate nothing in signoff and are printed by CI: the fs_hot crossing, and finding 34 of the design review's fifth round (a slew fit with a unique answer), tried but not adopted, since the model then agrees with the transistors only to 14.99 % at ff_cold against the 15 % row (doc/failures.rst, note 27).
 
 Planted faults, each a patch that signoff applies to a copy. The circuit and layout faults are rebuilt with `make layout`, which draws the macro again from the patched blocks, and the logic fault patches the RTL alone:
 
