@@ -51,13 +51,14 @@ proc place {cell cell_box x y} {
 
 # floorplan
 # The core sits at the origin, its vss rail on the bottom edge and iref on the left edge. The
-# divider stands to its right, its out pin level with the top of the gap's vout column and its
-# inn at the top, 3.5 um up so that the ground join runs under it.
+# divider stands 6 um to its right, its out pin facing stage 2's out across the gap and its inn
+# at the top, 3.5 um up so that the ground join runs under it.
 set core_right [lindex $core_box 2]
 set core_top [lindex $core_box 3]
 set divider_x [expr {$core_right + 6.04}]
 set divider_y 3.5
 set top [expr {$core_top + 5.51}]
+set divider_top [expr {$divider_y + [lindex $divider_box 3]}]
 place griva_opamp $core_box 0 0
 place griva_feedback $divider_box $divider_x $divider_y
 
@@ -123,15 +124,15 @@ lassign $divider_vdd divider_vdd0 divider_vdd1
 rect m1 $core_right $vdd_low $vdd_x1 $vdd_high
 rect m1 $vdd_x0 $vdd_low $vdd_x1 $top
 rect m1 $vdd_x0 $rail_low [expr {$divider_x + $divider_vdd1}] $top
-rect m1 [expr {$divider_x + $divider_vdd0}] [expr {$divider_y + 64.0}] [expr {$divider_x + $divider_vdd1}] $top
+rect m1 [expr {$divider_x + $divider_vdd0}] $divider_top [expr {$divider_x + $divider_vdd1}] $top
 
 # g4
 # Up 2 um from the divider's gate column, then right over the vdd column and up to the top edge,
 # so that it never runs beside inn's riser.
 set g4_x [expr {$divider_x + $divider_g4}]
-set g4_turn [expr {$divider_y + 66.0}]
+set g4_turn [expr {$divider_top + 2.0}]
 set g4_pin_x [expr {$divider_x + 46.0}]
-rect m1 [expr {$g4_x - 0.15}] [expr {$divider_y + 64.0}] [expr {$g4_x + 0.15}] [expr {$g4_turn + 0.3}]
+rect m1 [expr {$g4_x - 0.15}] $divider_top [expr {$g4_x + 0.15}] [expr {$g4_turn + 0.3}]
 cut via1 $g4_x [expr {$g4_turn + 0.15}] 0.4 0.4
 rect m2 [expr {$g4_x - 0.2}] [expr {$g4_turn - 0.05}] [expr {$g4_pin_x + 0.25}] [expr {$g4_turn + 0.35}]
 rect m2 [expr {$g4_pin_x - 0.25}] $g4_turn [expr {$g4_pin_x + 0.25}] $top
