@@ -254,7 +254,7 @@ Two commands do all the set-up on a fresh machine, with ngspice, OpenVAF, Magic,
 
 | Command | What it does |
 |---|---|
-| `make typical` | makes the Python environment, runs every row's bench at the typical corner and prints its figures |
+| `make typical` | makes the Python environment, the model, the layout and the controller with its flow, then runs every row's bench at the typical corner at once on all cores (one run folder and one ngspice thread a bench, TYPICAL_JOBS to change the count) and prints the rows' table; from a fresh clone it took 7 min (420 s) on 8 cores, the model bench's fit the longest part |
 | `make test` | makes the Python environment, runs pytest, builds the model, the layout, the controller for d_cosim and its place and route, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 | Other target | What it does |
