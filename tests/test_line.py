@@ -14,6 +14,13 @@ def arguments(macro="griva.spice", divider="griva_feedback.spice"):
             "--divider", str(LINE_CASES / divider)]
 
 
+def written(tmp_path, capsys):
+    """The cell written from the case netlists, and what the script printed."""
+    cell = tmp_path / "griva_line.spice"
+    assert line.main(arguments() + ["--cell", str(cell), "--run", "case macro"]) == 0
+    return cell, capsys.readouterr().out
+
+
 def capacitance(path):
     netlist = line.Netlist(path, "griva_line")
     return {line.pair_name(pair): round(farads * 1e15, 6) for pair, farads in netlist.pairs.items()}
@@ -37,9 +44,7 @@ def test_line_values(tmp_path, capsys, divider):
 
 
 def test_inner_nets_reported_and_left_out(tmp_path, capsys):
-    cell = tmp_path / "griva_line.spice"
-    line.main(arguments() + ["--cell", str(cell), "--run", "case macro"])
-    out = capsys.readouterr().out
+    cell, out = written(tmp_path, capsys)
 
     assert "xcore_o1: +0.400 (inn +0.400)" in out
     assert "xfeedback_rgm: +0.300 (vout +0.300)" in out
@@ -47,9 +52,7 @@ def test_inner_nets_reported_and_left_out(tmp_path, capsys):
 
 
 def test_unnamed_nets_pooled(tmp_path, capsys):
-    cell = tmp_path / "griva_line.spice"
-    line.main(arguments() + ["--cell", str(cell), "--run", "case macro"])
-    out = capsys.readouterr().out
+    cell, out = written(tmp_path, capsys)
 
     assert "pooled as unnamed: net_236_885_50_635 xfeedback_rfm" in out
     assert "unnamed: +0.500 (vss +0.500)" in out
@@ -57,18 +60,16 @@ def test_unnamed_nets_pooled(tmp_path, capsys):
 
 
 def test_negative_difference_left_out(tmp_path, capsys):
-    cell = tmp_path / "griva_line.spice"
-    line.main(arguments() + ["--cell", str(cell), "--run", "case macro"])
+    cell, out = written(tmp_path, capsys)
 
-    assert "left out, negative: iref vss -1.000 fF" in capsys.readouterr().out
+    assert "left out, negative: iref vss -1.000 fF" in out
     assert "iref vss" not in capacitance(cell)
 
 
 def test_floor(tmp_path, capsys):
-    cell = tmp_path / "griva_line.spice"
-    line.main(arguments() + ["--cell", str(cell), "--run", "case macro"])
+    cell, out = written(tmp_path, capsys)
 
-    assert "under 0.01 fF: vin vss +0.0040 fF" in capsys.readouterr().out
+    assert "under 0.01 fF: vin vss +0.0040 fF" in out
     assert "vin vss" not in capacitance(cell)
 
 
