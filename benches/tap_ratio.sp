@@ -15,8 +15,8 @@ Xdut out inn g4 vdd 0 griva_feedback
 * corner. inn draws no current, so each tap's ratio is the resistance below it over the whole chain.
 .param ltop = 39.25
 .param lrf = 38.43
-.param lrg1 = 38.59
-.param lrg2 = 38.50
+.param lrg1 = 38.43
+.param lrg2 = 38.43
 XRref1 out ref1 0 sky130_fd_pr__res_high_po_5p73 l={ltop}
 XRref2 ref1 ref2 0 sky130_fd_pr__res_high_po_5p73 l={lrf}
 XRref3 ref2 ref3 0 sky130_fd_pr__res_high_po_5p73 l={lrf}

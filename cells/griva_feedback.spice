@@ -12,18 +12,16 @@
 * 2191 Ohm, heads 6.3 % / sqrt(5.73) of 58.7 Ohm, together 3.4 Ohm or 0.152 %. The gain-4
 * ratio (two halves against six) is then 0.124 %, or 0.0037 of gain 4, and gain 2 0.0011.
 * Centring: the half at out is 0.82 um longer (46 Ohm), which takes out the finite-gain error
-* (0.22 % at gain 4, 3.9911 at tt, transfer bench on the extracted core). That alone left the means
-* of the 30 samples at 2.0030 and 4.0015 (transfer at tt, both blocks extracted, the line from the
-* macro), so Rg1's halves are 0.16 um longer (9.1 Ohm) and Rg2's 0.07 um (4.0 Ohm): 0.29 % more Rg
-* brings gain 2 to 2.000, and Rg2's share of it keeps gain 4 at 4.000.
+* (0.22 % at gain 4, 3.9911 at tt, transfer bench on the extracted core), so the mean of the
+* 30 samples sits near 4.000 at gain 4 and 2.002 at gain 2.
 XRf1a out rf1m vss sky130_fd_pr__res_high_po_5p73 l=39.25
 XRf1b rf1m rfm vss sky130_fd_pr__res_high_po_5p73 l=38.43
 XRf2a rfm rf2m vss sky130_fd_pr__res_high_po_5p73 l=38.43
 XRf2b rf2m fb vss sky130_fd_pr__res_high_po_5p73 l=38.43
-XRg1a fb rg1m vss sky130_fd_pr__res_high_po_5p73 l=38.59
-XRg1b rg1m rgm vss sky130_fd_pr__res_high_po_5p73 l=38.59
-XRg2a rgm rg2m vss sky130_fd_pr__res_high_po_5p73 l=38.50
-XRg2b rg2m vss vss sky130_fd_pr__res_high_po_5p73 l=38.50
+XRg1a fb rg1m vss sky130_fd_pr__res_high_po_5p73 l=38.43
+XRg1b rg1m rgm vss sky130_fd_pr__res_high_po_5p73 l=38.43
+XRg2a rgm rg2m vss sky130_fd_pr__res_high_po_5p73 l=38.43
+XRg2b rg2m vss vss sky130_fd_pr__res_high_po_5p73 l=38.43
 
 * tap switches
 * Sized at ss_cold and 1.71 V, where the NMOS overdrive at the 0.65 V tap is only about 0.28 V: at

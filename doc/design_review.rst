@@ -215,7 +215,7 @@ The reviewer found no fault in the units' resistance and sigma or in the feedbac
 Fifth round: the hard macro, centring and reproducible fits
 -----------------------------------------------------------
 
-With the specification built and both leaf blocks drawn, a clean-clone run of the project showed gain 2 sitting 0.15 % high, the model's slew fit giving other figures on another machine, and an untraced dip in the supply rejection at gain 4. The plan for the hard macro, the gain's centring at both settings, reproducible fits and the end of supply rejection was reviewed by one reviewer who had the specification, the plan, the present cells, layout scripts, configurations and the extracted netlists of the two blocks. The table keeps the findings that the macro answers, with figures from `signoff run signoff/griva_macro.toml` and `signoff run signoff/griva_feedback.toml`, and from `signoff sim signoff/griva.toml` runs of single benches with the extracted line. Finding 34 (a slew fit with a unique answer) was built and tried, but not adopted (Design failures, note 27), and stands in the pending list.
+With the specification built and both leaf blocks drawn, a clean-clone run of the project showed gain 2 sitting 0.15 % high, the model's slew fit giving other figures on another machine, and an untraced dip in the supply rejection at gain 4. The plan for the hard macro, the gain's centring at both settings, reproducible fits and the end of supply rejection was reviewed by one reviewer who had the specification, the plan, the present cells, layout scripts, configurations and the extracted netlists of the two blocks. The table keeps the findings that the macro answers, with figures from `signoff run signoff/griva_macro.toml` and `signoff run signoff/griva_feedback.toml`, and from `signoff sim signoff/griva.toml` runs of single benches with the extracted line. Findings 33 (both gains centred with the Rg halves) and 34 (a slew fit with a unique answer) were built and tried, but not kept (Design failures, notes 28 and 27), and stand in the pending list; the row for 33 gives what its trial showed.
 
 .. list-table::
    :header-rows: 1
@@ -244,5 +244,5 @@ With the specification built and both leaf blocks drawn, a clean-clone run of th
    * - 33
      - Centring gain 2 by shortening the out half's extra length would leave the divider's planted fault (that half drawn at the plain length) moving the taps by only 0.105 %, against tap_ratio's 0.1 %, and tap_ratio's bench took one reference length for every lower half.
      - serious
-     - The out half keeps its +0.82 um. Rg1's halves are 0.16 um longer (9.1 Ohm) and Rg2's 0.07 um (4.0 Ohm), chosen from the two 30-sample means at tt with the divider's metal extracted (2.0030 and 4.0015), and tap_ratio's designed divider takes each half's own length.
-     - Rows function_spread, 1.9967 to 2.0032 as mean and 3 sigma with a mean of 1.99997, and function_g4_spread, 3.9905 to 4.0093 with a mean of 3.99986 (`signoff sim signoff/griva.toml transfer --corner tt`). Rows function, 1.9995 to 2.0004, and function_g4, 3.9999 to 4.0017, over the corners. Fault centring_half_short, caught by tap_ratio at 0.253 to 0.255 %, and row tap_ratio at worst 0.0146 % at ff_cold (`signoff run signoff/griva_feedback.toml`).
+     - The out half keeps its +0.82 um, and tap_ratio's designed divider takes each half's own length. Rg1's halves 0.16 um longer (9.1 Ohm) and Rg2's 0.07 um (4.0 Ohm), chosen from the two 30-sample means at tt with the divider's metal extracted (2.0030 and 4.0015), were built and then taken back (Design failures, note 28). Open in the pending list.
+     - The trial's rows: function_spread 1.9967 to 2.0032 with a mean of 1.99997, and function_g4_spread 3.9905 to 4.0093 with a mean of 3.99986 (`signoff sim signoff/griva.toml transfer --corner tt`); tap_ratio at worst 0.0146 % and centring_half_short still caught at 0.253 to 0.255 % (`signoff run signoff/griva_feedback.toml`); model_settling 18.25 % at ff_hot (`signoff run signoff/griva.toml` on a clean clone), which took it back.

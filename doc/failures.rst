@@ -275,7 +275,7 @@ The line's smaller capacitance on inn raises the feedback pole, but the divider'
 26. dynamic_range_g4 toward 67 dB
 ---------------------------------
 
-dynamic_range_g4 holds 66.20 dB at ss_hot against its 66 dB, the least margin of the design, and the aim was 67 dB. At gain 4 and ss_hot the NMOS mirror carries 50 % of the band's noise power, the divider 27 % and the input pair 14 % (`signoff sim signoff/griva.toml noise_shares --corner ss_hot --at g4=1 --schematic`). Each attempt below was priced on the schematic with `signoff sim signoff/griva.toml BENCH --corner CORNER --schematic` (noise at ss_hot, thd at ff_hot with the rows at 1.71 V, step at ss_hot, transfer at tt, loop at ff_cold), on a copy of the project with the one change. The two divider attempts were also drawn and run on the extracted blocks.
+dynamic_range_g4 holds 66.20 dB at ss_hot against its 66 dB, the least margin of the design, and the aim was 67 dB. At gain 4 and ss_hot the NMOS mirror carries 50 % of the band's noise power, the divider 27 % and the input pair 14 % (`signoff sim signoff/griva.toml noise_shares --corner ss_hot --at g4=1 --schematic`). The attempts were priced on the divider with the Rg halves' centring of note 28, which was later taken back; dynamic_range_g4 reads 66.20 dB with and without it. Each attempt below was priced on the schematic with `signoff sim signoff/griva.toml BENCH --corner CORNER --schematic` (noise at ss_hot, thd at ff_hot with the rows at 1.71 V, step at ss_hot, transfer at tt, loop at ff_cold), on a copy of the project with the one change. The two divider attempts were also drawn and run on the extracted blocks.
 
 ====================================  =========  ==============  =========  =========  =========  ===========================================
 Attempt (schematic)                   DR g4      THD g4, 1.71 V  settle g4  power      PM         other cost
@@ -317,6 +317,15 @@ We tried other one-dimensional figures of the 1 V step, in ngspice runs of the b
 With the planted fault tail_one_finger at tt (the bench in a patched copy with the layout rebuilt), that fit stops. The transistors' 1 V steps have a slope of 2.22 V/us over the band on both edges, and with each limit at three times that the model reaches only 1.87 V/us on the rise and 1.79 V/us on the fall. The bench fails where the old fit returned a model with 169 % error.
 
 The model bench keeps the search of note 21. A fit with one answer that leaves model_settling 0.01 % inside its limit would fail the row on the first run that differs in the last digits, and the model it gives follows the transistors three to five times less closely. Finding 34 of the design review stays open in the pending list until the model has the stage-1 state and the one-answer fit holds the row with margin.
+
+28. The centring that failed the model row
+-----------------------------------------
+
+Both gains were centred with the Rg halves (finding 33 of the design review): Rg1's halves 0.16 um longer (9.1 Ohm) and Rg2's 0.07 um (4.0 Ohm), from the two 30-sample means at tt with the divider's metal extracted, 2.0030 and 4.0015. It worked at the first try: means of 1.99997 and 3.99986 (`signoff sim signoff/griva.toml transfer --corner tt`), function 1.9995 to 2.0004 and function_g4 3.9999 to 4.0017 over the corners, tap_ratio at worst 0.0146 % and centring_half_short still caught.
+
+The whole run on a clean clone (`signoff run signoff/griva.toml`) then failed model_settling at ff_hot: 18.25 % against at most 15 %. On the gain-2 fall the transistors ring back to 0.4929 mV above their final level at 85.8 ns, just inside the 0.5 mV band, and settle at 74.6 ns. The fitted model follows them to about 10 uV and rings to 0.5035 mV at 87.2 ns, just outside, so it settles at 88.3 ns. Before the centring the same corner read 3.25 % (`signoff sim signoff/griva.toml model --corner ff_hot` on the macro's commit), so the 0.15 % change of gain 2's feedback moved the transistors' ringing peak across the band edge. The search from four starts found the same fit (18.25 %), a fit that weighs the settling tail twenty times gave 23.2 %, and the fit with one answer of note 27 gave 4.59 % at ff_hot but 15.17 % at ff_cold, each on a copy of the project at every corner.
+
+The model agrees with the waveform to about 2 % of the ringing here, and the row's figure jumps because a ringing peak grazes the band. No limit is eased, so the centring is taken back: the divider is drawn with equal lower halves again, and gain 2 sits 0.15 % high, inside function_spread. tap_ratio's bench keeps each half's own designed length. The centring stands in the pending list until the model's settling comparison holds with it, which needs the stage-1 state of note 27.
 
 Wiring after extraction
 -----------------------

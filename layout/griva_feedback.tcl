@@ -75,10 +75,10 @@ set bottom_tracks {
 set halves {
     xrf1a 39.25 out rf1m
     xrf2a 38.43 rfm rf2m
-    xrg1a 38.59 fb  rg1m
-    xrg2a 38.50 rgm rg2m
-    xrg2b 38.50 vss rg2m
-    xrg1b 38.59 rgm rg1m
+    xrg1a 38.43 fb  rg1m
+    xrg2a 38.43 rgm rg2m
+    xrg2b 38.43 vss rg2m
+    xrg1b 38.43 rgm rg1m
     xrf2b 38.43 fb  rf2m
     xrf1b 38.43 rfm rf1m
 }

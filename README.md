@@ -33,31 +33,31 @@ Both leaf blocks, the op-amp core (griva_opamp) and the feedback divider (griva_
 |---|---|---|---|---|
 | Closed-loop gain, typical (function_typ) | 1.99 to 2.01 V/V | 1.9999 | tt | transfer |
 | Closed-loop gain (function) | 1.99 to 2.01 V/V | 1.9995 to 2.0004 | ff_hot to ss_cold | transfer |
-| THD at 100 kHz, 1.0 Vpp | at most -66 dBc | -75.51 dBc | ss_cold | thd |
-| THD, fast and hot at 1.71 V (thd_fast_low_supply) | at most -66 dBc | -77.76 dBc | ff_hot at 1.71 V | thd |
-| Settling of a 0.5 V step to 0.1 % | at most 250 ns | 101.6 ns | ff_hot | step |
-| Loop phase margin | at least 55 deg | 62.2 deg | ff_cold | loop |
-| Dynamic range, 1 kHz to 10 MHz | at least 66 dB | 69.93 dB | ss_hot | noise |
-| Input offset, mean and 3 sigma of 30 samples | within 15 mV | 4.00 mV | ss_cold | offset |
+| THD at 100 kHz, 1.0 Vpp | at most -66 dBc | -75.53 dBc | ss_cold | thd |
+| THD, fast and hot at 1.71 V (thd_fast_low_supply) | at most -66 dBc | -77.74 dBc | ff_hot at 1.71 V | thd |
+| Settling of a 0.5 V step to 0.1 % | at most 250 ns | 101.9 ns | ff_hot | step |
+| Loop phase margin | at least 55 deg | 62.0 deg | ff_cold | loop |
+| Dynamic range, 1 kHz to 10 MHz | at least 66 dB | 69.91 dB | ss_hot | noise |
+| Input offset, mean and 3 sigma of 30 samples | within 15 mV | 3.83 mV | ss_cold | offset |
 | Power at 1.8 V and 27 C | at most 1.5 mW | 0.805 mW | tt | transfer |
 | Start-up to 1 % of 0.80 V | at most 10 us | 1.19 us | ss_cold | startup |
 | Model against transistors on 0.1 % settling (model_settling) | at most 15 % | 4.51 % | ff_cold | model |
 | SFDR of a 4096-point model spectrum (stretch) | at least 72 dB | 84.81 dB | ff_hot | model |
-| Open-loop DC gain (stretch) | at least 66 dB | 66.55 dB | ss_cold | loop |
+| Open-loop DC gain (stretch) | at least 66 dB | 66.57 dB | ss_cold | loop |
 
 The gain-4 rows are the project's own, in signoff/griva.toml, from the same run. Each drives g4 high through 2 kOhm with 1 ns edges, a stand-in for a standard cell's output; the gain-2 rows hold it low the same way.
 
 | Gain-4 row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
 | Closed-loop gain over 0.15 to 0.325 V (function_g4) | 3.98 to 4.02 V/V | 3.9999 to 4.0017 | ff_cold to ff_hot | transfer |
-| THD at 100 kHz, 0.7 Vpp on 0.95 V (thd_g4) | at most -66 dBc | -78.16 dBc | ss_cold | thd |
-| THD at gain 4, fast and hot at 1.71 V (thd_g4_fast_low_supply) | at most -66 dBc | -73.25 dBc | ff_hot at 1.71 V | thd |
-| Settling of a 0.5 V step, 0.7 to 1.2 V, to 0.1 % (settling_g4) | at most 250 ns | 195.2 ns | ss_hot | step |
-| Loop phase margin (phase_margin_g4) | at least 55 deg | 75.9 deg | ff_cold | loop |
-| Dynamic range, 1 kHz to 10 MHz (dynamic_range_g4) | at least 66 dB | 66.23 dB | ss_hot | noise |
-| Input offset at 0.24 V, 30 samples (offset_g4) | within 15 mV | 3.33 mV | tt | offset |
-| Gain change, g4 edge to 0.1 % of the new output, worse direction (gain_change) | at most 500 ns | 181.4 ns | ss_hot | gain_change |
-| Overload recovery, 0.50 V back to 0.25 V in (overload_g4) | at most 500 ns | 215.8 ns | ss_hot | overload |
+| THD at 100 kHz, 0.7 Vpp on 0.95 V (thd_g4) | at most -66 dBc | -78.18 dBc | ss_cold | thd |
+| THD at gain 4, fast and hot at 1.71 V (thd_g4_fast_low_supply) | at most -66 dBc | -73.31 dBc | ff_hot at 1.71 V | thd |
+| Settling of a 0.5 V step, 0.7 to 1.2 V, to 0.1 % (settling_g4) | at most 250 ns | 194.6 ns | ss_hot | step |
+| Loop phase margin (phase_margin_g4) | at least 55 deg | 75.7 deg | ff_cold | loop |
+| Dynamic range, 1 kHz to 10 MHz (dynamic_range_g4) | at least 66 dB | 66.20 dB | ss_hot | noise |
+| Input offset at 0.24 V, 30 samples (offset_g4) | within 15 mV | 3.42 mV | tt | offset |
+| Gain change, g4 edge to 0.1 % of the new output, worse direction (gain_change) | at most 500 ns | 180.9 ns | ss_hot | gain_change |
+| Overload recovery, 0.50 V back to 0.25 V in (overload_g4) | at most 500 ns | 215.2 ns | ss_hot | overload |
 | Model against transistors on 0.1 % settling of the gain-4 step, nothing fitted again (model_settling_g4) | at most 15 % | 5.22 % | ss_cold | model |
 
 Supply rejection is printed for the datasheet by stretch rows of the project's own, since the specification sets no limit. The supply_rejection bench puts a unit signal on vdd, with the reference's source and g4's high level on vdd as the host's would be, and prints how far the output lies below it at mid-scale (0.80 V out at gain 2, 0.95 V at gain 4). The table gives the least rejection over the corners, from `signoff sim signoff/griva.toml supply_rejection --corner CORNER` at each corner on both extracted blocks with the extracted line.
@@ -76,7 +76,7 @@ Above a few megahertz the loop no longer holds the output against the supply. Th
 | Gain 2 | 0.14 mV (ss_hot) | 1.28 mV (ss_cold) | 1.86 mV (ss_cold) |
 | Gain 4 | 0.18 mV (ss_hot) | 1.08 mV (ss_cold) | 1.17 mV (ss_cold) |
 
-The function rows take the nominal sample. Two more rows of the project's own hold the gain under mismatch, over 30 fixed-seed samples at tt, where the divider's ratio mismatch counts beside the finite gain. Both gains are centred against the op-amp's finite gain and the divider's metal: the half at out is 0.82 um longer, Rg1's halves 0.16 um and Rg2's 0.07 um, which puts the means of the 30 samples at 1.99997 and 3.99986 (design review, finding 33). With the top half alone, gain 2 sat 0.15 % high (a mean of 2.0030) and gain 4 at 4.0015.
+The function rows take the nominal sample. Two more rows of the project's own hold the gain under mismatch, over 30 fixed-seed samples at tt, where the divider's ratio mismatch counts beside the finite gain. The gain is centred against the op-amp's finite gain by a longer half at out in the divider, which puts gain 4's mean at 4.0015 and leaves gain 2's 0.15 % high, at 2.0030. Centring both with the Rg halves as well (Rg1's halves 0.16 um and Rg2's 0.07 um longer) was built and gave means of 1.99997 and 3.99986, but it moved the transistors' settling at ff_hot so that the model row failed, and it was taken back (doc/failures.rst, note 28; design review, finding 33).
 
 | Gain under mismatch | Limit | Mean and 3 sigma | Mean | Bench |
 |---|---|---|---|---|
@@ -95,7 +95,7 @@ The specification takes the offset on schematic transistors. signoff simulates t
 
 The core is drawn by layout/griva_opamp.tcl from the kit's device generators, with one script for each block. The bias (left) has its iref mirrors interdigitated with dummies. Stage 1 (middle) has the input pair as a cross-quad of four units with dummies in its own n-well, the NMOS mirror interdigitated ABBA with dummies, and the tail in its own ring. Stage 2 (right) has M6 and M7 beside the four Miller units and Rz. The PMOS current sources on vbp (bias unit, tail and M7) all use 30 um fingers in one orientation. The row over the bias and stage 1 is griva_decap, 1800 um2 of PMOS gate from vbp to vdd, which keeps the output step from kicking the bias line (doc/failures.rst, note 12).
 
-The divider is drawn by layout/griva_feedback.tcl. Rf and Rg are 9 kOhm each, as four 4.5 kOhm units, and each unit is two 2.25 kOhm halves of res_high_po_5p73 at l = 38.43 um, so that each half has 220 um2 of body and a sigma near 0.15 % by the kit's model. The eight halves stand in one row in one orientation, A B C D D C B A for Rf1, Rf2, Rg1 and Rg2, so that both taps share the row's centroid, with a dummy at each end and one p-tap ring round the row. Nested tracks above and below join the halves, metal1 with metal2 and metal3 stacked over it, because the Rf side's joins lie on the outer, longest tracks and on metal1 alone they put 63 Ohm above the gain-4 tap against 14 below it (doc/failures.rst, note 24). Rg2's head leaves on its own metal3 strap, straight down over its half to the vss pin at the bottom edge, so that Rg2's current never runs round the ring. The two tap switches and their inverter sit above the ring, between the taps' risers. The half at out is 0.82 um longer, Rg1's halves 0.16 um and Rg2's 0.07 um, which centres both gains against the op-amp's finite gain and the divider's metal (doc/failures.rst, note 19, and design review, finding 33).
+The divider is drawn by layout/griva_feedback.tcl. Rf and Rg are 9 kOhm each, as four 4.5 kOhm units, and each unit is two 2.25 kOhm halves of res_high_po_5p73 at l = 38.43 um, so that each half has 220 um2 of body and a sigma near 0.15 % by the kit's model. The eight halves stand in one row in one orientation, A B C D D C B A for Rf1, Rf2, Rg1 and Rg2, so that both taps share the row's centroid, with a dummy at each end and one p-tap ring round the row. Nested tracks above and below join the halves, metal1 with metal2 and metal3 stacked over it, because the Rf side's joins lie on the outer, longest tracks and on metal1 alone they put 63 Ohm above the gain-4 tap against 14 below it (doc/failures.rst, note 24). Rg2's head leaves on its own metal3 strap, straight down over its half to the vss pin at the bottom edge, so that Rg2's current never runs round the ring. The two tap switches and their inverter sit above the ring, between the taps' risers. The half at out is 0.82 um longer, which centres the gain against the op-amp's finite gain (doc/failures.rst, note 19).
 
 ![Drawn divider: eight res_high_po halves between two dummies in one p-tap ring, the tap switches and inverter above](doc/griva_feedback_layout.png)
 
@@ -103,7 +103,7 @@ The divider is drawn by layout/griva_feedback.tcl. Rf and Rg are 9 kOhm each, as
 
 | Divider row (griva_feedback alone) | Limit | Worst figure | Corner |
 |---|---|---|---|
-| Ratio at each tap, out held at 1.0 V, against the designed ratio, worse tap (tap_ratio) | within 0.1 % | 0.0146 % | ff_cold |
+| Ratio at each tap, out held at 1.0 V, against the designed ratio, worse tap (tap_ratio) | within 0.1 % | 0.0128 % | ff_cold |
 | Area of the drawn divider | none | 4656 um2 (72.5 x 64.0 um) | |
 
 The model (model/griva_opamp.va, compiled by `make model` with OpenVAF) carries finite gain, two poles and a zero, the second pole and the zero moving with the output level, a square and a cubic term with soft swing walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, the inverting input's capacitance to ground and to the other input, and the bias line's slow recovery after an output step (an offset that decays with tau_bias, doc/failures.rst, note 21). The model bench (griva/model_bench.py) fits every parameter at each corner from four block benches of the extracted blocks at gain 2 (open-loop AC at three output levels, closed-loop DC sweep, 1 V steps and their tail, input current) and prints them with the comparison. It then runs the gain-4 step (0.7 to 1.2 V) on the same parameters, with the divider's netlist at its gain-4 tap and nothing fitted again, so model_settling_g4 tests the model of the op-amp rather than a fit of one loop: at worst 5.22 % at ss_cold, against 4.51 % at gain 2 (ff_cold). It is the project's behavioural view for records too long for CI, such as `make linearity`.
@@ -161,12 +161,12 @@ The converter's sampling capacitor is switched. It tracks the output for 250 ns 
 
 | Acquisition row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| Kick settled to 0.5 LSB at gain 2, 0.15, 0.40 and 0.65 V in (acquisition) | at most 250 ns | 130.1 ns | ff_hot, 0.65 V in, capacitor back at vss | acquisition |
-| The same at gain 4, 0.15, 0.2375 and 0.325 V in (acquisition_g4) | at most 250 ns | 193.0 ns | ss_hot, 0.325 V in, capacitor back at vss | acquisition |
-| Highest output while tracking at gain 2 (acquisition_peak) | at most 1.71 V | 1.659 V | ff_cold, 0.65 V in | acquisition |
-| Highest output while tracking at gain 4 (acquisition_g4_peak) | at most 1.71 V | 1.536 V | ff_cold, 0.325 V in | acquisition |
+| Kick settled to 0.5 LSB at gain 2, 0.15, 0.40 and 0.65 V in (acquisition) | at most 250 ns | 130.4 ns | ff_hot, 0.65 V in, capacitor back at vss | acquisition |
+| The same at gain 4, 0.15, 0.2375 and 0.325 V in (acquisition_g4) | at most 250 ns | 192.4 ns | ss_hot, 0.325 V in, capacitor back at vss | acquisition |
+| Highest output while tracking at gain 2 (acquisition_peak) | at most 1.71 V | 1.657 V | ff_cold, 0.65 V in | acquisition |
+| Highest output while tracking at gain 4 (acquisition_g4_peak) | at most 1.71 V | 1.535 V | ff_cold, 0.325 V in | acquisition |
 
-The worst case is an empty capacitor at the top of the span. At ss_hot and gain 4 the kick takes the output from 1.301 V down to 0.638 V, the driver slews back and overshoots to 1.427 V, and the capacitor is inside 0.5 LSB 193.0 ns after the switch closed. At gain 2 the overshoot is larger, and at ff_cold it reaches 1.659 V, 51 mV below the lowest supply; the peak rows keep it below 1.71 V at every corner. A capacitor that comes back at 1.3 V settles in 103.7 ns at worst (ss_hot, gain 4, 0.15 V in). The datasheet's curve (doc/datasheet_acquisition.png, `make datasheet`) draws the worst case.
+The worst case is an empty capacitor at the top of the span. At ss_hot and gain 4 the kick takes the output from 1.301 V down by most of a volt, the driver slews back and overshoots to 1.426 V, and the capacitor is inside 0.5 LSB 192.4 ns after the switch closed. At gain 2 the overshoot is larger, and at ff_cold it reaches 1.657 V, 53 mV below the lowest supply; the peak rows keep it below 1.71 V at every corner. A capacitor that comes back at 1.3 V settles in 103.6 ns at worst (ss_hot, gain 4, 0.15 V in). The datasheet's curve (doc/datasheet_acquisition.png, `make datasheet`) draws the worst case.
 
 ![The kick of the 3 pF coming back at vss, gain 4, 0.325 V in, ss_hot: output, capacitor, and the capacitor's error against the 0.5 LSB band](doc/datasheet_acquisition.png)
 
@@ -191,7 +191,7 @@ en and gain_sel pass through two flip-flops each. When en rises, pd falls and re
 | Count | Clocks | At 50 MHz | Set from |
 |---|---|---|---|
 | WAKE_COUNT | 60 | 1.2 us | wake, 0.763 us at ss_cold (now 0.766 us) |
-| SETTLE_COUNT | 15 | 300 ns | gain_change, 186.8 ns at ss_hot (now 181.4 ns) |
+| SETTLE_COUNT | 15 | 300 ns | gain_change, 186.8 ns at ss_hot (now 180.9 ns) |
 | TRACK_COUNT | 13 | 260 ns | the converter's track, 250 ns |
 
 The worst cases of the first two were taken from `signoff run signoff/griva.toml` on the extracted core with the schematic divider. With both blocks extracted the same run gives the figures in brackets, and each count still gives at least half again as margin at 50 MHz. At 10 MHz the same counts last five times longer. TRACK_COUNT is set by the converter's track alone, at 50 MHz, the fastest clock.
@@ -214,13 +214,13 @@ The host must keep three rules:
 | Worst setup and hold slack, fast corner, 5 % derate | at least 0 ns | 15.55 and 0.0996 ns | ff -40 C 1.95 V | flow |
 | Controller leakage at tt (ctrl_leakage) | at most 0.1 uA | 0.39 nA | tt | flow |
 | Controller power at tt, 50 MHz (ctrl_power, stretch) | none | 203 uW | tt | flow |
-| Output's entry into its 0.1 % band to each rise of ready (ready_after_band) | at least 0 ns | 119.1 ns | ss_hot | cosim |
+| Output's entry into its 0.1 % band to each rise of ready (ready_after_band) | at least 0 ns | 119.7 ns | ss_hot | cosim |
 | Cycles begun with ready high in which the output left its band (cycles_out_of_band) | at most 0 | 0 of 205 | every corner | cosim |
 | Held samples more than 0.5 LSB from the settled level of the setting that ready announced (samples_in_error) | at most 0 | 0 of 12 | every corner | cosim_sampled |
 
 The logic rows run the testbench and the reset test in Icarus (griva/logic.py). The flow rows come from OpenSTA on the routed database of `make flow` (griva/flow_report.py). The cosim bench runs griva_ctrl through d_cosim against the extracted core and divider, with the controller's outputs as standard cells (supply levels, 0.3 ns edges, 2 kOhm into the pins). Its sequence is a supply ramp with the reference 5 us behind it, reset released once both are up, a wake, gain 2 to 4 and back at 0.30 V in with a second request during the settle count, a power-down, the clock stopped and started again, and a second wake. Together, the driver and the controller draw about 1 nA in power-down at tt with the clock stopped (0.60 nA and 0.39 nA).
 
-The sampled cosim bench (benches/cosim_sampled.sp) loads the output with the converter's front end in place of the fixed 3 pF, and runs griva_ctrl together with the converter's sequencer (benches/sar_timing.sv, a fixture) in one Icarus design. The sequencer starts a 250 ns track on an edge at which ready is high whenever the converter is free, once a microsecond while ready stays high, and resets the capacitor to vss during each conversion. The host's sequence is a wake, gain 2 to 4 and back, a power-down with the clock stopped, and a second wake, at 0.30 V in. Each change of en or gain_sel is timed so that ready falls just after an edge on which a track starts, the case of finding 28, and the bench's post script fails unless three of its twelve tracks start so. Each held sample, the capacitor as the switch starts to open, is judged against the output's level before the kick of that setting's track that comes longest after a move of pd or g4. The worst held sample is 0.042 mV off, at ss_hot. With the hold cut to one cycle (fault track_count_one) three samples are off, by up to 600 mV.
+The sampled cosim bench (benches/cosim_sampled.sp) loads the output with the converter's front end in place of the fixed 3 pF, and runs griva_ctrl together with the converter's sequencer (benches/sar_timing.sv, a fixture) in one Icarus design. The sequencer starts a 250 ns track on an edge at which ready is high whenever the converter is free, once a microsecond while ready stays high, and resets the capacitor to vss during each conversion. The host's sequence is a wake, gain 2 to 4 and back, a power-down with the clock stopped, and a second wake, at 0.30 V in. Each change of en or gain_sel is timed so that ready falls just after an edge on which a track starts, the case of finding 28, and the bench's post script fails unless three of its twelve tracks start so. Each held sample, the capacitor as the switch starts to open, is judged against the output's level before the kick of that setting's track that comes longest after a move of pd or g4. The worst held sample is 0.040 mV off, at ss_hot. With the hold cut to one cycle (fault track_count_one) three samples are off, by up to 600 mV.
 
 The controller's power rose from 159 to 203 uW at 50 MHz with the track count's counter and its comparison.
 
@@ -230,7 +230,7 @@ The plot is from `make timing`, the cosim bench at ss_hot on the extracted core,
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core), `signoff run signoff/griva_feedback.toml` (the drawn divider) and `signoff run signoff/griva_macro.toml` (the hard macro) end SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF PASS as well. signoff/pending keeps the project's own open items, which gate nothing in signoff and are printed by CI: the fs_hot crossing, and finding 34 of the design review's fifth round (a slew fit with a unique answer), tried but not adopted, since the model then agrees with the transistors only to 14.99 % at ff_cold against the 15 % row (doc/failures.rst, note 27).
+The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core), `signoff run signoff/griva_feedback.toml` (the drawn divider) and `signoff run signoff/griva_macro.toml` (the hard macro) end SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF PASS as well. signoff/pending keeps the project's own open items, which gate nothing in signoff and are printed by CI: the fs_hot crossing, and findings 33 and 34 of the design review's fifth round: both gains centred with the Rg halves, built and taken back because the model row then failed at ff_hot (doc/failures.rst, note 28), and a slew fit with a unique answer, tried but not adopted, since the model then agrees with the transistors only to 14.99 % at ff_cold against the 15 % row (note 27).
 
 Planted faults, each a patch that signoff applies to a copy. The circuit and layout faults are rebuilt with `make layout`, which draws the macro again from the patched blocks, and the logic fault patches the RTL alone:
 
