@@ -80,7 +80,7 @@ The sign-off corners are tt at 1.8 V and 27 C, ss at 1.71 V with high sheet resi
 Electrical characteristics
 --------------------------
 
-The Limit column gives each row's limit: the specification's, or the project's own for the rows that the specification does not set, such as those at gain 4, of acquisition, of power-down and of the controller. Stretch rows are printed and hold no limit. The Source column says whether a figure comes from the model, the schematic or the extracted layout.
+The Limit column gives each row's limit: the specification's, or the project's own for the rows that the specification does not set, such as those at gain 4, of acquisition, of power-down and of the controller. Stretch rows are printed and hold no limit. The Source column says whether a figure comes from the model, the schematic or the extracted layout. The run was made on a clean clone of the project with an empty HOME.
 
 .. include:: datasheet_tables.rst
 

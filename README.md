@@ -27,38 +27,38 @@ The input pair is pfet_01v8_lvt, the kit's low-threshold 1.8 V PMOS, because the
 
 ## Results
 
-Both leaf blocks, the op-amp core (griva_opamp) and the feedback divider (griva_feedback), are drawn and extracted, and GRIVA is drawn as one hard macro from them (The hard macro, below). Every row below comes from `signoff run signoff/griva.toml`, which simulates the blocks' extracted netlists (Magic, the core with parasitics "c", the divider with "rc") joined by the line that the macro's extraction gives, at the corner where the row is worst, and every row of its table reads "met" on the extracted layout. The model rows compare the Verilog-A model, fitted at each corner from block benches of those same netlists, with the extracted transistors. The full table with the spread over corners is written by each run to build/signoff/griva/spec/table.md, and the datasheet (doc/datasheet.rst) gives minimum, typical and maximum.
+Both leaf blocks, the op-amp core (griva_opamp) and the feedback divider (griva_feedback), are drawn and extracted, and GRIVA is drawn as one hard macro from them (The hard macro, below). Every row below comes from `signoff run signoff/griva.toml` on a clean clone of main with an empty HOME, which simulates the blocks' extracted netlists (Magic, the core with parasitics "c", the divider with "rc") joined by the line that the macro's extraction gives, at the corner where the row is worst, and every row of its table reads "met" on the extracted layout. The model rows compare the Verilog-A model, fitted at each corner from block benches of those same netlists, with the extracted transistors. The full table with the spread over corners is written by each run to build/signoff/griva/spec/table.md, and the datasheet (doc/datasheet.rst) gives minimum, typical and maximum.
 
 | Row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
-| Closed-loop gain, typical (function_typ) | 1.99 to 2.01 V/V | 1.9999 | tt | transfer |
-| Closed-loop gain (function) | 1.99 to 2.01 V/V | 1.9995 to 2.0004 | ff_hot to ss_cold | transfer |
-| THD at 100 kHz, 1.0 Vpp | at most -66 dBc | -75.53 dBc | ss_cold | thd |
-| THD, fast and hot at 1.71 V (thd_fast_low_supply) | at most -66 dBc | -77.74 dBc | ff_hot at 1.71 V | thd |
+| Closed-loop gain, typical (function_typ) | 1.99 to 2.01 V/V | 2.0028 | tt | transfer |
+| Closed-loop gain (function) | 1.99 to 2.01 V/V | 2.0033 | ss_cold | transfer |
+| THD at 100 kHz, 1.0 Vpp | at most -66 dBc | -75.52 dBc | ss_cold | thd |
+| THD, fast and hot at 1.71 V (thd_fast_low_supply) | at most -66 dBc | -77.75 dBc | ff_hot at 1.71 V | thd |
 | Settling of a 0.5 V step to 0.1 % | at most 250 ns | 101.9 ns | ff_hot | step |
 | Loop phase margin | at least 55 deg | 62.0 deg | ff_cold | loop |
-| Dynamic range, 1 kHz to 10 MHz | at least 66 dB | 69.91 dB | ss_hot | noise |
-| Input offset, mean and 3 sigma of 30 samples | within 15 mV | 3.83 mV | ss_cold | offset |
+| Dynamic range, 1 kHz to 10 MHz | at least 66 dB | 69.90 dB | ss_hot | noise |
+| Input offset, mean and 3 sigma of 30 samples | within 15 mV | 4.02 mV | ss_cold | offset |
 | Power at 1.8 V and 27 C | at most 1.5 mW | 0.805 mW | tt | transfer |
 | Start-up to 1 % of 0.80 V | at most 10 us | 1.19 us | ss_cold | startup |
-| Model against transistors on 0.1 % settling (model_settling) | at most 15 % | 4.51 % | ff_cold | model |
-| SFDR of a 4096-point model spectrum (stretch) | at least 72 dB | 84.81 dB | ff_hot | model |
-| Open-loop DC gain (stretch) | at least 66 dB | 66.57 dB | ss_cold | loop |
+| Model against transistors on 0.1 % settling (model_settling) | at most 15 % | 3.25 % | ff_hot | model |
+| SFDR of a 4096-point model spectrum (stretch) | at least 72 dB | 84.80 dB | ff_hot | model |
+| Open-loop DC gain (stretch) | at least 66 dB | 66.56 dB | ss_cold | loop |
 
 The gain-4 rows are the project's own, in signoff/griva.toml, from the same run. Each drives g4 high through 2 kOhm with 1 ns edges, a stand-in for a standard cell's output; the gain-2 rows hold it low the same way.
 
 | Gain-4 row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
-| Closed-loop gain over 0.15 to 0.325 V (function_g4) | 3.98 to 4.02 V/V | 3.9999 to 4.0017 | ff_cold to ff_hot | transfer |
-| THD at 100 kHz, 0.7 Vpp on 0.95 V (thd_g4) | at most -66 dBc | -78.18 dBc | ss_cold | thd |
-| THD at gain 4, fast and hot at 1.71 V (thd_g4_fast_low_supply) | at most -66 dBc | -73.31 dBc | ff_hot at 1.71 V | thd |
-| Settling of a 0.5 V step, 0.7 to 1.2 V, to 0.1 % (settling_g4) | at most 250 ns | 194.6 ns | ss_hot | step |
+| Closed-loop gain over 0.15 to 0.325 V (function_g4) | 3.98 to 4.02 V/V | 4.0029 | ff_hot | transfer |
+| THD at 100 kHz, 0.7 Vpp on 0.95 V (thd_g4) | at most -66 dBc | -78.17 dBc | ss_cold | thd |
+| THD at gain 4, fast and hot at 1.71 V (thd_g4_fast_low_supply) | at most -66 dBc | -73.28 dBc | ff_hot at 1.71 V | thd |
+| Settling of a 0.5 V step, 0.7 to 1.2 V, to 0.1 % (settling_g4) | at most 250 ns | 194.7 ns | ss_hot | step |
 | Loop phase margin (phase_margin_g4) | at least 55 deg | 75.7 deg | ff_cold | loop |
 | Dynamic range, 1 kHz to 10 MHz (dynamic_range_g4) | at least 66 dB | 66.20 dB | ss_hot | noise |
-| Input offset at 0.24 V, 30 samples (offset_g4) | within 15 mV | 3.42 mV | tt | offset |
+| Input offset at 0.24 V, 30 samples (offset_g4) | within 15 mV | 3.36 mV | tt | offset |
 | Gain change, g4 edge to 0.1 % of the new output, worse direction (gain_change) | at most 500 ns | 180.9 ns | ss_hot | gain_change |
-| Overload recovery, 0.50 V back to 0.25 V in (overload_g4) | at most 500 ns | 215.2 ns | ss_hot | overload |
-| Model against transistors on 0.1 % settling of the gain-4 step, nothing fitted again (model_settling_g4) | at most 15 % | 5.22 % | ss_cold | model |
+| Overload recovery, 0.50 V back to 0.25 V in (overload_g4) | at most 500 ns | 215.3 ns | ss_hot | overload |
+| Model against transistors on 0.1 % settling of the gain-4 step, nothing fitted again (model_settling_g4) | at most 15 % | 5.17 % | ss_cold | model |
 
 Supply rejection is printed for the datasheet by stretch rows of the project's own, since the specification sets no limit. The supply_rejection bench puts a unit signal on vdd, with the reference's source and g4's high level on vdd as the host's would be, and prints how far the output lies below it at mid-scale (0.80 V out at gain 2, 0.95 V at gain 4). The table gives the least rejection over the corners, from `signoff sim signoff/griva.toml supply_rejection --corner CORNER` at each corner on both extracted blocks with the extracted line.
 
@@ -80,8 +80,8 @@ The function rows take the nominal sample. Two more rows of the project's own ho
 
 | Gain under mismatch | Limit | Mean and 3 sigma | Mean | Bench |
 |---|---|---|---|---|
-| Gain 2, 30 samples at tt (function_spread) | 1.99 to 2.01 V/V | 1.9967 to 2.0032 | 2.0000 | transfer |
-| Gain 4, 30 samples at tt (function_g4_spread) | 3.98 to 4.02 V/V | 3.9905 to 4.0093 | 3.9999 | transfer |
+| Gain 2, 30 samples at tt (function_spread) | 1.99 to 2.01 V/V | 1.9986 to 2.0074 | 2.0030 | transfer |
+| Gain 4, 30 samples at tt (function_g4_spread) | 3.98 to 4.02 V/V | 3.9914 to 4.0115 | 4.0015 | transfer |
 
 The specification takes the offset on schematic transistors. signoff simulates the extracted blocks for every row, so the row above is the extracted figure, and `signoff sim signoff/griva.toml offset --schematic` gives 4.52 mV at ss_cold (and 3.58 mV for offset_g4 at tt) on the schematic. The figures move by up to 1 mV whenever devices are added or resized, which we take to be the fixed seeds giving every device other draws, as in Design failures, note 12. The THD row at 1.71 V guards the tightest crossing of the specification's ranges (doc/crossings.rst). The core alone is held to its own rows by `signoff run signoff/griva_opamp.toml`, with DRC (KLayout and Magic), LVS and extraction. Its unity-gain row has the least margin of all, 2 % at ss_hot, after the resize for gain 4 (doc/failures.rst, note 15).
 
@@ -106,7 +106,7 @@ The divider is drawn by layout/griva_feedback.tcl. Rf and Rg are 9 kOhm each, as
 | Ratio at each tap, out held at 1.0 V, against the designed ratio, worse tap (tap_ratio) | within 0.1 % | 0.0128 % | ff_cold |
 | Area of the drawn divider | none | 4656 um2 (72.5 x 64.0 um) | |
 
-The model (model/griva_opamp.va, compiled by `make model` with OpenVAF) carries finite gain, two poles and a zero, the second pole and the zero moving with the output level, a square and a cubic term with soft swing walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, the inverting input's capacitance to ground and to the other input, and the bias line's slow recovery after an output step (an offset that decays with tau_bias, doc/failures.rst, note 21). The model bench (griva/model_bench.py) fits every parameter at each corner from four block benches of the extracted blocks at gain 2 (open-loop AC at three output levels, closed-loop DC sweep, 1 V steps and their tail, input current) and prints them with the comparison. It then runs the gain-4 step (0.7 to 1.2 V) on the same parameters, with the divider's netlist at its gain-4 tap and nothing fitted again, so model_settling_g4 tests the model of the op-amp rather than a fit of one loop: at worst 5.22 % at ss_cold, against 4.51 % at gain 2 (ff_cold). It is the project's behavioural view for records too long for CI, such as `make linearity`.
+The model (model/griva_opamp.va, compiled by `make model` with OpenVAF) carries finite gain, two poles and a zero, the second pole and the zero moving with the output level, a square and a cubic term with soft swing walls at both rails, tanh-limited slewing of the input stage and of the output stage on each edge, the inverting input's capacitance to ground and to the other input, and the bias line's slow recovery after an output step (an offset that decays with tau_bias, doc/failures.rst, note 21). The model bench (griva/model_bench.py) fits every parameter at each corner from four block benches of the extracted blocks at gain 2 (open-loop AC at three output levels, closed-loop DC sweep, 1 V steps and their tail, input current) and prints them with the comparison. It then runs the gain-4 step (0.7 to 1.2 V) on the same parameters, with the divider's netlist at its gain-4 tap and nothing fitted again, so model_settling_g4 tests the model of the op-amp rather than a fit of one loop: at worst 5.17 % at ss_cold, against 3.25 % at gain 2 (ff_hot), on a clean clone's run. The slew fit is a search that does not give one answer, so another machine can give other figures (design review, finding 34, pending): the records gave 4.51 % at ff_cold before, and this run 1.08 % to 3.25 % over the corners. A settling time can also jump where a ringing peak grazes the 0.1 % band (doc/failures.rst, note 28). It is the project's behavioural view for records too long for CI, such as `make linearity`.
 
 At the fs_hot crossing (fast PMOS, slow NMOS, 1.71 V, 105 C), which is outside the sign-off corners, the pair leaves saturation at the 0.15 V input and THD is -60.1 dBc at gain 2 and -58.2 dBc at gain 4 on the schematic with the resized divider (make crossings). Sizing cannot mend it within this first stage, as the design failures note explains, and it stands in signoff/pending.
 
@@ -161,12 +161,12 @@ The converter's sampling capacitor is switched. It tracks the output for 250 ns 
 
 | Acquisition row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| Kick settled to 0.5 LSB at gain 2, 0.15, 0.40 and 0.65 V in (acquisition) | at most 250 ns | 130.4 ns | ff_hot, 0.65 V in, capacitor back at vss | acquisition |
-| The same at gain 4, 0.15, 0.2375 and 0.325 V in (acquisition_g4) | at most 250 ns | 192.4 ns | ss_hot, 0.325 V in, capacitor back at vss | acquisition |
-| Highest output while tracking at gain 2 (acquisition_peak) | at most 1.71 V | 1.657 V | ff_cold, 0.65 V in | acquisition |
+| Kick settled to 0.5 LSB at gain 2, 0.15, 0.40 and 0.65 V in (acquisition) | at most 250 ns | 130.5 ns | ff_hot, 0.65 V in, capacitor back at vss | acquisition |
+| The same at gain 4, 0.15, 0.2375 and 0.325 V in (acquisition_g4) | at most 250 ns | 192.5 ns | ss_hot, 0.325 V in, capacitor back at vss | acquisition |
+| Highest output while tracking at gain 2 (acquisition_peak) | at most 1.71 V | 1.659 V | ff_cold, 0.65 V in | acquisition |
 | Highest output while tracking at gain 4 (acquisition_g4_peak) | at most 1.71 V | 1.535 V | ff_cold, 0.325 V in | acquisition |
 
-The worst case is an empty capacitor at the top of the span. At ss_hot and gain 4 the kick takes the output from 1.301 V down by most of a volt, the driver slews back and overshoots to 1.426 V, and the capacitor is inside 0.5 LSB 192.4 ns after the switch closed. At gain 2 the overshoot is larger, and at ff_cold it reaches 1.657 V, 53 mV below the lowest supply; the peak rows keep it below 1.71 V at every corner. A capacitor that comes back at 1.3 V settles in 103.6 ns at worst (ss_hot, gain 4, 0.15 V in). The datasheet's curve (doc/datasheet_acquisition.png, `make datasheet`) draws the worst case.
+The worst case is an empty capacitor at the top of the span. At ss_hot and gain 4 the kick takes the output from 1.301 V down by most of a volt, the driver slews back and overshoots to 1.427 V, and the capacitor is inside 0.5 LSB 192.5 ns after the switch closed. At gain 2 the overshoot is larger, and at ff_cold it reaches 1.659 V, 51 mV below the lowest supply; the peak rows keep it below 1.71 V at every corner. A capacitor that comes back at 1.3 V settles in 103.7 ns at worst (ss_hot, gain 4, 0.15 V in). The datasheet's curve (doc/datasheet_acquisition.png, `make datasheet`) draws the worst case.
 
 ![The kick of the 3 pF coming back at vss, gain 4, 0.325 V in, ss_hot: output, capacitor, and the capacitor's error against the 0.5 LSB band](doc/datasheet_acquisition.png)
 
@@ -214,7 +214,7 @@ The host must keep three rules:
 | Worst setup and hold slack, fast corner, 5 % derate | at least 0 ns | 15.55 and 0.0996 ns | ff -40 C 1.95 V | flow |
 | Controller leakage at tt (ctrl_leakage) | at most 0.1 uA | 0.39 nA | tt | flow |
 | Controller power at tt, 50 MHz (ctrl_power, stretch) | none | 203 uW | tt | flow |
-| Output's entry into its 0.1 % band to each rise of ready (ready_after_band) | at least 0 ns | 119.7 ns | ss_hot | cosim |
+| Output's entry into its 0.1 % band to each rise of ready (ready_after_band) | at least 0 ns | 119.6 ns | ss_hot | cosim |
 | Cycles begun with ready high in which the output left its band (cycles_out_of_band) | at most 0 | 0 of 205 | every corner | cosim |
 | Held samples more than 0.5 LSB from the settled level of the setting that ready announced (samples_in_error) | at most 0 | 0 of 12 | every corner | cosim_sampled |
 
