@@ -24,8 +24,18 @@ Xline vin vout xdut.inn iref g4 pd vdd 0 griva_line
 Cload vout 0 3p
 
 .control
-save v(vout)
+save v(vout) v(vdd) v(xdut.xcore.xstage1.tail) v(xdut.xcore.xstage1.well)
 tran 5n 20u uic
 write startup.raw v(vout)
+
+* the pair's filtered n-well: the tail's p+ over the lagging well, and the leakage's drop once up
+let tail_over_well = v(xdut.xcore.xstage1.tail) - v(xdut.xcore.xstage1.well)
+let well_below_vdd = v(vdd) - v(xdut.xcore.xstage1.well)
+meas tran tail_over_well_peak max tail_over_well from=0 to=20u
+meas tran well_drop find well_below_vdd at=19.9u
+let tail_over_well_mv = 1e3 * tail_over_well_peak
+let well_drop_mv = 1e3 * well_drop
+echo "tail_over_well_mv = $&tail_over_well_mv"
+echo "well_drop_mv = $&well_drop_mv"
 .endc
 .end

@@ -43,9 +43,13 @@ meas ac vout_30m_db find vdb(vout) at=3e7
 let psrr_1k_db = -vout_1k_db
 let psrr_100k_db = -vout_100k_db
 let psrr_1m_db = -vout_1m_db
+let psrr_10m_db = -vout_10m_db
+let psrr_30m_db = -vout_30m_db
 echo "psrr_1k_db = $&psrr_1k_db"
 echo "psrr_100k_db = $&psrr_100k_db"
 echo "psrr_1m_db = $&psrr_1m_db"
+echo "psrr_10m_db = $&psrr_10m_db"
+echo "psrr_30m_db = $&psrr_30m_db"
 
 * the output's error for 10 mV of ripple on the supply, the amplitude that a sample can catch
 let ripple_1m_mv = 10 * exp(vout_1m_db * ln(10) / 20)

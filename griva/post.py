@@ -11,7 +11,7 @@ from griva.acquisition import BAND, held_samples, tracks
 from griva.cosim import analyse
 from griva.loop import gain_at, loop_figures
 from griva.rawfile import read_raw
-from griva.settling import STEP_TOLERANCE, recovery_time, worse_edge
+from griva.settling import STEP_TOLERANCE, distance_after, recovery_time, worse_edge
 from griva.spectrum import distortion
 from griva.startup import startup_time
 
@@ -75,11 +75,15 @@ def step(options):
     for edge in (rise, fall):
         if not edge.settled:
             print(f"step: the edge at {edge.edge:.4g} s never settled", file=sys.stderr)
-    return {
+    figures = {
         "settle_ns": worse.settle * 1e9,
         "settle_rise_ns": rise.settle * 1e9,
         "settle_fall_ns": fall.settle * 1e9,
     }
+    for name, edge in (("rise", rise), ("fall", fall)):
+        for delay in options.late:
+            figures[f"late_{name}_{delay:.0f}ns_mv"] = distance_after(time, output, edge, delay * 1e-9) * 1e3
+    return figures
 
 
 def recovery(options, level_tolerance=STEP_TOLERANCE):
@@ -216,6 +220,7 @@ def parser():
     command.add_argument("--step", type=float, required=True)
     command.add_argument("--stop", type=float)
     command.add_argument("--of-final", action="store_true", help="band around each edge's final value")
+    command.add_argument("--late", type=numbers, default=[], help="delays in ns at which to print each edge's distance from its final value")
     command.set_defaults(measure=step)
 
     command = commands.add_parser("recovery")

@@ -96,6 +96,16 @@ def band_exit(window_time, window, tail, edge, end, initial, final, band):
     return result
 
 
+def distance_after(time, output, edge, delay):
+    """|output - final| at delay after the edge, interpolated; a slow tail shows here before it
+    moves the settling time."""
+    time = np.asarray(time, dtype=float)
+    at = edge.edge + delay
+    if not edge.edge < at <= time[-1]:
+        raise ValueError(f"{delay * 1e9:.4g} ns after the edge at {edge.edge:.4g} s lies outside the trace")
+    return abs(float(np.interp(at, time, np.asarray(output, dtype=float))) - edge.final)
+
+
 def worse_edge(time, output, edges, step, stop=None, accuracy=ACCURACY, of_final=False):
     """Measure one rising and one falling edge and return (worse Edge, rise Edge, fall Edge)."""
     time = np.asarray(time, dtype=float)

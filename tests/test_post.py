@@ -66,6 +66,25 @@ def test_step(cases, edges):
     assert result["settle_ns"] == result["settle_fall_ns"]
 
 
+def late_distance(tau, ring, delay):
+    return 1e3 * case.STEP * np.exp(-delay / tau) * abs(np.cos(2 * np.pi * ring * delay))
+
+
+@pytest.mark.parametrize("edges", ["1e-6,3e-6", "3e-6,1e-6"])
+def test_step_late_distance(cases, edges):
+    # at 100 ns the fall rings at a full peak and the rise is 8.5 times smaller
+    result = figures(post("step", "--edges", edges, "--step", "0.5", "--late", "100,150", folder=cases))
+    assert result["late_rise_100ns_mv"] == pytest.approx(late_distance(**case.RISE, delay=100e-9), rel=0.02)
+    assert result["late_fall_100ns_mv"] == pytest.approx(late_distance(**case.FALL, delay=100e-9), rel=0.02)
+    assert result["late_rise_150ns_mv"] == pytest.approx(late_distance(**case.RISE, delay=150e-9), rel=0.02)
+    assert result["late_fall_100ns_mv"] > 5 * result["late_rise_100ns_mv"]
+
+
+def test_step_late_beyond_trace(cases):
+    run = post("step", "--edges", "1e-6,3e-6", "--step", "0.5", "--late", "2500", folder=cases)
+    assert "outside the trace" in failure(run)
+
+
 @pytest.mark.parametrize("edges", ["2e-6,4e-6", "4e-6,2e-6"])
 def test_gain_change(cases, edges):
     arguments = ["step", "--raw", "gain_change.raw", "--edges", edges, "--step", "0.6", "--of-final"]
