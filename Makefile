@@ -54,11 +54,12 @@ flow:
 	flow/run
 
 # the drawn blocks, each from its Magic script into build/layout/BLOCK.gds, then the macro griva
-# from their GDS, with its LEF in build/layout/griva.lef
+# from their GDS, with its LEF in build/layout/griva.lef, which must obstruct every routing layer
+# but at its pins
 # Magic goes on after a Tcl error and exits 0, so the GDS is removed first and must be written anew.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BLOCKS := griva_opamp griva_feedback griva
-layout:
+layout: venv
 	@mkdir -p build/layout
 	@for block in $(LAYOUT_BLOCKS); do \
 	  gds=build/layout/$$block.gds; log=build/layout/$$block.log; rm -f $$gds build/layout/$$block.lef; \
@@ -66,6 +67,7 @@ layout:
 	    || { cat $$log; exit 1; }; \
 	  if grep -q '^Error' $$log || [ ! -s $$gds ]; then cat $$log; echo "make layout: no GDS written for $$block"; exit 1; fi; \
 	  grep "^$$block:" $$log; done
+	@$(BIN)/python -m griva.macro --check build/layout/griva.lef
 
 # pictures of the drawn blocks and the macro for the README, from the built GDS with KLayout's
 # Python module, and the macro's size and pin table for the datasheet from its LEF
@@ -140,7 +142,8 @@ timing: venv model layout logic
 BUDGET_BENCHES := stage_gain slew loop step thd noise offset transfer
 # the model's records too long for CI, at every corner: the finding-4 run without the input
 # capacitance, INL and a 65536-point spectrum; then the model bench on a copy with the planted
-# tail fault at tt and ss_hot. Recorded in doc/model_records.rst, failures too.
+# tail fault at tt and ss_hot. Recorded in doc/model_records.rst, failures too. The copy builds with
+# the project's virtual environment, which make layout needs.
 FAULT_COPY := build/tail_fault
 FAULT_CORNERS := tt ss_hot
 linearity: venv model layout
@@ -150,7 +153,7 @@ linearity: venv model layout
 	    > build/linearity/$$corner.log; head -1 build/linearity/$$corner.log; done
 	@rm -rf $(FAULT_COPY); mkdir -p $(FAULT_COPY)
 	@rsync -a --exclude build --exclude .venv --exclude spec ./ $(FAULT_COPY)/
-	@cd $(FAULT_COPY) && patch -s -p1 < tests/faults/tail_one_finger.patch && $(MAKE) -s model layout
+	@cd $(FAULT_COPY) && patch -s -p1 < tests/faults/tail_one_finger.patch && $(MAKE) -s model layout BIN=$(CURDIR)/$(BIN)
 	@for corner in $(FAULT_CORNERS); do \
 	  (cd $(FAULT_COPY) && signoff sim signoff/griva.toml model --corner $$corner --out build/model/$$corner \
 	    > build/model/$$corner.log); head -1 $(FAULT_COPY)/build/model/$$corner.log; done

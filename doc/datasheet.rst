@@ -159,7 +159,7 @@ The divider is drawn by its own script: eight halves of res_high_po_5p73 in one 
 Hard macro
 ----------
 
-GRIVA is delivered as one hard macro, the cell griva, with the core and the divider side by side and the line between them drawn. Its LEF abstract obstructs every routing layer over the cell, metal5 included, so no route of the die may cross it, and every pin lies on the cell's edge. vss is joined to the divider's ground at one point, under the divider's vss pin, and the divider's substrate is cut off by the substrate marker, so the gain's ground is the vss pin itself. vin, pd, g4 and vdd are on the top edge, iref on the left edge, and vout and vss on the bottom edge.
+GRIVA is delivered as one hard macro, the cell griva, with the core and the divider side by side and the line between them drawn. Its LEF abstract obstructs li1 and metal1 to metal5 over the whole cell, open only at each pin and the spacing around it, so no route of the die may cross it, and every pin lies on the cell's edge. vss is joined to the divider's ground at one point, under the divider's vss pin, and the divider's substrate is cut off by the substrate marker, so the gain's ground is the vss pin itself. vin, pd, g4 and vdd are on the top edge, iref on the left edge, and vout and vss on the bottom edge.
 
 .. include:: datasheet_macro.rst
 

@@ -62,6 +62,26 @@ set divider_top [expr {$divider_y + [lindex $divider_box 3]}]
 place griva_opamp $core_box 0 0
 place griva_feedback $divider_box $divider_x $divider_y
 
+# outline, 1.5 um past the divider's right edge
+set outline [list 0 0 [expr {$divider_x + 74.0}] $top]
+
+# obstruction
+# Every routing layer is obstructed over the outline, so that the die's routes never cross inn, o1
+# or the divider's taps. It goes down before any wire, since obsli to obsm3 painted over metal of
+# their own plane replace the metal and its vias. The wires painted after it replace it in turn.
+# It stops one grid step short of the outline, because lef write -hide copies whole every tile
+# that touches the outline, and an obstruction tile running up to a pin there would close the
+# pin's spacing. The OBS_BBOX property, set with the size below, carries the LEF's obstruction out
+# to the outline, less each pin and its spacing. Magic locks its obstruction layers against
+# painting, hence the unlock.
+set grid 0.005
+lassign $outline outline_x0 outline_y0 outline_x1 outline_y1
+foreach layer {obsli obsm1 obsm2 obsm3 obsm4 obsm5} {
+    tech unlock $layer
+    rect $layer [expr {$outline_x0 + $grid}] [expr {$outline_y0 + $grid}] \
+        [expr {$outline_x1 - $grid}] [expr {$outline_y1 - $grid}]
+}
+
 # core pins, in the core's own coordinates
 set core_out {3.0 5.5}
 set core_vdd {81.56 83.56}
@@ -156,13 +176,6 @@ proc ground_join {x y_strap} {
 rect m1 $core_right 0 [expr {$join_x + 2.2}] 2.0
 ground_join $join_x [expr {$divider_y + [lindex $divider_box 1] + 0.5}]
 
-# outline, 1.5 um past the divider's right edge
-# metal5 is obstructed over all of it, so that the die's routes never cross inn or o1. Magic locks
-# its obstruction layers against painting, hence the unlock.
-set outline [list 0 0 [expr {$divider_x + 74.0}] $top]
-tech unlock obsm5
-rect obsm5 {*}$outline
-
 # pins, in griva.spice's order: vin vout iref g4 pd vdd vss
 pin vin m3 [expr {$core_inp - 0.2}] [expr {$top - 0.5}] [expr {$core_inp + 0.2}] $top input signal
 pin vout m3 $column_x0 0 $column_x1 0.5 output signal
@@ -176,9 +189,17 @@ select top cell
 box values {*}[lmap value $outline {format %sum $value}]
 units internal
 property FIXED_BBOX [box values]
+property OBS_BBOX [box values]
 units microns
 puts "griva: [box values]"
 file mkdir build/layout
-gds write build/layout/griva.gds
 lef write build/layout/griva.lef -hide
+
+# GDS without the lower obstructions
+# Read back from the GDS, obsm1 to obsm4 are obstruction types that shield the wiring under them in
+# Magic's extraction, which then found 1520 fF of wiring capacitance in the macro instead of 2283.
+# They are erased with obsli once the LEF is written. metal5's stays, with nothing above it to
+# shield.
+erase obsli,obsm1,obsm2,obsm3,obsm4
+gds write build/layout/griva.gds
 quit -noprompt

@@ -1,10 +1,11 @@
-"""The macro's pin table from its LEF: known pins, edges and positions, and LEFs that must fail."""
+"""The macro's pin table and obstruction check, on small LEFs with known answers and on LEFs that must fail."""
 
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
-from griva.macro import MacroError, macro_pins, main, table_text
+from griva.macro import MacroError, macro_pins, main, open_areas, read_lef, table_text
 
 CASES = Path(__file__).parent / "cases" / "macro"
 
@@ -64,3 +65,72 @@ def test_command_fails_on_missing_file(tmp_path, capsys):
     assert main([str(tmp_path / "none.lef"), str(tmp_path / "out.rst")]) == 1
     assert not (tmp_path / "out.rst").exists()
     assert "griva.macro" in capsys.readouterr().err
+
+
+def areas_of(name, **options):
+    return open_areas(read_lef((CASES / name).read_text()), **options)
+
+
+def test_obstructed_open_only_at_pins():
+    # each pin's ring of Magic's spacing (0.28 um on met1 and met2, 0.4 um on met3), clipped at the edge
+    areas = areas_of("obstructed.lef")
+    assert areas == {
+        "li1": (0, 0),
+        "met1": (Fraction("32.0768"), 0),
+        "met2": (Fraction("6.2832"), 0),
+        "met3": (Fraction("14.08"), 0),
+        "met4": (0, 0),
+        "met5": (0, 0),
+    }
+
+
+def test_spacing_beyond_a_narrow_access():
+    # with 0.2 um of access, the rings from 0.2 um out to the spacing are beyond it
+    areas = areas_of("obstructed.lef", margin=Fraction("0.2"))
+    assert areas["met1"] == (Fraction("32.0768"), Fraction("9.1968"))
+    assert areas["met3"] == (Fraction("14.08"), Fraction("7.28"))
+
+
+def test_layer_left_open():
+    areas = areas_of("met4_open.lef")
+    assert areas["met4"] == (3500, 3500)
+    assert areas["met3"] == (Fraction("14.08"), 0)
+
+
+def test_hole_away_from_pins():
+    areas = areas_of("met2_hole.lef")
+    assert areas["met2"] == (Fraction("12.2832"), 6)
+
+
+@pytest.mark.parametrize("name, layer", [("met4_open.lef", "met4"), ("met2_hole.lef", "met2")])
+def test_check_fails_naming_the_layer(name, layer, capsys):
+    assert main(["--check", str(CASES / name)]) == 1
+    out, err = capsys.readouterr()
+    assert len(out.splitlines()) == 6
+    assert err.strip().endswith(f"open beyond its pins' access on {layer}")
+
+
+def test_check_passes(capsys):
+    assert main(["--check", str(CASES / "obstructed.lef")]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[2] == "met2      6.283 um2 open,     0.000 um2 of it beyond the pins' access"
+    assert out[-1].endswith("every routing layer obstructed but at its pins")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("obstruction_garbled.lef", "line 83: unreadable RECT"),
+    ("obstruction_cut_short.lef", "cut short"),
+    ("none.lef", "No such file"),
+])
+def test_check_fails_when_it_cannot_run(name, message, capsys):
+    assert main(["--check", str(CASES / name)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
+
+
+def test_origin_moves_every_shape():
+    # shifted 5 um right, the shapes leave a 5 um strip open along the left edge
+    text = (CASES / "obstructed.lef").read_text().replace("ORIGIN 0.000 0.000", "ORIGIN 5.000 0.000")
+    areas = open_areas(read_lef(text))
+    assert areas["li1"] == (250, 250)

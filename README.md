@@ -120,7 +120,7 @@ An integrator places GRIVA as one cell, griva, drawn by layout/griva.tcl from th
 - The ground join is a via stack under the divider's vss pin, the foot of Rg2's own strap, where stage 2's vss rail ends after running on along the bottom edge. The substrate marker (81/53) over the divider gives the divider's p-taps a substrate of their own, so the two grounds meet only there, and a join left out is an open that LVS sees (fault ground_join_left_out).
 - vdd runs from stage 2's rail up the gap to a rail along the top edge, which the divider's vdd column meets. g4 leaves the divider's gate column upward, turns right over the vdd column, and goes up to the top edge clear of inn's riser.
 
-Each port is a labelled pin on the cell's edge, declared a port in griva.spice's order with its direction and use, and the LEF (build/layout/griva.lef) is written from the same layout with every routing layer obstructed (`lef write -hide`) and metal5 obstructed over the whole outline, so that the die's routes never cross inn or o1. The macro is 295.0 by 102.0 um, 30090 um2. The pin table is generated from the LEF by griva/macro.py (`make picture`, doc/datasheet_macro.rst).
+Each port is a labelled pin on the cell's edge, declared a port in griva.spice's order with its direction and use, and the LEF (build/layout/griva.lef) is written from the same layout with li1 and metal1 to metal5 obstructed over the whole outline, open only at each pin and the spacing around it, so that the die's routes never cross inn, o1 or the divider's taps. The macro's obstruction check (`python3 -m griva.macro --check build/layout/griva.lef`, run by `make layout`, which fails with it) gives each layer's open area and the part of it beyond the pins' access, 0.5 um around each pin. On the present LEF, 13.8, 27.3 and 88.9 um2 are open around the pins on metal1, metal2 and metal3, and nothing lies open beyond their access on any layer. The macro is 295.0 by 102.0 um, 30090 um2. The pin table is generated from the LEF by griva/macro.py (`make picture`, doc/datasheet_macro.rst).
 
 | Pin | Direction | Use | Layer | Edge | Position (um) | Width (um) |
 |---|---|---|---|---|---|---|
