@@ -62,7 +62,7 @@ proc draw_griva_stage1 {} {
     set tail_ring {36.6 38.4 50.5 71.4}
     set tail_x [expr {([lindex $tail_ring 0] + [lindex $tail_ring 2]) / 2.0}]
     set tail_y [expr {([lindex $tail_ring 1] + [lindex $tail_ring 3]) / 2.0}]
-    # the n-well filter: its capacitor in a column right of the mirror, its resistor right of the tail
+    # the n-well filter: its capacitor in a column right of the mirror, its resistors right of the tail
     set well_cap_size {25.62 61.79}
     set well_cap_x [expr {[lindex $mirror_ring 2] + 1.5 + [lindex $well_cap_size 0] / 2.0}]
     set well_cap_y [expr {$rail + 0.3 + [lindex $well_cap_size 1] / 2.0}]
@@ -197,10 +197,13 @@ proc draw_griva_stage1 {} {
     box values [expr {$well_tap - 0.2}]um [expr {$well_y - 0.2}]um [expr {$well_tap + 0.2}]um [expr {$well_y + 0.2}]um
     label well c m3
 
-    # resistor, its top head on the well and its bottom head on the tail's ring, which is vdd
+    # resistor, two units in series: the first's top head on the vdd rail, the second's on the well
+    set feed_x [expr {$well_res_x + 3.0}]
+    apply $place well_res_feed sky130_fd_pr__res_high_po_0p35 $feed_x $well_res_y l 20.5 guard 0
     apply $place well_res sky130_fd_pr__res_high_po_0p35 $well_res_x $well_res_y l 20.5 guard 0
+    apply $rect m1 [expr {$feed_x - 0.25}] [expr {$well_res_y + 10.2}] [expr {$feed_x + 0.25}] [expr {$height - $rail}]
     apply $rect m1 [expr {$well_res_x - 0.25}] [expr {$well_res_y + 10.2}] [expr {$well_res_x + 0.25}] [expr {$well_y + 0.25}]
-    apply $rect m1 [lindex $tail_ring 2] [expr {$well_res_y - 12.3}] [expr {$well_res_x + 0.125}] [expr {$well_res_y - 11.8}]
+    apply $rect m1 [expr {$well_res_x - 0.125}] [expr {$well_res_y - 12.3}] [expr {$feed_x + 0.125}] [expr {$well_res_y - 11.8}]
 
     # capacitor, gate contacts on top and its ring on vss
     # The ring's top side has no metal, so the gate riser can leave upward; the sources and drains
