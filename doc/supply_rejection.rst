@@ -28,3 +28,25 @@ The path is the input pair's n-well. It is tied to vdd (Design failures, note 3)
 The gain setting acts through the input's level. At gain 4 the mid-scale input is 0.2375 V, where the pair's drains have the least room at ff_hot, and the rejection falls by 2 to 3 dB for each 60 mV lower input (51.5 dB at 0.175 V, 56.5 dB at 0.30 V). At gain 2 the same inputs cost 4.2 dB from 0.40 to 0.2375 V. The open-loop gain at gain 4's operating point is also 2.4 dB lower at ff_hot (59.5 against 61.8 dB, `signoff sim signoff/griva.toml loop --corner ff_hot`), which the output-referred rejection feels at 1 kHz, where the loop still has nearly its DC gain. We did not separate these parts further.
 
 It is not a fault. The n-well sits on vdd because a source-tied n-well left the pair out of saturation at the 0.15 V input at ff_hot, and the mend for both is a change of the first stage's architecture, as for the fs_hot crossing in the pending list. A filter on the n-well alone would need a time constant of hundreds of microseconds to act at 1 kHz, tens of megaohms against the well's few hundred femtofarads. The rejection is stated in the datasheet as it is, with the output's error for 10 mV of supply ripple at 1, 10 and 30 MHz (rows supply_ripple and supply_ripple_g4), where a processor's supply carries most of its noise.
+
+The filtered n-well
+-------------------
+
+The same path carries the supply into the pair at high frequency. A trial on the schematic with the extracted line (design review, sixth round) showed the output-referred rejection at gain 2 rising from 18.5 to 42.0 dB at 10 MHz and from 14.7 to 34.0 dB at 30 MHz at ss_cold once the n-well alone sat on a quiet source. The well carries only its junction leakage, so it can be filtered where the supply cannot. griva_stage1 now feeds the well from vdd through 40 kOhm of res_high_po (two 20.5 um units of res_high_po_0p35 in series) and holds it to vss with 1350 um2 of nfet_01v8 gate (five 60 um fingers at l = 4.5 um, about 10 pF). The pole sits near 400 kHz, so the filter does nothing at 1 kHz, where gain 4's dip stays. The well's DC level stays within microvolts of vdd, so the headroom that the body effect buys at the 0.15 V input does not move.
+
+The runs below are `signoff sim signoff/griva.toml supply_rejection --corner CORNER` on both extracted blocks with the extracted line, the first two columns with the filter of 20 kOhm that was drawn first, the others with 40 kOhm.
+
+=========  ======================  ======================  ======================
+Corner     20 kOhm, gain 2         40 kOhm, gain 2         40 kOhm, gain 4
+           (10 and 30 MHz)         (10 and 30 MHz)         (10 and 30 MHz)
+=========  ======================  ======================  ======================
+tt         36.3 and 29.2 dB        38.1 and 29.4 dB        38.2 and 31.2 dB
+ss_cold    36.2 and 29.7 dB        38.1 and 30.0 dB        38.5 and 32.1 dB
+ss_hot                             36.1 and 29.1 dB        36.9 and 30.4 dB
+ff_cold    37.9 and 29.0 dB        39.9 and 29.3 dB        39.2 and 31.6 dB
+ff_hot                             37.3 and 28.5 dB        36.8 and 30.1 dB
+=========  ======================  ======================  ======================
+
+At 10 MHz the 20 kOhm filter left the rejection 3.7 dB short of a quiet well at ss_cold (36.2 against 39.9 dB), and 40 kOhm closes half of that. At 30 MHz the filter no longer decides the figure. With the well on an ideal quiet source the same ss_cold deck gives 30.2 dB, and 40 kOhm already gives 30.0 dB. What is left is stage 2's own coupling of out to vdd: M7's drain junction to its n-well and its gate-drain capacitance from vbp, which follows vdd by design, and 85 fF of wiring, mostly stage 2's drain plate over M7's source stripes. Taking the 85 fF out of the extracted netlist alone raises the 30 MHz figure to 32.0 dB with the quiet well, and to 31.2 dB with the filter at ff_cold. The rows hold 35 dB at 10 MHz and 28 dB at 30 MHz at both gains and every corner. The 30 dB that the plan aimed at for 30 MHz needs stage 2 drawn with less of out over vdd, or more loop gain there, and is not built.
+
+Each trial row above edits one line of the extracted deck that signoff wrote (build/.../supply_rejection/CORNER/cells.spice), runs it once with ngspice, and is not part of any make target.

@@ -12,7 +12,7 @@ import numpy as np
 from scipy.optimize import minimize
 
 from griva.model_fit import (
-    FitError, bias_tail, fit_open_loop, fit_transfer, input_capacitance, level_slopes, slew_rates,
+    WELL_WINDOW, FitError, bias_tail, fit_open_loop, fit_transfer, input_capacitance, level_slopes, slew_rates,
 )
 from griva.rawfile import read_raw
 from griva.settling import worse_edge
@@ -153,7 +153,7 @@ def fit(corner):
 
     plot = runs["slew.raw"]
     slew = slew_rates(plot["time"], plot["v(out)"], *EDGES)
-    tail = bias_tail(plot["time"], plot["v(out)"], *EDGES)
+    well, tail = tails(plot)
 
     plot = runs["input_capacitance.raw"]
     capacitance = input_capacitance(
@@ -169,6 +169,7 @@ def fit(corner):
         "vhigh": transfer.vhigh, "whigh": transfer.whigh, "vlow": transfer.vlow, "wlow": transfer.wlow,
         "cin": capacitance[0], "cdiff": capacitance[1],
         "bias_kick": -tail[0] / GAIN, "tau_bias": tail[1],
+        "well_kick": -well[0] / GAIN, "tau_well": well[1],
     }
     if not np.isfinite(parameters["fz"]):
         raise FitError("the open-loop fit found no zero")
@@ -181,6 +182,8 @@ def fit(corner):
         "transfer_misfit_pct": 100 * transfer.misfit,
         "transistor_tail_per_v": tail[0],
         "transistor_tail_ns": tail[1] * 1e9,
+        "transistor_well_tail_per_v": well[0],
+        "transistor_well_tail_ns": well[1] * 1e9,
     }
     return parameters, figures, runs
 
@@ -219,21 +222,30 @@ def fit_slewing(corner, parameters, transistor):
     return parameters, slew_rates(plot["time"], plot["v(out)"], *EDGES), best
 
 
+def tails(plot):
+    """The well's tail from the late window, then the bias line's with the well's taken off."""
+    well = bias_tail(plot["time"], plot["v(out)"], *EDGES, window=WELL_WINDOW)
+    return well, bias_tail(plot["time"], plot["v(out)"], *EDGES, slower=well)
+
+
 def fit_bias_tail(corner, parameters, transistor):
-    """The bias line's kick and time constant, scaled in a fixed number of rounds until the
-    model's tail after its 1 V steps has the transistors'. The first guess takes the offset's
-    gain to the output as 1 / beta and the kick as starting at the half-way crossing; at the
-    sign-off corners the rounds bring the kick down to 0.83 to 0.88 of it."""
-    target = bias_tail(transistor["time"], transistor["v(out)"], *EDGES)
+    """The kicks and time constants of the bias line and the well, scaled in a fixed number of
+    rounds until the model's tails after its 1 V steps are the transistors'. The first guess takes
+    the offset's gain to the output as 1 / beta and each kick as starting at the half-way
+    crossing; at the sign-off corners the rounds bring the bias line's kick down to 0.83 to 0.88
+    of it."""
+    targets = tails(transistor)
+    names = (("well_kick", "tau_well"), ("bias_kick", "tau_bias"))
     for index in range(TAIL_ROUNDS + 1):
         plot = corner.simulate("model_slew", ["model_slew.raw"], parameters, run=f"tail{index}")["model_slew.raw"]
-        tail = bias_tail(plot["time"], plot["v(out)"], *EDGES)
+        found = tails(plot)
         if index == TAIL_ROUNDS:
-            return parameters, tail
-        if tail[0] == 0 or np.sign(tail[0]) != np.sign(target[0]):
-            raise FitError(f"the model's tail ({tail[0]:.3g} per volt) does not follow the transistors' ({target[0]:.3g})")
-        parameters = dict(parameters, bias_kick=parameters["bias_kick"] * target[0] / tail[0],
-                          tau_bias=parameters["tau_bias"] * target[1] / tail[1])
+            return parameters, found
+        for (kick, tau), target, tail in zip(names, targets, found):
+            if tail[0] == 0 or np.sign(tail[0]) != np.sign(target[0]):
+                raise FitError(f"the model's {kick} tail ({tail[0]:.3g} per volt) does not follow the transistors' ({target[0]:.3g})")
+            parameters = dict(parameters, **{kick: parameters[kick] * target[0] / tail[0],
+                                             tau: parameters[tau] * target[1] / tail[1]})
 
 
 def simplex(start):
@@ -314,9 +326,11 @@ def main(arguments=None):
         figures["model_slew_rise_v_per_us"] = slopes[0] * 1e-6
         figures["model_slew_fall_v_per_us"] = slopes[1] * 1e-6
         figures["slew_step_misfit_mv"] = misfit * 1e3
-        parameters, tail = fit_bias_tail(corner, parameters, runs["slew.raw"])
+        parameters, (well, tail) = fit_bias_tail(corner, parameters, runs["slew.raw"])
         figures["model_tail_per_v"] = tail[0]
         figures["model_tail_ns"] = tail[1] * 1e9
+        figures["model_well_tail_per_v"] = well[0]
+        figures["model_well_tail_ns"] = well[1] * 1e9
 
         transistor, model = steps(corner, parameters, "g2")
         transistor_g4, model_g4 = steps(corner, parameters, "g4")
@@ -348,6 +362,8 @@ def main(arguments=None):
             "cdiff_ff": parameters["cdiff"] * 1e15,
             "bias_kick_mv_per_v": parameters["bias_kick"] * 1e3,
             "tau_bias_ns": parameters["tau_bias"] * 1e9,
+            "well_kick_mv_per_v": parameters["well_kick"] * 1e3,
+            "tau_well_ns": parameters["tau_well"] * 1e9,
         })
 
         if options.without_cin:

@@ -66,8 +66,10 @@ proc draw_griva_stage1 {} {
     set well_cap_size {25.62 61.79}
     set well_cap_x [expr {[lindex $mirror_ring 2] + 1.5 + [lindex $well_cap_size 0] / 2.0}]
     set well_cap_y [expr {$rail + 0.3 + [lindex $well_cap_size 1] / 2.0}]
-    set well_res_x 56.0
+    set well_res_x 54.0
     set well_res_y 54.0
+    set well_res_pitch 3.0
+    set well_res_units 2
     set well_y [expr {$pair_y + 27.0}]
     set width [expr {$well_cap_x + [lindex $well_cap_size 0] / 2.0 + 1.0}]
     set height [expr {[lindex $tail_ring 3] - 0.25 + $rail}]
@@ -197,13 +199,21 @@ proc draw_griva_stage1 {} {
     box values [expr {$well_tap - 0.2}]um [expr {$well_y - 0.2}]um [expr {$well_tap + 0.2}]um [expr {$well_y + 0.2}]um
     label well c m3
 
-    # resistor, two units in series: the first's top head on the vdd rail, the second's on the well
-    set feed_x [expr {$well_res_x + 3.0}]
-    apply $place well_res_feed sky130_fd_pr__res_high_po_0p35 $feed_x $well_res_y l 20.5 guard 0
-    apply $place well_res sky130_fd_pr__res_high_po_0p35 $well_res_x $well_res_y l 20.5 guard 0
-    apply $rect m1 [expr {$feed_x - 0.25}] [expr {$well_res_y + 10.2}] [expr {$feed_x + 0.25}] [expr {$height - $rail}]
-    apply $rect m1 [expr {$well_res_x - 0.25}] [expr {$well_res_y + 10.2}] [expr {$well_res_x + 0.25}] [expr {$well_y + 0.25}]
-    apply $rect m1 [expr {$well_res_x - 0.125}] [expr {$well_res_y - 12.3}] [expr {$feed_x + 0.125}] [expr {$well_res_y - 11.8}]
+    # resistor, units in series side by side
+    # The first unit's top head is on the well, and the heads join in turn at the bottom and the
+    # top. An even count leaves the last unit's top head free for the vdd rail.
+    for {set k 0} {$k < $well_res_units} {incr k} {
+        set x [expr {$well_res_x + $k * $well_res_pitch}]
+        apply $place well_res_$k sky130_fd_pr__res_high_po_0p35 $x $well_res_y l 20.5 guard 0
+        if {$k == 0} {
+            apply $rect m1 [expr {$x - 0.25}] [expr {$well_res_y + 10.2}] [expr {$x + 0.25}] [expr {$well_y + 0.25}]
+        } elseif {$k % 2} {
+            apply $rect m1 [expr {$x - $well_res_pitch - 0.125}] [expr {$well_res_y - 12.3}] [expr {$x + 0.125}] [expr {$well_res_y - 11.8}]
+        } else {
+            apply $rect m1 [expr {$x - $well_res_pitch - 0.125}] [expr {$well_res_y + 11.8}] [expr {$x + 0.125}] [expr {$well_res_y + 12.3}]
+        }
+    }
+    apply $rect m1 [expr {$x - 0.25}] [expr {$well_res_y + 10.2}] [expr {$x + 0.25}] [expr {$height - $rail}]
 
     # capacitor, gate contacts on top and its ring on vss
     # The ring's top side has no metal, so the gate riser can leave upward; the sources and drains

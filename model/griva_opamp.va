@@ -6,7 +6,7 @@
 module griva_opamp_model(inp, inn, out, vss);
     inout inp, inn, out, vss;
     electrical inp, inn, out, vss;
-    electrical dominant, second, slope, lead, bias;
+    electrical dominant, second, slope, lead, bias, well;
 
     // gain, poles and zero; fz < 0 puts the zero in the right half-plane
     parameter real a0 = 2000 from (1:inf);
@@ -39,6 +39,10 @@ module griva_opamp_model(inp, inn, out, vss);
     // tau_bias and meanwhile shifts the input offset by bias_kick per volt of the step
     parameter real bias_kick = 0;
     parameter real tau_bias = 100e-9 from (0:inf);
+    // the pair's filtered n-well: the same step kicks it through the pair, and it recovers through
+    // its filter with tau_well, shifting the input offset by well_kick per volt of the step
+    parameter real well_kick = 0;
+    parameter real tau_well = 400e-9 from (0:inf);
     // inverting input: to ground, and to the non-inverting input through the pair
     parameter real cin = 0 from [0:inf);
     parameter real cdiff = 0 from [0:inf);
@@ -75,7 +79,7 @@ module griva_opamp_model(inp, inn, out, vss);
         tauz = (1 + fz_slope * level) / (`M_TWO_PI * fz);
 
         // input transconductance, tanh-limited at the slew rate of each edge
-        vid = V(inp, vss) - V(inn, vss) - vos - bias_kick * V(bias, vss);
+        vid = V(inp, vss) - V(inn, vss) - vos - bias_kick * V(bias, vss) - well_kick * V(well, vss);
         limit = vid > 0 ? slew_rise : slew_fall;
         drive = limit * tanh(wu * vid / limit);
 
@@ -101,6 +105,8 @@ module griva_opamp_model(inp, inn, out, vss);
 
         // bias line: the output high-passed with tau_bias
         I(bias, vss) <+ unit_g * (V(bias, vss) + ddt(tau_bias * (V(bias, vss) - V(second, vss))));
+        // the well: the output high-passed with tau_well
+        I(well, vss) <+ unit_g * (V(well, vss) + ddt(tau_well * (V(well, vss) - V(second, vss))));
         // inverting input capacitance
         I(inn, vss) <+ ddt(cin * V(inn, vss));
         I(inp, inn) <+ ddt(cdiff * V(inp, inn));
