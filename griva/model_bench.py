@@ -153,7 +153,7 @@ def fit(corner):
 
     plot = runs["slew.raw"]
     slew = slew_rates(plot["time"], plot["v(out)"], *EDGES)
-    well, tail = tails(plot)
+    well, rise, fall = tails(plot)
 
     plot = runs["input_capacitance.raw"]
     capacitance = input_capacitance(
@@ -168,7 +168,7 @@ def fit(corner):
         "vos": transfer.offset, "vmid": transfer.vmid, "square": transfer.square, "cubic": transfer.cubic,
         "vhigh": transfer.vhigh, "whigh": transfer.whigh, "vlow": transfer.vlow, "wlow": transfer.wlow,
         "cin": capacitance[0], "cdiff": capacitance[1],
-        "bias_kick": -tail[0] / GAIN, "tau_bias": tail[1],
+        "bias_kick_rise": -rise[0] / GAIN, "bias_kick_fall": -fall[0] / GAIN, "tau_bias": np.sqrt(rise[1] * fall[1]),
         "well_kick": -well[0] / GAIN, "tau_well": well[1],
     }
     if not np.isfinite(parameters["fz"]):
@@ -180,8 +180,10 @@ def fit(corner):
         "open_loop_misfit_db": open_loop.misfit_db,
         "open_loop_misfit_deg": open_loop.misfit_deg,
         "transfer_misfit_pct": 100 * transfer.misfit,
-        "transistor_tail_per_v": tail[0],
-        "transistor_tail_ns": tail[1] * 1e9,
+        "transistor_tail_rise_per_v": rise[0],
+        "transistor_tail_fall_per_v": fall[0],
+        "transistor_tail_rise_ns": rise[1] * 1e9,
+        "transistor_tail_fall_ns": fall[1] * 1e9,
         "transistor_well_tail_per_v": well[0],
         "transistor_well_tail_ns": well[1] * 1e9,
     }
@@ -223,29 +225,38 @@ def fit_slewing(corner, parameters, transistor):
 
 
 def tails(plot):
-    """The well's tail from the late window, then the bias line's with the well's taken off."""
+    """The well's tail from the late window of both edges, then the bias line's on each edge with
+    the well's taken off: (well, rise, fall)."""
     well = bias_tail(plot["time"], plot["v(out)"], *EDGES, window=WELL_WINDOW)
-    return well, bias_tail(plot["time"], plot["v(out)"], *EDGES, slower=well)
+    rise = bias_tail(plot["time"], plot["v(out)"], *EDGES, slower=well, edges=(0,))
+    fall = bias_tail(plot["time"], plot["v(out)"], *EDGES, slower=well, edges=(1,))
+    return well, rise, fall
 
 
 def fit_bias_tail(corner, parameters, transistor):
-    """The kicks and time constants of the bias line and the well, scaled in a fixed number of
-    rounds until the model's tails after its 1 V steps are the transistors'. The first guess takes
-    the offset's gain to the output as 1 / beta and each kick as starting at the half-way
-    crossing; at the sign-off corners the rounds bring the bias line's kick down to 0.83 to 0.88
-    of it."""
+    """The bias line's kick on each edge and its time constant, and the well's kick and time
+    constant, scaled in a fixed number of rounds until the model's tails after its 1 V steps are
+    the transistors'. The bias line's one time constant takes the mean ratio of the two edges'.
+    The first guess takes the offset's gain to the output as 1 / beta and each kick as starting
+    at the half-way crossing."""
     targets = tails(transistor)
-    names = (("well_kick", "tau_well"), ("bias_kick", "tau_bias"))
     for index in range(TAIL_ROUNDS + 1):
         plot = corner.simulate("model_slew", ["model_slew.raw"], parameters, run=f"tail{index}")["model_slew.raw"]
         found = tails(plot)
         if index == TAIL_ROUNDS:
             return parameters, found
-        for (kick, tau), target, tail in zip(names, targets, found):
+        for name, target, tail in zip(("well", "rise", "fall"), targets, found):
             if tail[0] == 0 or np.sign(tail[0]) != np.sign(target[0]):
-                raise FitError(f"the model's {kick} tail ({tail[0]:.3g} per volt) does not follow the transistors' ({target[0]:.3g})")
-            parameters = dict(parameters, **{kick: parameters[kick] * target[0] / tail[0],
-                                             tau: parameters[tau] * target[1] / tail[1]})
+                raise FitError(f"the model's {name} tail ({tail[0]:.3g} per volt) does not follow the transistors' ({target[0]:.3g})")
+        (well, rise, fall), (model_well, model_rise, model_fall) = targets, found
+        parameters = dict(
+            parameters,
+            well_kick=parameters["well_kick"] * well[0] / model_well[0],
+            tau_well=parameters["tau_well"] * well[1] / model_well[1],
+            bias_kick_rise=parameters["bias_kick_rise"] * rise[0] / model_rise[0],
+            bias_kick_fall=parameters["bias_kick_fall"] * fall[0] / model_fall[0],
+            tau_bias=parameters["tau_bias"] * np.sqrt(rise[1] / model_rise[1] * fall[1] / model_fall[1]),
+        )
 
 
 def simplex(start):
@@ -326,9 +337,11 @@ def main(arguments=None):
         figures["model_slew_rise_v_per_us"] = slopes[0] * 1e-6
         figures["model_slew_fall_v_per_us"] = slopes[1] * 1e-6
         figures["slew_step_misfit_mv"] = misfit * 1e3
-        parameters, (well, tail) = fit_bias_tail(corner, parameters, runs["slew.raw"])
-        figures["model_tail_per_v"] = tail[0]
-        figures["model_tail_ns"] = tail[1] * 1e9
+        parameters, (well, rise, fall) = fit_bias_tail(corner, parameters, runs["slew.raw"])
+        figures["model_tail_rise_per_v"] = rise[0]
+        figures["model_tail_fall_per_v"] = fall[0]
+        figures["model_tail_rise_ns"] = rise[1] * 1e9
+        figures["model_tail_fall_ns"] = fall[1] * 1e9
         figures["model_well_tail_per_v"] = well[0]
         figures["model_well_tail_ns"] = well[1] * 1e9
 
@@ -360,7 +373,8 @@ def main(arguments=None):
             "wlow_mv": parameters["wlow"] * 1e3,
             "cin_ff": parameters["cin"] * 1e15,
             "cdiff_ff": parameters["cdiff"] * 1e15,
-            "bias_kick_mv_per_v": parameters["bias_kick"] * 1e3,
+            "bias_kick_rise_mv_per_v": parameters["bias_kick_rise"] * 1e3,
+            "bias_kick_fall_mv_per_v": parameters["bias_kick_fall"] * 1e3,
             "tau_bias_ns": parameters["tau_bias"] * 1e9,
             "well_kick_mv_per_v": parameters["well_kick"] * 1e3,
             "tau_well_ns": parameters["tau_well"] * 1e9,

@@ -304,10 +304,10 @@ TAIL_TAU = (5e-9, 2e-6)
 WELL_WINDOW = (700e-9, 1700e-9)
 
 
-def bias_tail(time, output, rise, fall, window=TAIL_WINDOW, slower=None):
-    """Amplitude per volt of step and time constant of the tail after both edges, fitted over
-    window from the half-way crossing. slower, the (amplitude, tau) of a slower tail fitted in a
-    later window, is taken off the output first."""
+def bias_tail(time, output, rise, fall, window=TAIL_WINDOW, slower=None, edges=(0, 1)):
+    """Amplitude per volt of step and time constant of the tail after the edges named by index
+    (0 the first, 1 the second), fitted over window from the half-way crossing. slower, the
+    (amplitude, tau) of a slower tail fitted in a later window, is taken off the output first."""
     time, output = _vectors(np.real(time).astype(float), np.real(output).astype(float))
     if np.any(np.diff(time) <= 0):
         raise FitError("time must rise strictly")
@@ -321,12 +321,16 @@ def bias_tail(time, output, rise, fall, window=TAIL_WINDOW, slower=None):
 
     # A slow tail has not quite died when the final level is taken, so each fitted exponential is
     # measured from its own mean over that edge's final window.
+    chosen = edges
     ages, residuals, edges, final_ages = [], [], [], []
 
     def settled(tau):
         return np.array([np.mean(np.exp(-age / tau)) for age in final_ages])[edges]
 
     for index, (edge, end) in enumerate(((rise, fall), (fall, time[-1]))):
+        if index not in chosen:
+            final_ages.append(np.zeros(1))
+            continue
         before, final = mean(edge - TAIL_FINAL, edge), mean(end - TAIL_FINAL, end)
         step = final - before
         if abs(step) < 1e-3:

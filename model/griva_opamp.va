@@ -36,8 +36,10 @@ module griva_opamp_model(inp, inn, out, vss);
     parameter real wlow = 0.1 from (0:inf);
 
     // bias line: an output step kicks the current sources' gate line, which recovers with
-    // tau_bias and meanwhile shifts the input offset by bias_kick per volt of the step
-    parameter real bias_kick = 0;
+    // tau_bias and meanwhile shifts the input offset by bias_kick_rise or bias_kick_fall per volt
+    // of a rising or falling step
+    parameter real bias_kick_rise = 0;
+    parameter real bias_kick_fall = 0;
     parameter real tau_bias = 100e-9 from (0:inf);
     // the pair's filtered n-well: the same step kicks it through the pair, and it recovers through
     // its filter with tau_well, shifting the input offset by well_kick per volt of the step
@@ -59,7 +61,7 @@ module griva_opamp_model(inp, inn, out, vss);
     // rail cannot overflow.
     localparam real wall_limit = 40;
 
-    real wu, level, tau2, tauz, vid, limit, drive, u, high, low, shape, lag, rate;
+    real wu, level, tau2, tauz, kick, vid, limit, drive, u, high, low, shape, lag, rate;
 
     analog function real wall;
         input x;
@@ -79,7 +81,8 @@ module griva_opamp_model(inp, inn, out, vss);
         tauz = (1 + fz_slope * level) / (`M_TWO_PI * fz);
 
         // input transconductance, tanh-limited at the slew rate of each edge
-        vid = V(inp, vss) - V(inn, vss) - vos - bias_kick * V(bias, vss) - well_kick * V(well, vss);
+        kick = V(bias, vss) > 0 ? bias_kick_rise : bias_kick_fall;
+        vid = V(inp, vss) - V(inn, vss) - vos - kick * V(bias, vss) - well_kick * V(well, vss);
         limit = vid > 0 ? slew_rise : slew_fall;
         drive = limit * tanh(wu * vid / limit);
 

@@ -183,6 +183,21 @@ def test_well_and_bias_tails_apart(fast, slow):
     assert bias_tail(time, output, 1e-6, 3e-6)[1] != pytest.approx(fast[1], rel=0.2)
 
 
+def test_bias_tail_by_edge():
+    # the bias line kicks a rising step twice as hard as a falling one, as the transistors do
+    rising, falling, slow = (9e-4, 70e-9), (4e-4, 70e-9), (7e-5, 450e-9)
+    time, first = tailed_steps(*rising)
+    _, second = tailed_steps(*falling)
+    _, with_slow = tailed_steps(*slow)
+    _, bare = tailed_steps(0.0, slow[1])
+    output = np.where(time < 3e-6, first, second) + with_slow - bare
+    well = bias_tail(time, output, 1e-6, 3e-6, window=WELL_WINDOW)
+    for edges, (amplitude, tau) in (((0,), rising), ((1,), falling)):
+        found = bias_tail(time, output, 1e-6, 3e-6, slower=well, edges=edges)
+        assert found[0] == pytest.approx(amplitude, rel=0.03)
+        assert found[1] == pytest.approx(tau, rel=0.03)
+
+
 def test_well_tail_needs_room():
     time, output = tailed_steps(8e-4, 80e-9)
     short = time < 4.5e-6
