@@ -153,7 +153,7 @@ def fit(corner):
 
     plot = runs["slew.raw"]
     slew = slew_rates(plot["time"], plot["v(out)"], *EDGES)
-    well, rise, fall = tails(plot)
+    well, ((rise, fall), tau) = tails(plot)
 
     plot = runs["input_capacitance.raw"]
     capacitance = input_capacitance(
@@ -168,7 +168,7 @@ def fit(corner):
         "vos": transfer.offset, "vmid": transfer.vmid, "square": transfer.square, "cubic": transfer.cubic,
         "vhigh": transfer.vhigh, "whigh": transfer.whigh, "vlow": transfer.vlow, "wlow": transfer.wlow,
         "cin": capacitance[0], "cdiff": capacitance[1],
-        "bias_kick_rise": -rise[0] / GAIN, "bias_kick_fall": -fall[0] / GAIN, "tau_bias": np.sqrt(rise[1] * fall[1]),
+        "bias_kick_rise": -rise / GAIN, "bias_kick_fall": -fall / GAIN, "tau_bias": tau,
         "well_kick": -well[0] / GAIN, "tau_well": well[1],
     }
     if not np.isfinite(parameters["fz"]):
@@ -180,10 +180,9 @@ def fit(corner):
         "open_loop_misfit_db": open_loop.misfit_db,
         "open_loop_misfit_deg": open_loop.misfit_deg,
         "transfer_misfit_pct": 100 * transfer.misfit,
-        "transistor_tail_rise_per_v": rise[0],
-        "transistor_tail_fall_per_v": fall[0],
-        "transistor_tail_rise_ns": rise[1] * 1e9,
-        "transistor_tail_fall_ns": fall[1] * 1e9,
+        "transistor_tail_rise_per_v": rise,
+        "transistor_tail_fall_per_v": fall,
+        "transistor_tail_ns": tau * 1e9,
         "transistor_well_tail_per_v": well[0],
         "transistor_well_tail_ns": well[1] * 1e9,
     }
@@ -225,37 +224,34 @@ def fit_slewing(corner, parameters, transistor):
 
 
 def tails(plot):
-    """The well's tail from the late window of both edges, then the bias line's on each edge with
-    the well's taken off: (well, rise, fall)."""
+    """The well's tail from the late window of both edges, then the bias line's with the well's
+    taken off, one amplitude an edge and one time constant: (well, ((rise, fall), tau))."""
     well = bias_tail(plot["time"], plot["v(out)"], *EDGES, window=WELL_WINDOW)
-    rise = bias_tail(plot["time"], plot["v(out)"], *EDGES, slower=well, edges=(0,))
-    fall = bias_tail(plot["time"], plot["v(out)"], *EDGES, slower=well, edges=(1,))
-    return well, rise, fall
+    return well, bias_tail(plot["time"], plot["v(out)"], *EDGES, slower=well, by_edge=True)
 
 
 def fit_bias_tail(corner, parameters, transistor):
     """The bias line's kick on each edge and its time constant, and the well's kick and time
     constant, scaled in a fixed number of rounds until the model's tails after its 1 V steps are
-    the transistors'. The bias line's one time constant takes the mean ratio of the two edges'.
-    The first guess takes the offset's gain to the output as 1 / beta and each kick as starting
-    at the half-way crossing."""
-    targets = tails(transistor)
+    the transistors'. The first guess takes the offset's gain to the output as 1 / beta and each
+    kick as starting at the half-way crossing."""
+    well, ((rise, fall), tau) = tails(transistor)
     for index in range(TAIL_ROUNDS + 1):
         plot = corner.simulate("model_slew", ["model_slew.raw"], parameters, run=f"tail{index}")["model_slew.raw"]
         found = tails(plot)
         if index == TAIL_ROUNDS:
             return parameters, found
-        for name, target, tail in zip(("well", "rise", "fall"), targets, found):
-            if tail[0] == 0 or np.sign(tail[0]) != np.sign(target[0]):
-                raise FitError(f"the model's {name} tail ({tail[0]:.3g} per volt) does not follow the transistors' ({target[0]:.3g})")
-        (well, rise, fall), (model_well, model_rise, model_fall) = targets, found
+        model_well, ((model_rise, model_fall), model_tau) = found
+        for name, target, tail in (("well", well[0], model_well[0]), ("rise", rise, model_rise), ("fall", fall, model_fall)):
+            if tail == 0 or np.sign(tail) != np.sign(target):
+                raise FitError(f"the model's {name} tail ({tail:.3g} per volt) does not follow the transistors' ({target:.3g})")
         parameters = dict(
             parameters,
             well_kick=parameters["well_kick"] * well[0] / model_well[0],
             tau_well=parameters["tau_well"] * well[1] / model_well[1],
-            bias_kick_rise=parameters["bias_kick_rise"] * rise[0] / model_rise[0],
-            bias_kick_fall=parameters["bias_kick_fall"] * fall[0] / model_fall[0],
-            tau_bias=parameters["tau_bias"] * np.sqrt(rise[1] / model_rise[1] * fall[1] / model_fall[1]),
+            bias_kick_rise=parameters["bias_kick_rise"] * rise / model_rise,
+            bias_kick_fall=parameters["bias_kick_fall"] * fall / model_fall,
+            tau_bias=parameters["tau_bias"] * tau / model_tau,
         )
 
 
@@ -337,11 +333,10 @@ def main(arguments=None):
         figures["model_slew_rise_v_per_us"] = slopes[0] * 1e-6
         figures["model_slew_fall_v_per_us"] = slopes[1] * 1e-6
         figures["slew_step_misfit_mv"] = misfit * 1e3
-        parameters, (well, rise, fall) = fit_bias_tail(corner, parameters, runs["slew.raw"])
-        figures["model_tail_rise_per_v"] = rise[0]
-        figures["model_tail_fall_per_v"] = fall[0]
-        figures["model_tail_rise_ns"] = rise[1] * 1e9
-        figures["model_tail_fall_ns"] = fall[1] * 1e9
+        parameters, (well, ((rise, fall), tau)) = fit_bias_tail(corner, parameters, runs["slew.raw"])
+        figures["model_tail_rise_per_v"] = rise
+        figures["model_tail_fall_per_v"] = fall
+        figures["model_tail_ns"] = tau * 1e9
         figures["model_well_tail_per_v"] = well[0]
         figures["model_well_tail_ns"] = well[1] * 1e9
 

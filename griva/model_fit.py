@@ -304,10 +304,11 @@ TAIL_TAU = (5e-9, 2e-6)
 WELL_WINDOW = (700e-9, 1700e-9)
 
 
-def bias_tail(time, output, rise, fall, window=TAIL_WINDOW, slower=None, edges=(0, 1)):
-    """Amplitude per volt of step and time constant of the tail after the edges named by index
-    (0 the first, 1 the second), fitted over window from the half-way crossing. slower, the
-    (amplitude, tau) of a slower tail fitted in a later window, is taken off the output first."""
+def bias_tail(time, output, rise, fall, window=TAIL_WINDOW, slower=None, by_edge=False):
+    """Amplitude per volt of step and time constant of the tail after both edges, fitted over
+    window from the half-way crossing. slower, the (amplitude, tau) of a slower tail fitted in a
+    later window, is taken off the output first. With by_edge, each edge has its own amplitude
+    and the two share the time constant: ((rise amplitude, fall amplitude), tau)."""
     time, output = _vectors(np.real(time).astype(float), np.real(output).astype(float))
     if np.any(np.diff(time) <= 0):
         raise FitError("time must rise strictly")
@@ -321,16 +322,12 @@ def bias_tail(time, output, rise, fall, window=TAIL_WINDOW, slower=None, edges=(
 
     # A slow tail has not quite died when the final level is taken, so each fitted exponential is
     # measured from its own mean over that edge's final window.
-    chosen = edges
     ages, residuals, edges, final_ages = [], [], [], []
 
     def settled(tau):
         return np.array([np.mean(np.exp(-age / tau)) for age in final_ages])[edges]
 
     for index, (edge, end) in enumerate(((rise, fall), (fall, time[-1]))):
-        if index not in chosen:
-            final_ages.append(np.zeros(1))
-            continue
         before, final = mean(edge - TAIL_FINAL, edge), mean(end - TAIL_FINAL, end)
         step = final - before
         if abs(step) < 1e-3:
@@ -356,8 +353,9 @@ def bias_tail(time, output, rise, fall, window=TAIL_WINDOW, slower=None, edges=(
     residuals = residuals / scale
 
     def misfit(values):
-        amplitude, log_tau = values
+        *amplitudes, log_tau = values
         tau = np.exp(log_tau)
+        amplitude = np.array(amplitudes)[edges] if by_edge else amplitudes[0]
         return amplitude * (np.exp(-ages / tau) - settled(tau)) - residuals
 
     # start from a straight line through the logarithm of the points of the first one's sign
@@ -366,12 +364,16 @@ def bias_tail(time, output, rise, fall, window=TAIL_WINDOW, slower=None, edges=(
         raise FitError("the output shows no tail after its steps")
     slope, intercept = np.polyfit(ages[same], np.log(np.abs(residuals[same])), 1)
     guess = float(np.clip(-1 / slope if slope < 0 else TAIL_TAU[1], *TAIL_TAU))
-    start = [np.sign(residuals[0]) * np.exp(intercept), np.log(guess)]
-    solution = least_squares(misfit, start, bounds=([-np.inf, np.log(TAIL_TAU[0])], [np.inf, np.log(TAIL_TAU[1])]))
+    count = 2 if by_edge else 1
+    start = [np.sign(residuals[0]) * np.exp(intercept)] * count + [np.log(guess)]
+    bounds = ([-np.inf] * count + [np.log(TAIL_TAU[0])], [np.inf] * count + [np.log(TAIL_TAU[1])])
+    solution = least_squares(misfit, start, bounds=bounds)
     if not solution.success:
         raise FitError("the tail fit did not converge")
-    amplitude, tau = scale * float(solution.x[0]), float(np.exp(solution.x[1]))
-    return amplitude, tau
+    amplitudes, tau = scale * solution.x[:count], float(np.exp(solution.x[-1]))
+    if by_edge:
+        return (float(amplitudes[0]), float(amplitudes[1])), tau
+    return float(amplitudes[0]), tau
 
 
 def input_capacitance(frequency, current, inverting, noninverting, highest=np.inf):

@@ -192,10 +192,12 @@ def test_bias_tail_by_edge():
     _, bare = tailed_steps(0.0, slow[1])
     output = np.where(time < 3e-6, first, second) + with_slow - bare
     well = bias_tail(time, output, 1e-6, 3e-6, window=WELL_WINDOW)
-    for edges, (amplitude, tau) in (((0,), rising), ((1,), falling)):
-        found = bias_tail(time, output, 1e-6, 3e-6, slower=well, edges=edges)
-        assert found[0] == pytest.approx(amplitude, rel=0.03)
-        assert found[1] == pytest.approx(tau, rel=0.03)
+    (rise, fall), tau = bias_tail(time, output, 1e-6, 3e-6, slower=well, by_edge=True)
+    assert rise == pytest.approx(rising[0], rel=0.03)
+    assert fall == pytest.approx(falling[0], rel=0.03)
+    assert tau == pytest.approx(70e-9, rel=0.03)
+    # one amplitude for both edges lands between them
+    assert falling[0] < bias_tail(time, output, 1e-6, 3e-6, slower=well)[0] < rising[0]
 
 
 def test_well_tail_needs_room():
