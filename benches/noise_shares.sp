@@ -55,11 +55,10 @@ let feedback_rg = onoise_r.xdut.xfeedback.xrg1a.x0.rbody^2 + onoise_r.xdut.xfeed
 let feedback = feedback_rf + feedback_rg
 let switches = onoise.m.xdut.xfeedback.xs2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xfeedback.xs4.msky130_fd_pr__nfet_01v8^2
 let source = onoise_rsrc^2
-let well = onoise_r.xdut.xcore.xstage1.xrwell.x0.rbody^2 + onoise_r.xdut.xcore.xstage1.xrwell.x0.rhead^2 + onoise.m.xdut.xcore.xstage1.xmwell.msky130_fd_pr__nfet_01v8^2
-let bias = total - m1 - m2 - m3 - m4 - tail - m6 - m7 - rz - feedback - switches - source - well
+let bias = total - m1 - m2 - m3 - m4 - tail - m6 - m7 - rz - feedback - switches - source
 let last = length(total) - 1
 let total_band = integ(total)
-foreach group m1 m2 m3 m4 tail m6 m7 rz feedback switches source well bias
+foreach group m1 m2 m3 m4 tail m6 m7 rz feedback switches source bias
   let part = $group
   let share_1k = 100 * part[0] / total[0]
   let share_100k = 100 * part[40] / total[40]
@@ -73,16 +72,5 @@ let density_1k = onoise_spectrum[0] * 1e9
 let density_100k = onoise_spectrum[40] * 1e9
 echo "density_1k_nv = $&density_1k"
 echo "density_100k_nv = $&density_100k"
-
-* the pair's n-well: its filter resistor must make its own thermal noise there, 4kTR below the
-* filter's pole
-noise v(xdut.xcore.xstage1.well) Vsrc dec 20 1k 10meg 1
-setplot noise3
-let well_total = onoise_spectrum^2
-let well_resistor = onoise_r.xdut.xcore.xstage1.xrwell.x0.rbody^2 + onoise_r.xdut.xcore.xstage1.xrwell.x0.rhead^2
-let well_density_1k = onoise_spectrum[0] * 1e9
-let well_resistor_share_1k = 100 * well_resistor[0] / well_total[0]
-echo "well_density_1k_nv = $&well_density_1k"
-echo "well_resistor_share_1k_pct = $&well_resistor_share_1k"
 .endc
 .end

@@ -10,23 +10,12 @@ XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=270 l=1 nf=9 ad=43.5 as=43.5 p
 * input pair
 * pfet_01v8_lvt, not pfet_01v8: near 60 uA on W/L 160 the standard device needs a Vsg of 1.15 V at
 * tt and 1.22 V at ss_cold, so the source would rise above the 1.71 V supply at the 0.65 V input.
-* The pair's own n-well sits near vdd, not at the common source. Its body effect raises |Vth| by
+* The pair's own n-well is tied to vdd, not to the common source. Its body effect raises |Vth| by
 * about 0.27 V at the 0.15 V input, where the drains need headroom, and little at the 0.65 V input
 * at ss_cold, where the source nears vdd and the tail needs it.
 * W/L of 160 at 67.5 uA each for gm1 against the mirror's noise
-XM1 mir inn tail well sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
-XM2 o1 inp tail well sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
-
-* n-well filter
-* The well carries only its junction leakage, so it is fed from vdd through 40 kOhm and held to vss
-* by about 10 pF, a pole near 400 kHz. Tied straight to vdd it carried the supply into the pair
-* between 1 and 30 MHz. With 20 kOhm the rejection at 10 MHz stayed 4 dB short of a quiet well's.
-* Cwell is large against the 0.5 to 0.7 pF that couples the tail node to the well: a 0.5 V step
-* moves the tail by about 0.22 V, and behind 10 pF the well then jumps by 10 to 16 mV. Five 60 um
-* fingers stand in one column beside the mirror.
-XRwell1 vdd wellr vss sky130_fd_pr__res_high_po_0p35 l=20.5
-XRwell2 wellr well vss sky130_fd_pr__res_high_po_0p35 l=20.5
-XMwell vss well vss vss sky130_fd_pr__nfet_01v8 w=300 l=4.5 nf=5 ad=52.2 as=52.2 pd=361.74 ps=361.74
+XM1 mir inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+XM2 o1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 
 * mirror load
 * W/L of 480 at 67.5 uA holds the drains near 0.48 V at ff_hot and 1.71 V, so the pair keeps 75 mV

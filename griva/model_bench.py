@@ -12,7 +12,7 @@ import numpy as np
 from scipy.optimize import minimize
 
 from griva.model_fit import (
-    WELL_WINDOW, FitError, bias_tail, fit_open_loop, fit_transfer, input_capacitance, level_slopes, slew_rates,
+    FitError, bias_tail, fit_open_loop, fit_transfer, input_capacitance, level_slopes, slew_rates,
 )
 from griva.rawfile import read_raw
 from griva.settling import worse_edge
@@ -153,7 +153,7 @@ def fit(corner):
 
     plot = runs["slew.raw"]
     slew = slew_rates(plot["time"], plot["v(out)"], *EDGES)
-    well, ((rise, fall), tau) = tails(plot)
+    tail = bias_tail(plot["time"], plot["v(out)"], *EDGES)
 
     plot = runs["input_capacitance.raw"]
     capacitance = input_capacitance(
@@ -168,8 +168,7 @@ def fit(corner):
         "vos": transfer.offset, "vmid": transfer.vmid, "square": transfer.square, "cubic": transfer.cubic,
         "vhigh": transfer.vhigh, "whigh": transfer.whigh, "vlow": transfer.vlow, "wlow": transfer.wlow,
         "cin": capacitance[0], "cdiff": capacitance[1],
-        "bias_kick_rise": -rise / GAIN, "bias_kick_fall": -fall / GAIN, "tau_bias": tau,
-        "well_kick": -well[0] / GAIN, "tau_well": well[1],
+        "bias_kick": -tail[0] / GAIN, "tau_bias": tail[1],
     }
     if not np.isfinite(parameters["fz"]):
         raise FitError("the open-loop fit found no zero")
@@ -180,11 +179,8 @@ def fit(corner):
         "open_loop_misfit_db": open_loop.misfit_db,
         "open_loop_misfit_deg": open_loop.misfit_deg,
         "transfer_misfit_pct": 100 * transfer.misfit,
-        "transistor_tail_rise_per_v": rise,
-        "transistor_tail_fall_per_v": fall,
-        "transistor_tail_ns": tau * 1e9,
-        "transistor_well_tail_per_v": well[0],
-        "transistor_well_tail_ns": well[1] * 1e9,
+        "transistor_tail_per_v": tail[0],
+        "transistor_tail_ns": tail[1] * 1e9,
     }
     return parameters, figures, runs
 
@@ -223,36 +219,21 @@ def fit_slewing(corner, parameters, transistor):
     return parameters, slew_rates(plot["time"], plot["v(out)"], *EDGES), best
 
 
-def tails(plot):
-    """The well's tail from the late window of both edges, then the bias line's with the well's
-    taken off, one amplitude an edge and one time constant: (well, ((rise, fall), tau))."""
-    well = bias_tail(plot["time"], plot["v(out)"], *EDGES, window=WELL_WINDOW)
-    return well, bias_tail(plot["time"], plot["v(out)"], *EDGES, slower=well, by_edge=True)
-
-
 def fit_bias_tail(corner, parameters, transistor):
-    """The bias line's kick on each edge and its time constant, and the well's kick and time
-    constant, scaled in a fixed number of rounds until the model's tails after its 1 V steps are
-    the transistors'. The first guess takes the offset's gain to the output as 1 / beta and each
-    kick as starting at the half-way crossing."""
-    well, ((rise, fall), tau) = tails(transistor)
+    """The bias line's kick and time constant, scaled in a fixed number of rounds until the
+    model's tail after its 1 V steps has the transistors'. The first guess takes the offset's
+    gain to the output as 1 / beta and the kick as starting at the half-way crossing; at the
+    sign-off corners the rounds bring the kick down to 0.83 to 0.88 of it."""
+    target = bias_tail(transistor["time"], transistor["v(out)"], *EDGES)
     for index in range(TAIL_ROUNDS + 1):
         plot = corner.simulate("model_slew", ["model_slew.raw"], parameters, run=f"tail{index}")["model_slew.raw"]
-        found = tails(plot)
+        tail = bias_tail(plot["time"], plot["v(out)"], *EDGES)
         if index == TAIL_ROUNDS:
-            return parameters, found
-        model_well, ((model_rise, model_fall), model_tau) = found
-        for name, target, tail in (("well", well[0], model_well[0]), ("rise", rise, model_rise), ("fall", fall, model_fall)):
-            if tail == 0 or np.sign(tail) != np.sign(target):
-                raise FitError(f"the model's {name} tail ({tail:.3g} per volt) does not follow the transistors' ({target:.3g})")
-        parameters = dict(
-            parameters,
-            well_kick=parameters["well_kick"] * well[0] / model_well[0],
-            tau_well=parameters["tau_well"] * well[1] / model_well[1],
-            bias_kick_rise=parameters["bias_kick_rise"] * rise / model_rise,
-            bias_kick_fall=parameters["bias_kick_fall"] * fall / model_fall,
-            tau_bias=parameters["tau_bias"] * tau / model_tau,
-        )
+            return parameters, tail
+        if tail[0] == 0 or np.sign(tail[0]) != np.sign(target[0]):
+            raise FitError(f"the model's tail ({tail[0]:.3g} per volt) does not follow the transistors' ({target[0]:.3g})")
+        parameters = dict(parameters, bias_kick=parameters["bias_kick"] * target[0] / tail[0],
+                          tau_bias=parameters["tau_bias"] * target[1] / tail[1])
 
 
 def simplex(start):
@@ -333,12 +314,9 @@ def main(arguments=None):
         figures["model_slew_rise_v_per_us"] = slopes[0] * 1e-6
         figures["model_slew_fall_v_per_us"] = slopes[1] * 1e-6
         figures["slew_step_misfit_mv"] = misfit * 1e3
-        parameters, (well, ((rise, fall), tau)) = fit_bias_tail(corner, parameters, runs["slew.raw"])
-        figures["model_tail_rise_per_v"] = rise
-        figures["model_tail_fall_per_v"] = fall
-        figures["model_tail_ns"] = tau * 1e9
-        figures["model_well_tail_per_v"] = well[0]
-        figures["model_well_tail_ns"] = well[1] * 1e9
+        parameters, tail = fit_bias_tail(corner, parameters, runs["slew.raw"])
+        figures["model_tail_per_v"] = tail[0]
+        figures["model_tail_ns"] = tail[1] * 1e9
 
         transistor, model = steps(corner, parameters, "g2")
         transistor_g4, model_g4 = steps(corner, parameters, "g4")
@@ -368,11 +346,8 @@ def main(arguments=None):
             "wlow_mv": parameters["wlow"] * 1e3,
             "cin_ff": parameters["cin"] * 1e15,
             "cdiff_ff": parameters["cdiff"] * 1e15,
-            "bias_kick_rise_mv_per_v": parameters["bias_kick_rise"] * 1e3,
-            "bias_kick_fall_mv_per_v": parameters["bias_kick_fall"] * 1e3,
+            "bias_kick_mv_per_v": parameters["bias_kick"] * 1e3,
             "tau_bias_ns": parameters["tau_bias"] * 1e9,
-            "well_kick_mv_per_v": parameters["well_kick"] * 1e3,
-            "tau_well_ns": parameters["tau_well"] * 1e9,
         })
 
         if options.without_cin:

@@ -298,36 +298,22 @@ TAIL_WINDOW = (200e-9, 800e-9)
 TAIL_FINAL = 200e-9
 TAIL_TAU = (5e-9, 2e-6)
 
-# Well tail: the pair's filtered n-well is kicked through the pair by the same step and recovers
-# through its filter over hundreds of nanoseconds. Its window starts where the bias line's tail
-# has died, and the bias line's fit then takes it off first.
-WELL_WINDOW = (700e-9, 1700e-9)
 
-
-def bias_tail(time, output, rise, fall, window=TAIL_WINDOW, slower=None, by_edge=False):
-    """Amplitude per volt of step and time constant of the tail after both edges, fitted over
-    window from the half-way crossing. slower, the (amplitude, tau) of a slower tail fitted in a
-    later window, is taken off the output first. With by_edge, each edge has its own amplitude
-    and the two share the time constant: ((rise amplitude, fall amplitude), tau)."""
+def bias_tail(time, output, rise, fall):
+    """Amplitude per volt of step and time constant of the slow tail after both edges."""
     time, output = _vectors(np.real(time).astype(float), np.real(output).astype(float))
     if np.any(np.diff(time) <= 0):
         raise FitError("time must rise strictly")
-    if not (time[0] <= rise - TAIL_FINAL and rise + window[1] <= fall - TAIL_FINAL
-            and fall + window[1] <= time[-1]):
+    if not (time[0] <= rise - TAIL_FINAL and rise + TAIL_WINDOW[1] <= fall - TAIL_FINAL
+            and fall + TAIL_WINDOW[1] <= time[-1]):
         raise FitError(f"edges at {rise:.3g} and {fall:.3g} s leave no room for the tail's window")
 
     def mean(start, stop):
         inside = (time >= start) & (time <= stop)
         return float(np.mean(output[inside]))
 
-    # A slow tail has not quite died when the final level is taken, so each fitted exponential is
-    # measured from its own mean over that edge's final window.
-    ages, residuals, edges, final_ages = [], [], [], []
-
-    def settled(tau):
-        return np.array([np.mean(np.exp(-age / tau)) for age in final_ages])[edges]
-
-    for index, (edge, end) in enumerate(((rise, fall), (fall, time[-1]))):
+    ages, residuals = [], []
+    for edge, end in ((rise, fall), (fall, time[-1])):
         before, final = mean(edge - TAIL_FINAL, edge), mean(end - TAIL_FINAL, end)
         step = final - before
         if abs(step) < 1e-3:
@@ -337,14 +323,10 @@ def bias_tail(time, output, rise, fall, window=TAIL_WINDOW, slower=None, by_edge
         if len(crossed) == 0:
             raise FitError(f"the output never crosses half-way after the edge at {edge:.3g} s")
         middle = time[crossed[0]]
-        inside = (time >= middle + window[0]) & (time <= middle + window[1])
-        ages.append(time[inside] - middle)
-        residuals.append((output[inside] - final) / step)
-        edges.append(np.full(np.count_nonzero(inside), index))
-        final_ages.append(time[(time >= end - TAIL_FINAL) & (time <= end)] - middle)
-    ages, residuals, edges = np.concatenate(ages), np.concatenate(residuals), np.concatenate(edges)
-    if slower is not None:
-        residuals = residuals - slower[0] * (np.exp(-ages / slower[1]) - settled(slower[1]))
+        window = (time >= middle + TAIL_WINDOW[0]) & (time <= middle + TAIL_WINDOW[1])
+        ages.append(time[window] - middle)
+        residuals.append((output[window] - final) / step)
+    ages, residuals = np.concatenate(ages), np.concatenate(residuals)
     if len(ages) < 8:
         raise FitError("too few samples in the tail's window")
     scale = float(np.max(np.abs(residuals)))
@@ -353,10 +335,8 @@ def bias_tail(time, output, rise, fall, window=TAIL_WINDOW, slower=None, by_edge
     residuals = residuals / scale
 
     def misfit(values):
-        *amplitudes, log_tau = values
-        tau = np.exp(log_tau)
-        amplitude = np.array(amplitudes)[edges] if by_edge else amplitudes[0]
-        return amplitude * (np.exp(-ages / tau) - settled(tau)) - residuals
+        amplitude, log_tau = values
+        return amplitude * np.exp(-ages / np.exp(log_tau)) - residuals
 
     # start from a straight line through the logarithm of the points of the first one's sign
     same = residuals * np.sign(residuals[0]) > 0
@@ -364,16 +344,12 @@ def bias_tail(time, output, rise, fall, window=TAIL_WINDOW, slower=None, by_edge
         raise FitError("the output shows no tail after its steps")
     slope, intercept = np.polyfit(ages[same], np.log(np.abs(residuals[same])), 1)
     guess = float(np.clip(-1 / slope if slope < 0 else TAIL_TAU[1], *TAIL_TAU))
-    count = 2 if by_edge else 1
-    start = [np.sign(residuals[0]) * np.exp(intercept)] * count + [np.log(guess)]
-    bounds = ([-np.inf] * count + [np.log(TAIL_TAU[0])], [np.inf] * count + [np.log(TAIL_TAU[1])])
-    solution = least_squares(misfit, start, bounds=bounds)
+    start = [np.sign(residuals[0]) * np.exp(intercept), np.log(guess)]
+    solution = least_squares(misfit, start, bounds=([-np.inf, np.log(TAIL_TAU[0])], [np.inf, np.log(TAIL_TAU[1])]))
     if not solution.success:
         raise FitError("the tail fit did not converge")
-    amplitudes, tau = scale * solution.x[:count], float(np.exp(solution.x[-1]))
-    if by_edge:
-        return (float(amplitudes[0]), float(amplitudes[1])), tau
-    return float(amplitudes[0]), tau
+    amplitude, tau = scale * float(solution.x[0]), float(np.exp(solution.x[1]))
+    return amplitude, tau
 
 
 def input_capacitance(frequency, current, inverting, noninverting, highest=np.inf):

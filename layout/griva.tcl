@@ -87,7 +87,7 @@ set core_out {3.0 5.5}
 set core_vdd {81.56 83.56}
 set core_inn 42.0
 set core_inp 43.2
-set core_pd 146.08
+set core_pd 118.96
 
 # divider pins, in the divider's own coordinates
 set divider_out {51.3 52.1}

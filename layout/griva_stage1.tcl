@@ -62,16 +62,7 @@ proc draw_griva_stage1 {} {
     set tail_ring {36.6 38.4 50.5 71.4}
     set tail_x [expr {([lindex $tail_ring 0] + [lindex $tail_ring 2]) / 2.0}]
     set tail_y [expr {([lindex $tail_ring 1] + [lindex $tail_ring 3]) / 2.0}]
-    # the n-well filter: its capacitor in a column right of the mirror, its resistors right of the tail
-    set well_cap_size {25.62 61.79}
-    set well_cap_x [expr {[lindex $mirror_ring 2] + 1.5 + [lindex $well_cap_size 0] / 2.0}]
-    set well_cap_y [expr {$rail + 0.3 + [lindex $well_cap_size 1] / 2.0}]
-    set well_res_x 54.0
-    set well_res_y 54.0
-    set well_res_pitch 3.0
-    set well_res_units 2
-    set well_y [expr {$pair_y + 27.0}]
-    set width [expr {$well_cap_x + [lindex $well_cap_size 0] / 2.0 + 1.0}]
+    set width [expr {[lindex $mirror_ring 2] + 1.0}]
     set height [expr {[lindex $tail_ring 3] - 0.25 + $rail}]
 
     # rails
@@ -184,55 +175,8 @@ proc draw_griva_stage1 {} {
         label $side c m2
     }
 
-    # n-well filter
-    # The pair's ring is the well net, fed from vdd through the resistor and held to vss by the
-    # capacitor's gate. It leaves the ring's top side on metal3, which crosses the tail's ring.
-    set well_tap [expr {[lindex $pair_ring 2] - 3.36}]
-    apply $rect m3 [expr {$well_tap - 0.2}] [expr {$well_y - 0.2}] [expr {$well_cap_x - 9.38}] [expr {$well_y + 0.2}]
-    foreach x [list $well_tap $well_res_x] {
-        apply $rect via1 [expr {$x - 0.13}] [expr {$well_y - 0.13}] [expr {$x + 0.13}] [expr {$well_y + 0.13}]
-        apply $rect m2 [expr {$x - 0.25}] [expr {$well_y - 0.25}] [expr {$x + 0.25}] [expr {$well_y + 0.25}]
-    }
-    foreach x [list $well_tap $well_res_x [expr {$well_cap_x - 9.58}]] {
-        apply $rect via2 [expr {$x - 0.2}] [expr {$well_y - 0.2}] [expr {$x + 0.2}] [expr {$well_y + 0.2}]
-    }
-    box values [expr {$well_tap - 0.2}]um [expr {$well_y - 0.2}]um [expr {$well_tap + 0.2}]um [expr {$well_y + 0.2}]um
-    label well c m3
-
-    # resistor, units in series side by side
-    # The first unit's top head is on the well, and the heads join in turn at the bottom and the
-    # top. An even count leaves the last unit's top head free for the vdd rail.
-    for {set k 0} {$k < $well_res_units} {incr k} {
-        set x [expr {$well_res_x + $k * $well_res_pitch}]
-        apply $place well_res_$k sky130_fd_pr__res_high_po_0p35 $x $well_res_y l 20.5 guard 0
-        if {$k == 0} {
-            apply $rect m1 [expr {$x - 0.25}] [expr {$well_res_y + 10.2}] [expr {$x + 0.25}] [expr {$well_y + 0.25}]
-        } elseif {$k % 2} {
-            apply $rect m1 [expr {$x - $well_res_pitch - 0.125}] [expr {$well_res_y - 12.3}] [expr {$x + 0.125}] [expr {$well_res_y - 11.8}]
-        } else {
-            apply $rect m1 [expr {$x - $well_res_pitch - 0.125}] [expr {$well_res_y + 11.8}] [expr {$x + 0.125}] [expr {$well_res_y + 12.3}]
-        }
-    }
-    apply $rect m1 [expr {$x - 0.25}] [expr {$well_res_y + 10.2}] [expr {$x + 0.25}] [expr {$height - $rail}]
-
-    # capacitor, gate contacts on top and its ring on vss
-    # The ring's top side has no metal, so the gate riser can leave upward; the sources and drains
-    # drop to the ring's bottom side, which sits on the vss rail. Full via rows on the bottom and
-    # both sides overlap at the corners and break the mcon rules, so the bottom is drawn at 98 %.
-    apply $place well_cap sky130_fd_pr__nfet_01v8 $well_cap_x $well_cap_y w 60 l 4.5 nf 5 guard 1 \
-        topc 1 botc 0 viagt 0 viagb 98 viagl 100 viagr 100
-    set cap_left [expr {$well_cap_x - [lindex $well_cap_size 0] / 2.0}]
-    set cap_right [expr {$well_cap_x + [lindex $well_cap_size 0] / 2.0}]
-    apply $rect m1 [expr {$well_cap_x - 11.81}] [expr {$well_cap_y + 30.005}] [expr {$well_cap_x + 11.81}] [expr {$well_cap_y + 30.235}]
-    foreach k {-2.5 -1.5 -0.5 0.5 1.5 2.5} {
-        set stripe [expr {$well_cap_x + $k * 4.79}]
-        apply $rect m1 [expr {$stripe - 0.115}] [expr {$well_cap_y - 30.6}] [expr {$stripe + 0.115}] [expr {$well_cap_y - 30.1}]
-    }
-    apply $rect m1 $cap_left $rail $cap_right [expr {$well_cap_y - 30.5}]
-    set riser [expr {$well_cap_x - 9.58}]
-    apply $rect m1 [expr {$riser - 0.25}] [expr {$well_cap_y + 30.005}] [expr {$riser + 0.25}] [expr {$well_cap_y + 30.935}]
-    apply $rect via1 [expr {$riser - 0.13}] [expr {$well_cap_y + 30.42}] [expr {$riser + 0.13}] [expr {$well_cap_y + 30.68}]
-    apply $rect m2 [expr {$riser - 0.25}] [expr {$well_cap_y + 30.3}] [expr {$riser + 0.25}] [expr {$well_y + 0.25}]
+    # pair n-well tie to vdd
+    apply $rect m1 [lindex $pair_ring 0] [lindex $pair_ring 3] [lindex $pair_ring 2] [expr {$height - $rail}]
 
     # tail source
     apply $ring n {*}$tail_ring

@@ -6,7 +6,7 @@
 module griva_opamp_model(inp, inn, out, vss);
     inout inp, inn, out, vss;
     electrical inp, inn, out, vss;
-    electrical dominant, second, slope, lead, bias, well;
+    electrical dominant, second, slope, lead, bias;
 
     // gain, poles and zero; fz < 0 puts the zero in the right half-plane
     parameter real a0 = 2000 from (1:inf);
@@ -36,15 +36,9 @@ module griva_opamp_model(inp, inn, out, vss);
     parameter real wlow = 0.1 from (0:inf);
 
     // bias line: an output step kicks the current sources' gate line, which recovers with
-    // tau_bias and meanwhile shifts the input offset by bias_kick_rise or bias_kick_fall per volt
-    // of a rising or falling step
-    parameter real bias_kick_rise = 0;
-    parameter real bias_kick_fall = 0;
+    // tau_bias and meanwhile shifts the input offset by bias_kick per volt of the step
+    parameter real bias_kick = 0;
     parameter real tau_bias = 100e-9 from (0:inf);
-    // the pair's filtered n-well: the same step kicks it through the pair, and it recovers through
-    // its filter with tau_well, shifting the input offset by well_kick per volt of the step
-    parameter real well_kick = 0;
-    parameter real tau_well = 400e-9 from (0:inf);
     // inverting input: to ground, and to the non-inverting input through the pair
     parameter real cin = 0 from [0:inf);
     parameter real cdiff = 0 from [0:inf);
@@ -61,7 +55,7 @@ module griva_opamp_model(inp, inn, out, vss);
     // rail cannot overflow.
     localparam real wall_limit = 40;
 
-    real wu, level, tau2, tauz, kick, vid, limit, drive, u, high, low, shape, lag, rate;
+    real wu, level, tau2, tauz, vid, limit, drive, u, high, low, shape, lag, rate;
 
     analog function real wall;
         input x;
@@ -81,8 +75,7 @@ module griva_opamp_model(inp, inn, out, vss);
         tauz = (1 + fz_slope * level) / (`M_TWO_PI * fz);
 
         // input transconductance, tanh-limited at the slew rate of each edge
-        kick = V(bias, vss) > 0 ? bias_kick_rise : bias_kick_fall;
-        vid = V(inp, vss) - V(inn, vss) - vos - kick * V(bias, vss) - well_kick * V(well, vss);
+        vid = V(inp, vss) - V(inn, vss) - vos - bias_kick * V(bias, vss);
         limit = vid > 0 ? slew_rise : slew_fall;
         drive = limit * tanh(wu * vid / limit);
 
@@ -108,8 +101,6 @@ module griva_opamp_model(inp, inn, out, vss);
 
         // bias line: the output high-passed with tau_bias
         I(bias, vss) <+ unit_g * (V(bias, vss) + ddt(tau_bias * (V(bias, vss) - V(second, vss))));
-        // the well: the output high-passed with tau_well
-        I(well, vss) <+ unit_g * (V(well, vss) + ddt(tau_well * (V(well, vss) - V(second, vss))));
         // inverting input capacitance
         I(inn, vss) <+ ddt(cin * V(inn, vss));
         I(inp, inn) <+ ddt(cdiff * V(inp, inn));

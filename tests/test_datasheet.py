@@ -140,7 +140,7 @@ def test_model_table_from_the_bench_log(run):
     figures = {name: 1.0 for name in (
         "a0_db", "gbw_mhz", "fp2_mhz", "fp2_slope_per_v", "fz_mhz", "fz_slope_per_v", "slew_rise_v_per_us",
         "slew_fall_v_per_us", "out_slew_rise_v_per_us", "out_slew_fall_v_per_us", "cin_ff", "cdiff_ff",
-        "bias_kick_rise_mv_per_v", "bias_kick_fall_mv_per_v", "tau_bias_ns", "well_kick_mv_per_v", "tau_well_ns", "settle_transistor_ns", "settle_model_ns", "settle_g4_transistor_ns",
+        "bias_kick_mv_per_v", "tau_bias_ns", "settle_transistor_ns", "settle_model_ns", "settle_g4_transistor_ns",
         "settle_g4_model_ns")}
     for corner, gbw in (("tt", 21.7), ("ss_hot", 18.25)):
         folder = run / "spec" / "model" / corner

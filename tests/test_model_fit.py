@@ -6,7 +6,6 @@ import pytest
 
 from griva import model_bench
 from griva.model_fit import (
-    WELL_WINDOW,
     FitError, bias_tail, fit_open_loop, fit_transfer, input_capacitance, level_slopes, open_loop_response,
     shape, slew_rates,
 )
@@ -163,49 +162,6 @@ def test_bias_tail_keeps_the_sign_and_a_short_time_constant():
     amplitude, tau = bias_tail(time, output, 1e-6, 3e-6)
     assert amplitude == pytest.approx(-3e-4, rel=0.02)
     assert tau == pytest.approx(30e-9, rel=0.02)
-
-
-@pytest.mark.parametrize("fast, slow", [((1.4e-3, 65e-9), (1e-4, 370e-9)), ((-8e-4, 80e-9), (1e-4, 450e-9))])
-def test_well_and_bias_tails_apart(fast, slow):
-    # a fast bias-line tail and a slow well tail together; the well's window sees the slow one
-    # alone, and the bias line's fit takes it off before its own
-    time, output = tailed_steps(*fast)
-    _, with_slow = tailed_steps(*slow)
-    _, bare = tailed_steps(0.0, slow[1])
-    output = output + with_slow - bare
-    well = bias_tail(time, output, 1e-6, 3e-6, window=WELL_WINDOW)
-    assert well[0] == pytest.approx(slow[0], rel=0.03)
-    assert well[1] == pytest.approx(slow[1], rel=0.03)
-    amplitude, tau = bias_tail(time, output, 1e-6, 3e-6, slower=well)
-    assert amplitude == pytest.approx(fast[0], rel=0.03)
-    assert tau == pytest.approx(fast[1], rel=0.03)
-    # without the well taken off, the bias line's fit reads another tail
-    assert bias_tail(time, output, 1e-6, 3e-6)[1] != pytest.approx(fast[1], rel=0.2)
-
-
-def test_bias_tail_by_edge():
-    # the bias line kicks a rising step twice as hard as a falling one, as the transistors do
-    rising, falling, slow = (9e-4, 70e-9), (4e-4, 70e-9), (7e-5, 450e-9)
-    time, first = tailed_steps(*rising)
-    _, second = tailed_steps(*falling)
-    _, with_slow = tailed_steps(*slow)
-    _, bare = tailed_steps(0.0, slow[1])
-    output = np.where(time < 3e-6, first, second) + with_slow - bare
-    well = bias_tail(time, output, 1e-6, 3e-6, window=WELL_WINDOW)
-    (rise, fall), tau = bias_tail(time, output, 1e-6, 3e-6, slower=well, by_edge=True)
-    assert rise == pytest.approx(rising[0], rel=0.03)
-    assert fall == pytest.approx(falling[0], rel=0.03)
-    assert tau == pytest.approx(70e-9, rel=0.03)
-    # one amplitude for both edges lands between them
-    assert falling[0] < bias_tail(time, output, 1e-6, 3e-6, slower=well)[0] < rising[0]
-
-
-def test_well_tail_needs_room():
-    time, output = tailed_steps(8e-4, 80e-9)
-    short = time < 4.5e-6
-    bias_tail(time[short], output[short], 1e-6, 3e-6)
-    with pytest.raises(FitError, match="no room"):
-        bias_tail(time[short], output[short], 1e-6, 3e-6, window=WELL_WINDOW)
 
 
 def test_bias_tail_refuses_a_stuck_output_and_a_short_trace():

@@ -367,10 +367,8 @@ MODEL_PARAMETERS = (
     ("Slew, input stage, rise and fall", ("slew_rise_v_per_us", "slew_fall_v_per_us"), 1, "V/us", "1 V steps"),
     ("Slew, output stage, rise and fall", ("out_slew_rise_v_per_us", "out_slew_fall_v_per_us"), 1, "V/us", "1 V steps"),
     ("Cin and Cdiff", ("cin_ff", "cdiff_ff"), 1, "fF", "closed-loop current into the inverting input"),
-    ("Bias kick, rise and fall", ("bias_kick_rise_mv_per_v", "bias_kick_fall_mv_per_v"), 1, "mV per V", "tail of each 1 V step, scaled in two model runs"),
+    ("Bias kick", "bias_kick_mv_per_v", 1, "mV per V", "tail of the 1 V steps, scaled in two model runs"),
     ("tau_bias", "tau_bias_ns", 1, "ns", "tail of the 1 V steps"),
-    ("Well kick", "well_kick_mv_per_v", 1, "mV per V", "late tail of the 1 V steps, scaled with the bias kick"),
-    ("tau_well", "tau_well_ns", 1, "ns", "late tail of the 1 V steps"),
 )
 MODEL_SETTLING = (
     ("0.5 V step at gain 2, transistors and model", ("settle_transistor_ns", "settle_model_ns"), "ns"),
