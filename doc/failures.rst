@@ -327,6 +327,36 @@ The whole run on a clean clone (`signoff run signoff/griva.toml`) then failed mo
 
 The model agrees with the waveform to about 2 % of the ringing here, and the row's figure jumps because a ringing peak grazes the band. No limit is eased, so the centring is taken back: the divider is drawn with equal lower halves again, and gain 2 sits 0.15 % high, inside function_spread. tap_ratio's bench keeps each half's own designed length. The centring stands in the pending list until the model's settling comparison holds with it, which needs the stage-1 state of note 27.
 
+29. The filtered n-well that the model row could not follow
+----------------------------------------------------------
+
+The pair's n-well was filtered as the design review's sixth round asked (finding 36), built, drawn and taken back. griva_stage1 fed the well from vdd through res_high_po_0p35 and held it to vss with nfet_01v8 gate, w = 300 um at l = 4.5 um in five 60 um fingers (1350 um2, about 10 pF). The capacitor stood in a column right of the mirror, which widened stage 1 by 27.1 um (core 242.1 by 96.5 um, macro 322.1 by 102 um), and the resistors stood right of the tail, with the well leaving the pair's ring on metal3. The first cut had 20 kOhm and the second 40 kOhm, two 20.5 um units in series. Both passed DRC and LVS of the core and of the macro, and the planted fault of the pair's well tap wired to vdd was caught by the core's LVS.
+
+The filter did what it was for. At 10 and 30 MHz the output-referred rejection rose from 15 to 18 dB to at least 36.1 and 28.5 dB over the corners at both gains (Supply rejection at gain 4, The filtered n-well). The well sat 2.6 uV below vdd at tt and 4.2 uV at ff_hot, the tail rose at most 91 mV over the well during the start-up bench's ramp at tt, the 20 kOhm resistor made 18.8 nV/rtHz on the well at 1 kHz on the schematic (4kTR of 21 kOhm, noise_shares), and dynamic_range_g4 stayed at 66.20 dB at ss_hot. settling, settling_g4, phase_margin, both THD rows at 1.71 V and acquisition_g4 moved by under 1 % at their worst corners.
+
+The model row did not follow it. After every 1 V step the transistors now creep back in two parts, which the tail fit of the model bench takes apart when given two windows: the bias line's, with a time constant of 76 to 87 ns and 0.6 to 1.1 mV per volt after a rising step but 0.15 to 0.55 mV per volt after a falling one, and the well's, 0.07 to 0.10 mV per volt with 420 to 560 ns. The model had one tail. Each attempt below is `signoff sim signoff/griva.toml model --corner CORNER` on both extracted blocks with the extracted line, and gives model_settling, worse edge at gain 2, against at most 15 %. The landed design's figure is from the same bench on its own commit, run beside the trial; the last sign-off run gives it 1.08 to 3.25 % over the corners. A blank was not run.
+
+========================================================  ========  ========  ========  ========  ========
+Attempt                                                   tt        ss_cold   ss_hot    ff_cold   ff_hot
+========================================================  ========  ========  ========  ========  ========
+no filter, the model as it is (the landed design)                                                3.25 %
+1. 40 kOhm, the model as it is                            5.45 %    1.32 %              1.77 %    22.19 %
+2. 80 and 120 kOhm, the model as it is                                                            23.8 and 23.4 %
+3. the well as a second tail of the model                 2.61 %    3.85 %    1.97 %    17.15 %   3.33 %
+4. the bias line's kick by edge, each with its own tau    4.39 %    53.54 %   2.72 %    15.07 %   17.79 %
+5. the bias line's kick by edge, one tau                  1.56 %    1.42 %    1.31 %    0.78 %    20.60 %
+6. attempt 5 with half the capacitor and twice the R      18.29 %   no fit    1.18 %    1.19 %    3.08 %
+========================================================  ========  ========  ========  ========  ========
+
+Each miss is a ringing peak that grazes the 0.5 mV band. At ff_hot the transistors' 0.5 V fall rings back to 0.444 mV at 85 ns, 56 uV inside the band, and settles at 75.0 ns, as it did without the filter (74.8 ns). In attempt 1 the single tail, stretched by the well to 207 ns, left the model's early creep too small, so the model rang to 0.56 mV and settled at 91.6 ns. In attempt 3 the model at ff_cold rang to 0.4983 mV, 1.7 uV inside the band, where the transistors ring to 0.734 mV. Attempt 4's fall tail at ss_cold fitted 5.2 mV per volt at 37 ns from a window where that tail has all but died. Attempt 5, which follows the transistors' tails closest, rang to 0.508 mV at ff_hot. Attempt 6 gave the well twice the kick and moved the misses to tt, and at ss_cold the fall's bias tail vanished and the fit stopped. Running the slew fit again after the tails, or before them, left attempt 3 at 17.15 % at ff_cold. Over the ringing the model follows the transistors to between 0.06 and 0.3 mV, which is not enough where a peak sits within 0.06 mV of the band's edge. The landed design's row has the same weakness, since its model also rings less than the transistors at ff_cold, but there each pair of peaks falls on one side of the band.
+
+The filter is taken back, with the model as it was, and no limit is eased. The rows of the project's own for the rejection at 10 and 30 MHz and the well's planted fault wait with it in the pending list. The mend belongs in the model: the stage-1 states of the design review's sixth round (finding 39), which give the model the ringing after slewing that it lacks (note 27), with the well as a tail of its own and the bias line's kick by edge as in attempt 5. The trial's cells, layout, model and benches were kept on a local branch and did not land. This note keeps what rebuilding it needs.
+
+30. Obstructions in the macro's LEF
+----------------------------------
+
+The first cut of the macro's LEF obstructed only metal5 over the outline, and `lef write -hide` obstructed every other layer over the bounding box of that layer's own shapes, which left 55 % of metal4 open (design review, sixth round). Painting obsli and obsm1 to obsm4 over the outline before any wire mended that and met two traps. Painted right up to the outline, the obstruction tiles that touched vin, g4 and vdd were copied into the LEF whole and closed each pin's spacing, so the paint now stops 5 nm short of the outline and the OBS_BBOX property carries the LEF's obstruction out to the edge, less each pin grown by its spacing (0.28 um on metal1 and metal2, 0.4 um on metal3). Written to the GDS, obsm1 to obsm4 come out as fill-block layers that shield the wiring under them when the GDS is read back for extraction, which then found 1520 fF of wiring capacitance in the macro in place of 2283 fF. The script erases them once the LEF is written, so the GDS keeps only metal5's, and `signoff extract signoff/griva_macro.toml griva` gives the netlist it gave before, to the last digit. griva/macro.py's report, run by `make layout`, shows 0 um2 open on li1, metal4 and metal5, and 13.8, 27.3 and 88.9 um2 on metal1 to metal3, all within 0.5 um of a pin.
+
 Wiring after extraction
 -----------------------
 

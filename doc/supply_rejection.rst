@@ -32,9 +32,9 @@ It is not a fault. The n-well sits on vdd because a source-tied n-well left the 
 The filtered n-well
 -------------------
 
-The same path carries the supply into the pair at high frequency. A trial on the schematic with the extracted line (design review, sixth round) showed the output-referred rejection at gain 2 rising from 18.5 to 42.0 dB at 10 MHz and from 14.7 to 34.0 dB at 30 MHz at ss_cold once the n-well alone sat on a quiet source. The well carries only its junction leakage, so it can be filtered where the supply cannot. griva_stage1 now feeds the well from vdd through 40 kOhm of res_high_po (two 20.5 um units of res_high_po_0p35 in series) and holds it to vss with 1350 um2 of nfet_01v8 gate (five 60 um fingers at l = 4.5 um, about 10 pF). The pole sits near 400 kHz, so the filter does nothing at 1 kHz, where gain 4's dip stays. The well's DC level stays within microvolts of vdd, so the headroom that the body effect buys at the 0.15 V input does not move.
+The same path carries the supply into the pair at high frequency. A trial on the schematic with the extracted line (design review, sixth round) showed the output-referred rejection at gain 2 rising from 18.5 to 42.0 dB at 10 MHz and from 14.7 to 34.0 dB at 30 MHz at ss_cold once the n-well alone sat on a quiet source. The well carries only its junction leakage, so it can be filtered where the supply cannot. A filter was built, drawn and then taken back, because the model row could not be held at every corner with it (Design failures, note 29). It fed the well from vdd through res_high_po (first 20 kOhm, then 40 kOhm as two 20.5 um units of res_high_po_0p35 in series) and held it to vss with 1350 um2 of nfet_01v8 gate (about 10 pF). The pole sat near 400 kHz with 40 kOhm, so the filter did nothing at 1 kHz, where gain 4's dip stays, and the well's DC level stayed within microvolts of vdd.
 
-The runs below are `signoff sim signoff/griva.toml supply_rejection --corner CORNER` on both extracted blocks with the extracted line, the first two columns with the filter of 20 kOhm that was drawn first, the others with 40 kOhm.
+The runs below are `signoff sim signoff/griva.toml supply_rejection --corner CORNER` on both extracted blocks with the extracted line and the filter in place, the first column with 20 kOhm and the others with 40 kOhm. Without the filter the same bench gives 15 to 18 dB at 10 and 30 MHz at every corner.
 
 =========  ======================  ======================  ======================
 Corner     20 kOhm, gain 2         40 kOhm, gain 2         40 kOhm, gain 4
@@ -47,6 +47,6 @@ ff_cold    37.9 and 29.0 dB        39.9 and 29.3 dB        39.2 and 31.6 dB
 ff_hot                             37.3 and 28.5 dB        36.8 and 30.1 dB
 =========  ======================  ======================  ======================
 
-At 10 MHz the 20 kOhm filter left the rejection 3.7 dB short of a quiet well at ss_cold (36.2 against 39.9 dB), and 40 kOhm closes half of that. At 30 MHz the filter no longer decides the figure. With the well on an ideal quiet source the same ss_cold deck gives 30.2 dB, and 40 kOhm already gives 30.0 dB. What is left is stage 2's own coupling of out to vdd: M7's drain junction to its n-well and its gate-drain capacitance from vbp, which follows vdd by design, and 85 fF of wiring, mostly stage 2's drain plate over M7's source stripes. Taking the 85 fF out of the extracted netlist alone raises the 30 MHz figure to 32.0 dB with the quiet well, and to 31.2 dB with the filter at ff_cold. The rows hold 35 dB at 10 MHz and 28 dB at 30 MHz at both gains and every corner. The 30 dB that the plan aimed at for 30 MHz needs stage 2 drawn with less of out over vdd, or more loop gain there, and is not built.
+At 10 MHz the 20 kOhm filter left the rejection 3.7 dB short of a quiet well at ss_cold (36.2 against 39.9 dB), and 40 kOhm closed half of that. At 30 MHz the filter no longer decides the figure. With the well on an ideal quiet source the same ss_cold deck gives 30.2 dB, and 40 kOhm already gave 30.0 dB. What is left is stage 2's own coupling of out to vdd: M7's drain junction to its n-well and its gate-drain capacitance from vbp, which follows vdd by design, and 85 fF of wiring, mostly stage 2's drain plate over M7's source stripes. Taking the 85 fF out of the extracted netlist alone raises the 30 MHz figure to 32.0 dB with the quiet well, and to 31.2 dB with the filter at ff_cold. Rows of the project's own at 35 dB for 10 MHz and 28 dB for 30 MHz were met at every corner and both gains with the filter, and wait with it in the pending list. The 30 dB that the plan aimed at for 30 MHz needs stage 2 drawn with less of out over vdd, or more loop gain there, as well as the filter.
 
-Each trial row above edits one line of the extracted deck that signoff wrote (build/.../supply_rejection/CORNER/cells.spice), runs it once with ngspice, and is not part of any make target.
+The quiet-well and wiring trials each edit one line of the extracted deck that signoff wrote for the bench (its cells.spice), ran once with ngspice, and are not part of any make target.
