@@ -246,3 +246,43 @@ With the specification built and both leaf blocks drawn, a clean-clone run of th
      - serious
      - The out half keeps its +0.82 um, and tap_ratio's designed divider takes each half's own length. Rg1's halves 0.16 um longer (9.1 Ohm) and Rg2's 0.07 um (4.0 Ohm), chosen from the two 30-sample means at tt with the divider's metal extracted (2.0030 and 4.0015), were built and then taken back (Design failures, note 28). Open in the pending list.
      - The trial's rows: function_spread 1.9967 to 2.0032 with a mean of 1.99997, and function_g4_spread 3.9905 to 4.0093 with a mean of 3.99986 (`signoff sim signoff/griva.toml transfer --corner tt`); tap_ratio at worst 0.0146 % and centring_half_short still caught at 0.253 to 0.255 % (`signoff run signoff/griva_feedback.toml`); model_settling 18.25 % at ff_hot (`signoff run signoff/griva.toml` on a clean clone), which took it back.
+
+Sixth round: the filtered n-well, the macro on a die and the model's stage-1 states
+-----------------------------------------------------------------------------------
+
+A clean-clone run showed the pair's n-well carrying the supply's path between 1 and 30 MHz and the macro's LEF leaving 55 % of metal4 open to a die router. The plan's sections on the filtered n-well, the macro on a die and the model's stage-1 states were reviewed by one reviewer who had the specification, the plan, the present cells, decks, model, layout scripts, failure notes and the macro's LEF. The table keeps each finding with what answers it now. Findings 37 and 40 are built. Finding 36 was built and taken back (Design failures, note 29), and findings 38 and 39 are not built yet. All three stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 37
+     - Magic replaces metal1 to metal3 and their vias with obsm1 to obsm3 when the obstruction is painted over them. Painted after the wires, as obsm5 was, the obstruction would erase the macro's own wiring, and the clean macro would read in LVS like its planted fault.
+     - serious
+     - layout/griva.tcl paints obsli and obsm1 to obsm5 over the outline, 5 nm short of it, before any wire or pin, sets OBS_BBOX to the outline, and erases the lower obstructions once the LEF is written, so the GDS carries no fill-block layer that would shield the wiring in extraction (Design failures, note 30).
+     - LVS of `signoff run signoff/griva_macro.toml` (46 devices and 7 ports match), the macro's lef check, and the planted fault ground_join_left_out, still caught by LVS. `signoff extract signoff/griva_macro.toml griva` gives the same netlist as before the obstruction, and `python -m griva.line --check` shows no drift.
+   * - 40
+     - li1 is a routing layer in the kit's technology LEF, and 9 % of it lay open above the core, so a check of every routing layer would fail while only metal1 to metal5 were obstructed.
+     - minor
+     - li1 is obstructed over the outline with the other layers.
+     - griva/macro.py's report, run by `make layout`, which fails when any layer is open beyond 0.5 um around its pins: 0 um2 open on li1, metal4 and metal5, and 13.8, 27.3 and 88.9 um2 on metal1 to metal3, all within the pins' access. Its pytest cases include a LEF with metal4 left open and one with a hole in metal2, which must fail.
+   * - 36
+     - With 1.5 to 2 pF on the well, a 0.5 V step kicks the well by 40 to 75 mV through the pair, and its slow recovery would move settling by 5 to 30 ns, which the model has no state for.
+     - serious
+     - The filter was built with about 10 pF of nfet_01v8 gate behind 40 kOhm of res_high_po, and the step bench prints the distance from the final value 150 and 250 ns after each edge (late_rise_150ns_mv and the like). The well's kick then left settling within 1 % at every corner, but the model row could not be held at every corner in six attempts, each a ringing peak within 0.06 mV of the band's edge. Taken back, open in the pending list until the model has the stage-1 states of finding 39.
+     - Design failures, note 29, with each attempt's model_settling at each corner it was run, and the supply rejection record (10 and 30 MHz at every corner with the filter).
+   * - 38
+     - The stock flow powers a macro only through metal4 pins under its metal5 straps, and the macro's supply pins are small metal1 shapes, so a die built by that flow leaves GRIVA unpowered.
+     - serious
+     - Not built yet: vdd and vss as metal4 pins with metal5 open over them, and a test die with griva_ctrl built by the stock flow.
+     - Open in the pending list.
+   * - 39
+     - A stage-1 state sized from the tail node's small-signal admittance would divert four times the transistors' current while slewing.
+     - serious
+     - Not built yet: the common-source node's capacitance from a large-signal stage-1 bench, and the mirror's pole.
+     - Open in the pending list.

@@ -69,7 +69,7 @@ Supply rejection is printed for the datasheet by stretch rows of the project's o
 
 At low frequency the rejection is set by the input pair's n-well, which is tied to vdd for headroom at the 0.15 V input (doc/failures.rst, note 3): with the n-well alone moved to a quiet supply, the rejection at gain 4, 1 kHz and ff_hot rises from 54.5 to 74.0 dB, and nothing else that can be moved alone changes it by more than 0.3 dB. Gain 4 loses more than its 6 dB of noise gain because its mid-scale input sits lower, where the pair has less room, and its loop gain at DC is lower. doc/supply_rejection.rst keeps the runs. It is a cost of the n-well's tie, not a slip, and its mend is the first stage's architecture, as for the fs_hot crossing.
 
-Above a few megahertz the loop no longer holds the output against the supply. The same bench prints the output's error for 10 mV of ripple on vdd (stretch rows supply_ripple and supply_ripple_g4), which is what an integrator must keep off the driver's supply. The table gives the largest error over the corners, from `signoff sim signoff/griva.toml supply_rejection --corner CORNER` at each corner on both extracted blocks. An error under half an LSB (0.488 mV) at 30 MHz and gain 2 asks for less than 2.6 mV of ripple on vdd there.
+Above a few megahertz the loop no longer holds the output against the supply, and the bench prints the rejection at 10 and 30 MHz too (psrr_10m_db and psrr_30m_db). A filter on the pair's n-well raised it there to at least 36.1 and 28.5 dB over the corners, but was taken back because the model row could not follow it (doc/supply_rejection.rst, doc/failures.rst, note 29). The same bench prints the output's error for 10 mV of ripple on vdd (stretch rows supply_ripple and supply_ripple_g4), which is what an integrator must keep off the driver's supply. The table gives the largest error over the corners, from `signoff sim signoff/griva.toml supply_rejection --corner CORNER` at each corner on both extracted blocks. An error under half an LSB (0.488 mV) at 30 MHz and gain 2 asks for less than 2.6 mV of ripple on vdd there.
 
 | Output error for 10 mV of supply ripple (stretch) | 1 MHz | 10 MHz | 30 MHz |
 |---|---|---|---|
@@ -230,7 +230,13 @@ The plot is from `make timing`, the cosim bench at ss_hot on the extracted core,
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core), `signoff run signoff/griva_feedback.toml` (the drawn divider) and `signoff run signoff/griva_macro.toml` (the hard macro) end SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF PASS as well. signoff/pending keeps the project's own open items, which gate nothing in signoff and are printed by CI: the fs_hot crossing, and findings 33 and 34 of the design review's fifth round: both gains centred with the Rg halves, built and taken back because the model row then failed at ff_hot (doc/failures.rst, note 28), and a slew fit with a unique answer, tried but not adopted, since the model then agrees with the transistors only to 14.99 % at ff_cold against the 15 % row (note 27).
+The project needs `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/griva_opamp.toml` (the drawn core), `signoff run signoff/griva_feedback.toml` (the drawn divider) and `signoff run signoff/griva_macro.toml` (the hard macro) end SIGNOFF PASS. `signoff run signoff/griva.toml` ends SIGNOFF PASS as well. signoff/pending keeps the project's own open items, which gate nothing in signoff and are printed by CI. They are the fs_hot crossing, findings 33 and 34 of the design review's fifth round and findings 36, 38 and 39 of its sixth:
+
+- both gains centred with the Rg halves, built and taken back because the model row then failed at ff_hot (doc/failures.rst, note 28)
+- a slew fit with a unique answer, tried but not adopted, since the model then agrees with the transistors only to 14.99 % at ff_cold against the 15 % row (note 27)
+- the pair's n-well filtered against the supply at 10 to 30 MHz, built and taken back because the model row missed at one corner or another in six attempts (note 29), with its rows at 10 and 30 MHz and its planted fault
+- supply pins that the stock flow's macro grid reaches and a test die with the controller, not built yet
+- the model's stage-1 states, not built yet, which notes 27 to 29 all wait for
 
 Planted faults, each a patch that signoff applies to a copy. The circuit and layout faults are rebuilt with `make layout`, which draws the macro again from the patched blocks, and the logic fault patches the RTL alone:
 
