@@ -332,7 +332,7 @@ The model agrees with the waveform to about 2 % of the ringing here, and the row
 
 The pair's n-well was filtered as the design review's sixth round asked (finding 36), built, drawn and taken back. griva_stage1 fed the well from vdd through res_high_po_0p35 and held it to vss with nfet_01v8 gate, w = 300 um at l = 4.5 um in five 60 um fingers (1350 um2, about 10 pF). The capacitor stood in a column right of the mirror, which widened stage 1 by 27.1 um (core 242.1 by 96.5 um, macro 322.1 by 102 um), and the resistors stood right of the tail, with the well leaving the pair's ring on metal3. The first cut had 20 kOhm and the second 40 kOhm, two 20.5 um units in series. Both passed DRC and LVS of the core and of the macro, and the planted fault of the pair's well tap wired to vdd was caught by the core's LVS.
 
-The filter did what it was for. At 10 and 30 MHz the output-referred rejection rose from 15 to 18 dB to at least 36.1 and 28.5 dB over the corners at both gains (Supply rejection at gain 4, The filtered n-well). The well sat 2.6 uV below vdd at tt and 4.2 uV at ff_hot, the tail rose at most 91 mV over the well during the start-up bench's ramp at tt, the 20 kOhm resistor made 18.8 nV/rtHz on the well at 1 kHz on the schematic (4kTR of 21 kOhm, noise_shares), and dynamic_range_g4 stayed at 66.20 dB at ss_hot. settling, settling_g4, phase_margin, both THD rows at 1.71 V and acquisition_g4 moved by under 1 % at their worst corners.
+The filter did what it was for. At 10 and 30 MHz the output-referred rejection rose from 14.6 to 23.6 dB without the filter to at least 36.1 and 28.5 dB over the corners at both gains (Supply rejection at gain 4, The filtered n-well). The well sat 2.6 uV below vdd at tt and 4.2 uV at ff_hot, the tail rose at most 91 mV over the well during the start-up bench's ramp at tt, the 20 kOhm resistor made 18.8 nV/rtHz on the well at 1 kHz on the schematic (4kTR of 21 kOhm, noise_shares), and dynamic_range_g4 stayed at 66.20 dB at ss_hot. settling, settling_g4, phase_margin, both THD rows at 1.71 V and acquisition_g4 moved by under 1 % at their worst corners.
 
 The model row did not follow it. After every 1 V step the transistors now creep back in two parts, which the tail fit of the model bench takes apart when given two windows: the bias line's, with a time constant of 76 to 87 ns and 0.6 to 1.1 mV per volt after a rising step but 0.15 to 0.55 mV per volt after a falling one, and the well's, 0.07 to 0.10 mV per volt with 420 to 560 ns. The model had one tail. Each attempt below is `signoff sim signoff/griva.toml model --corner CORNER` on both extracted blocks with the extracted line, and gives model_settling, worse edge at gain 2, against at most 15 %. The landed design's figure is from the same bench on its own commit, run beside the trial; the last sign-off run gives it 1.08 to 3.25 % over the corners. A blank was not run.
 

@@ -34,7 +34,7 @@ The filtered n-well
 
 The same path carries the supply into the pair at high frequency. A trial on the schematic with the extracted line (design review, sixth round) showed the output-referred rejection at gain 2 rising from 18.5 to 42.0 dB at 10 MHz and from 14.7 to 34.0 dB at 30 MHz at ss_cold once the n-well alone sat on a quiet source. The well carries only its junction leakage, so it can be filtered where the supply cannot. A filter was built, drawn and then taken back, because the model row could not be held at every corner with it (Design failures, note 29). It fed the well from vdd through res_high_po (first 20 kOhm, then 40 kOhm as two 20.5 um units of res_high_po_0p35 in series) and held it to vss with 1350 um2 of nfet_01v8 gate (about 10 pF). The pole sat near 400 kHz with 40 kOhm, so the filter did nothing at 1 kHz, where gain 4's dip stays, and the well's DC level stayed within microvolts of vdd.
 
-The runs below are `signoff sim signoff/griva.toml supply_rejection --corner CORNER` on both extracted blocks with the extracted line and the filter in place, the first column with 20 kOhm and the others with 40 kOhm. Without the filter the same bench gives 15 to 18 dB at 10 and 30 MHz at every corner.
+The runs below are `signoff sim signoff/griva.toml supply_rejection --corner CORNER` on both extracted blocks with the extracted line and the filter in place, the first column with 20 kOhm and the others with 40 kOhm. Without the filter the same bench gives 14.6 to 21.2 dB at gain 2 and 18.7 to 23.6 dB at gain 4 at 10 and 30 MHz over the corners (`signoff run signoff/griva.toml` on a clean clone of the landed design).
 
 =========  ======================  ======================  ======================
 Corner     20 kOhm, gain 2         40 kOhm, gain 2         40 kOhm, gain 4

@@ -60,20 +60,22 @@ The gain-4 rows are the project's own, in signoff/griva.toml, from the same run.
 | Overload recovery, 0.50 V back to 0.25 V in (overload_g4) | at most 500 ns | 215.3 ns | ss_hot | overload |
 | Model against transistors on 0.1 % settling of the gain-4 step, nothing fitted again (model_settling_g4) | at most 15 % | 5.17 % | ss_cold | model |
 
-Supply rejection is printed for the datasheet by stretch rows of the project's own, since the specification sets no limit. The supply_rejection bench puts a unit signal on vdd, with the reference's source and g4's high level on vdd as the host's would be, and prints how far the output lies below it at mid-scale (0.80 V out at gain 2, 0.95 V at gain 4). The table gives the least rejection over the corners, from `signoff sim signoff/griva.toml supply_rejection --corner CORNER` at each corner on both extracted blocks with the extracted line.
+The step bench also prints each edge's distance from its final value 150 and 250 ns after the edge (late_rise_150ns_mv and the like), so that a slow tail shows before it costs the settling row. In the same run the distance at 250 ns is at most 0.033 mV at gain 2 (ss_hot, rising) and 0.082 mV at gain 4 (ff_hot, rising), against the 0.5 mV band.
+
+Supply rejection is printed for the datasheet by stretch rows of the project's own, since the specification sets no limit. The supply_rejection bench puts a unit signal on vdd, with the reference's source and g4's high level on vdd as the host's would be, and prints how far the output lies below it at mid-scale (0.80 V out at gain 2, 0.95 V at gain 4). The table gives the least rejection over the corners, from the supply_rejection bench of the same clean clone's `signoff run signoff/griva.toml`, on both extracted blocks with the extracted line.
 
 | Supply rejection, output-referred (stretch) | 1 kHz | 100 kHz | 1 MHz |
 |---|---|---|---|
-| Gain 2 | 73.7 dB (ff_hot) | 57.1 dB (ss_hot) | 37.1 dB (ss_hot) |
-| Gain 4 | 54.5 dB (ff_hot) | 53.1 dB (ff_hot) | 34.8 dB (ss_hot) |
+| Gain 2 | 73.6 dB (ff_hot) | 57.1 dB (ss_hot) | 37.1 dB (ss_hot) |
+| Gain 4 | 54.5 dB (ff_hot) | 53.1 dB (ff_hot) | 34.9 dB (ss_hot) |
 
 At low frequency the rejection is set by the input pair's n-well, which is tied to vdd for headroom at the 0.15 V input (doc/failures.rst, note 3): with the n-well alone moved to a quiet supply, the rejection at gain 4, 1 kHz and ff_hot rises from 54.5 to 74.0 dB, and nothing else that can be moved alone changes it by more than 0.3 dB. Gain 4 loses more than its 6 dB of noise gain because its mid-scale input sits lower, where the pair has less room, and its loop gain at DC is lower. doc/supply_rejection.rst keeps the runs. It is a cost of the n-well's tie, not a slip, and its mend is the first stage's architecture, as for the fs_hot crossing.
 
-Above a few megahertz the loop no longer holds the output against the supply, and the bench prints the rejection at 10 and 30 MHz too (psrr_10m_db and psrr_30m_db). A filter on the pair's n-well raised it there to at least 36.1 and 28.5 dB over the corners, but was taken back because the model row could not follow it (doc/supply_rejection.rst, doc/failures.rst, note 29). The same bench prints the output's error for 10 mV of ripple on vdd (stretch rows supply_ripple and supply_ripple_g4), which is what an integrator must keep off the driver's supply. The table gives the largest error over the corners, from `signoff sim signoff/griva.toml supply_rejection --corner CORNER` at each corner on both extracted blocks. An error under half an LSB (0.488 mV) at 30 MHz and gain 2 asks for less than 2.6 mV of ripple on vdd there.
+Above a few megahertz the loop no longer holds the output against the supply, and the bench prints the rejection at 10 and 30 MHz too (psrr_10m_db and psrr_30m_db, 14.6 to 21.2 dB at gain 2 and 18.7 to 23.6 dB at gain 4 over the corners in the sign-off run). A filter on the pair's n-well raised it there to at least 36.1 and 28.5 dB over the corners, but was taken back because the model row could not follow it (doc/supply_rejection.rst, doc/failures.rst, note 29). The same bench prints the output's error for 10 mV of ripple on vdd (stretch rows supply_ripple and supply_ripple_g4), which is what an integrator must keep off the driver's supply. The table gives the largest error over the corners, from the same run. An error under half an LSB (0.488 mV) at 30 MHz and gain 2 asks for less than 2.6 mV of ripple on vdd there.
 
 | Output error for 10 mV of supply ripple (stretch) | 1 MHz | 10 MHz | 30 MHz |
 |---|---|---|---|
-| Gain 2 | 0.14 mV (ss_hot) | 1.28 mV (ss_cold) | 1.86 mV (ss_cold) |
+| Gain 2 | 0.14 mV (ss_hot) | 1.28 mV (ss_cold) | 1.85 mV (ss_cold) |
 | Gain 4 | 0.18 mV (ss_hot) | 1.08 mV (ss_cold) | 1.17 mV (ss_cold) |
 
 The function rows take the nominal sample. Two more rows of the project's own hold the gain under mismatch, over 30 fixed-seed samples at tt, where the divider's ratio mismatch counts beside the finite gain. The gain is centred against the op-amp's finite gain by a longer half at out in the divider, which puts gain 4's mean at 4.0015 and leaves gain 2's 0.15 % high, at 2.0030. Centring both with the Rg halves as well (Rg1's halves 0.16 um and Rg2's 0.07 um longer) was built and gave means of 1.99997 and 3.99986, but it moved the transistors' settling at ff_hot so that the model row failed, and it was taken back (doc/failures.rst, note 28; design review, finding 33).
