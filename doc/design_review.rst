@@ -274,7 +274,7 @@ A clean-clone run showed the pair's n-well carrying the supply's path between 1 
    * - 36
      - With 1.5 to 2 pF on the well, a 0.5 V step kicks the well by 40 to 75 mV through the pair, and its slow recovery would move settling by 5 to 30 ns, which the model has no state for.
      - serious
-     - The filter was built with about 10 pF of nfet_01v8 gate behind 40 kOhm of res_high_po, and the step bench prints the distance from the final value 150 and 250 ns after each edge (late_rise_150ns_mv and the like). The well's kick then left settling within 1 % at every corner, but the model row could not be held at every corner in six attempts, each a ringing peak within 0.06 mV of the band's edge. Taken back, open in the pending list until the model has the stage-1 states of finding 39.
+     - The filter was built with about 10 pF of nfet_01v8 gate behind 40 kOhm of res_high_po, and the step bench prints the distance from the final value 150 and 250 ns after each edge (late_rise_150ns_mv and the like). The well's kick then left settling within 1 % at every corner, but the model row could not be held at every corner in six attempts, mostly where a ringing peak sat within 0.06 mV of the band's edge. Taken back, open in the pending list until the model has the stage-1 states of finding 39.
      - Design failures, note 29, with each attempt's model_settling at each corner it was run, and the supply rejection record (10 and 30 MHz at every corner with the filter).
    * - 38
      - The stock flow powers a macro only through metal4 pins under its metal5 straps, and the macro's supply pins are small metal1 shapes, so a die built by that flow leaves GRIVA unpowered.

@@ -268,7 +268,7 @@ Two commands do all the set-up on a fresh machine, with ngspice, OpenVAF, Magic,
 | Other target | What it does |
 |---|---|
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model/griva_opamp.osdi |
-| `make layout` | draws the core and the divider with Magic into build/layout/griva_opamp.gds and build/layout/griva_feedback.gds, then the macro from them into build/layout/griva.gds with its LEF, build/layout/griva.lef |
+| `make layout` | draws the core and the divider with Magic into build/layout/griva_opamp.gds and build/layout/griva_feedback.gds, then the macro from them into build/layout/griva.gds with its LEF, build/layout/griva.lef, and fails when the LEF leaves a routing layer open beyond its pins' access (`python3 -m griva.macro --check`) |
 | `make line` | extracts the macro and both blocks (`signoff extract`, into build/extracted/) and writes cells/griva_line.spice from them with griva/line.py; `make extracted` only extracts |
 | `make logic` | compiles griva_ctrl with Icarus into build/logic/griva_ctrl.vvp, which the cosim bench runs through d_cosim, and griva_ctrl with the converter's sequencer into build/logic/cosim_sampled.vvp for the sampled cosim bench |
 | `make flow` | places and routes griva_ctrl with the stock OpenROAD flow into build/flow (about 1.5 min) |
