@@ -239,11 +239,18 @@ def table_text(size, pins, source):
     return "\n".join(lines)
 
 
-def check(lef):
+def read_or_report(lef, reader):
+    """reader applied to the LEF's text, or None with the reason on stderr."""
     try:
-        areas = open_areas(read_lef(Path(lef).read_text()))
+        return reader(Path(lef).read_text())
     except (MacroError, OSError, ValueError) as error:
         print(f"griva.macro: {lef}: {error}", file=sys.stderr)
+        return None
+
+
+def check(lef):
+    areas = read_or_report(lef, lambda text: open_areas(read_lef(text)))
+    if areas is None:
         return 1
     print("\n".join(check_lines(areas)))
     open_layers = [layer for layer, (_, beyond) in areas.items() if beyond]
@@ -262,11 +269,10 @@ def main(arguments=None):
         print("usage: python3 -m griva.macro LEF RST, or python3 -m griva.macro --check LEF", file=sys.stderr)
         return 2
     lef, rst = arguments
-    try:
-        size, pins = macro_pins(Path(lef).read_text())
-    except (MacroError, OSError, ValueError) as error:
-        print(f"griva.macro: {lef}: {error}", file=sys.stderr)
+    found = read_or_report(lef, macro_pins)
+    if found is None:
         return 1
+    size, pins = found
     Path(rst).write_text(table_text(size, pins, "the LEF of make layout"))
     print(f"griva.macro: wrote {rst}")
     return 0
