@@ -67,8 +67,35 @@ def test_command_fails_on_missing_file(tmp_path, capsys):
     assert "griva.macro" in capsys.readouterr().err
 
 
+# Each faulty abstract is obstructed.lef with one edit: the text that it replaces and the new text,
+# or None to end the file there.
+VARIANTS = {
+    "met4_open": ("        RECT 0.000 0.000 100.000 50.000 ;\n      LAYER met5", "        RECT 20.000 20.000 80.000 45.000 ;\n      LAYER met5"),
+    "met2_hole": ("        RECT 0.000 9.540 100.000 39.720 ;\n", "        RECT 0.000 9.540 100.000 20.000 ;\n        RECT 0.000 23.000 100.000 39.720 ;\n"
+                  "        RECT 0.000 20.000 60.000 23.000 ;\n        RECT 62.000 20.000 100.000 23.000 ;\n"),
+    "garbled": ("        RECT 0.000 5.400 100.000 44.600 ;", "        RECT 0.000 5.400 100.000 ;"),
+    "cut_short": ("      LAYER met4 ;", None),
+}
+
+
+def variant_text(name):
+    old, new = VARIANTS[name]
+    text = (CASES / "obstructed.lef").read_text()
+    assert text.count(old) == 1
+    if new is None:
+        return text[:text.index(old)]
+    return text.replace(old, new)
+
+
+def variant_file(name, folder):
+    path = folder / f"{name}.lef"
+    path.write_text(variant_text(name))
+    return path
+
+
 def areas_of(name, **options):
-    return open_areas(read_lef((CASES / name).read_text()), **options)
+    text = variant_text(name) if name in VARIANTS else (CASES / name).read_text()
+    return open_areas(read_lef(text), **options)
 
 
 def test_obstructed_open_only_at_pins():
@@ -92,19 +119,19 @@ def test_spacing_beyond_a_narrow_access():
 
 
 def test_layer_left_open():
-    areas = areas_of("met4_open.lef")
+    areas = areas_of("met4_open")
     assert areas["met4"] == (3500, 3500)
     assert areas["met3"] == (Fraction("14.08"), 0)
 
 
 def test_hole_away_from_pins():
-    areas = areas_of("met2_hole.lef")
+    areas = areas_of("met2_hole")
     assert areas["met2"] == (Fraction("12.2832"), 6)
 
 
-@pytest.mark.parametrize("name, layer", [("met4_open.lef", "met4"), ("met2_hole.lef", "met2")])
-def test_check_fails_naming_the_layer(name, layer, capsys):
-    assert main(["--check", str(CASES / name)]) == 1
+@pytest.mark.parametrize("name, layer", [("met4_open", "met4"), ("met2_hole", "met2")])
+def test_check_fails_naming_the_layer(name, layer, tmp_path, capsys):
+    assert main(["--check", str(variant_file(name, tmp_path))]) == 1
     out, err = capsys.readouterr()
     assert len(out.splitlines()) == 6
     assert err.strip().endswith(f"open beyond its pins' access on {layer}")
@@ -118,12 +145,13 @@ def test_check_passes(capsys):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("obstruction_garbled.lef", "line 83: unreadable RECT"),
-    ("obstruction_cut_short.lef", "cut short"),
-    ("none.lef", "No such file"),
+    ("garbled", "line 83: unreadable RECT"),
+    ("cut_short", "cut short"),
+    ("none", "No such file"),
 ])
-def test_check_fails_when_it_cannot_run(name, message, capsys):
-    assert main(["--check", str(CASES / name)]) == 1
+def test_check_fails_when_it_cannot_run(name, message, tmp_path, capsys):
+    path = variant_file(name, tmp_path) if name in VARIANTS else tmp_path / f"{name}.lef"
+    assert main(["--check", str(path)]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert message in captured.err
